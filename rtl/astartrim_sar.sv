@@ -1,0 +1,144 @@
+// astartrim_sar: the offset-trim search of the astartrim channel.
+//
+// Sequence (architecture, Calibration sequence), 1 MHz clock, cycles counted from the first
+// rising edge after `en` rises:
+//   cycles 1-2   en passes two synchroniser flops; cal = fol = rst = 0.
+//   6 bit slots of 10 cycles, bit 5 first:
+//     slot cycle 0     trial code set; cal = 1, fol = 1 (follower preset balances the integrator)
+//     slot cycle 1     cal = 1, rst = 1 (S4 opens before S2 closes; S3 resets out to vref)
+//     slot cycles 2-8  cal = 1; out integrates the residual
+//     slot cycle 9     cal = 1; lclk high for the clock's high half (latch strobe)
+//     the decision (cmp = 1 keeps the trial bit) is taken at the next rising edge.
+//   final preset, 1 cycle  cal = 1, fol = 1 with the final code.
+//   settle, 8 cycles       cal = 0 (loop closed); then ready = 1, code held until en falls.
+// 71 cycles: ready at the 72nd rising edge after en.
+// en low clears every flop asynchronously: code 100000, cal = fol = rst = lclk = ready = 0.
+// A state out of sequence returns to idle, from which a synchronised en starts a new search.
+// lclk = clk & strobe, where strobe changes only on the falling edge, so lclk has no runt
+// (in gates: the kit's clock-gating cell).
+`timescale 1ns / 1ps
+
+module astartrim_sar (
+    input  logic       clk,
+    input  logic       en,
+    input  logic       cmp,
+    output logic       cal,
+    output logic       fol,
+    output logic       rst,
+    output logic       lclk,
+    output logic [5:0] t,
+    output logic       ready
+);
+  typedef enum logic [2:0] {
+    S_IDLE   = 3'd0,
+    S_BIT    = 3'd1,
+    S_FINAL  = 3'd2,
+    S_SETTLE = 3'd3,
+    S_DONE   = 3'd4
+  } state_t;
+
+  localparam logic [5:0] CODE_MID = 6'b100000;
+
+  logic       en_s1, en_s2;  // synchroniser
+  state_t     state;
+  logic [3:0] cyc;           // cycle inside a bit slot (0..9) or the settle (0..7)
+  logic [2:0] bit_i;         // bit under trial, 5 down to 0
+  logic       strobe;        // changes on the falling edge only
+
+  always_ff @(posedge clk or negedge en) begin
+    if (!en) begin
+      en_s1 <= 1'b0;
+      en_s2 <= 1'b0;
+    end else begin
+      en_s1 <= 1'b1;
+      en_s2 <= en_s1;
+    end
+  end
+
+  always_ff @(posedge clk or negedge en) begin
+    if (!en) begin
+      state <= S_IDLE;
+      cyc   <= 4'd0;
+      bit_i <= 3'd5;
+      t     <= CODE_MID;
+      cal   <= 1'b0;
+      fol   <= 1'b0;
+      rst   <= 1'b0;
+      ready <= 1'b0;
+    end else begin
+      case (state)
+        S_IDLE: begin
+          cal   <= 1'b0;
+          fol   <= 1'b0;
+          rst   <= 1'b0;
+          ready <= 1'b0;
+          t     <= CODE_MID;
+          cyc   <= 4'd0;
+          bit_i <= 3'd5;
+          if (en_s2) begin
+            // slot cycle 0 of bit 5: trial code 100000, follower preset
+            state <= S_BIT;
+            cal   <= 1'b1;
+            fol   <= 1'b1;
+          end
+        end
+        S_BIT: begin
+          if (cyc == 4'd9) begin
+            // decision of the strobe in cycle 9: cmp = 1 (out above vref) keeps the bit
+            cyc <= 4'd0;
+            fol <= 1'b1;
+            rst <= 1'b0;
+            if (bit_i == 3'd0) begin
+              t[0]  <= cmp;
+              state <= S_FINAL;
+            end else begin
+              t[bit_i]        <= cmp;
+              t[bit_i - 3'd1] <= 1'b1;
+              bit_i           <= bit_i - 3'd1;
+            end
+          end else if (cyc > 4'd9 || bit_i > 3'd5) begin
+            state <= S_IDLE;  // out of sequence
+          end else begin
+            cyc <= cyc + 4'd1;
+            fol <= 1'b0;
+            rst <= (cyc == 4'd0);  // slot cycle 1 resets the output
+          end
+        end
+        S_FINAL: begin
+          // one cycle of follower preset with the final code, then close the loop
+          state <= S_SETTLE;
+          cal   <= 1'b0;
+          fol   <= 1'b0;
+          rst   <= 1'b0;
+          cyc   <= 4'd0;
+        end
+        S_SETTLE: begin
+          if (cyc == 4'd7) begin
+            state <= S_DONE;
+            ready <= 1'b1;
+          end else if (cyc > 4'd7) begin
+            state <= S_IDLE;
+          end else begin
+            cyc <= cyc + 4'd1;
+          end
+        end
+        S_DONE: begin
+          ready <= 1'b1;
+          cal   <= 1'b0;
+          fol   <= 1'b0;
+          rst   <= 1'b0;
+        end
+        default: state <= S_IDLE;
+      endcase
+    end
+  end
+
+  // The strobe covers slot cycle 9: set at the falling edge inside cycle 8, cleared at the
+  // falling edge inside cycle 9, so clk & strobe is high for cycle 9's high half only.
+  always_ff @(negedge clk or negedge en) begin
+    if (!en) strobe <= 1'b0;
+    else     strobe <= (state == S_BIT) && (cyc == 4'd8);
+  end
+
+  assign lclk = clk & strobe;
+endmodule
