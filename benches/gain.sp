@@ -1,0 +1,70 @@
+* gain: open-loop DC gain of the closed channel (specification, How each row is measured: dc_gain).
+* Closed loop, trim code held at 100000, DC input currents that take the input over 0 to 5 uA and
+* the output over 0.35 to 0.75 V (the input goes past 5 uA where Rf is low). At each point the
+* gain is v(out)/(v(inp) - v(inn)) at 1 Hz, inn being the OTA's own pin (amp_n); the figure is the
+* least gain over all points, in dB.
+.include $ROOT/spice/astartrim_analog.spice
+Vdd vdd 0 {vdd}
+Vref vref 0 {vref}
+Iref vdd iref {iref}
+* sense source: ideal current sunk from the summing node, 10 Mohm // 2 pF to the reference
+Isense iin vref dc 0 ac 1
+Rs iin vref 10Meg
+Cs iin vref 2p
+Vcal cal 0 0
+Vfol fol 0 0
+Vrst rst 0 0
+Vlclk lclk 0 0
+Vt5 t5 0 {vdd}
+Vt4 t4 0 0
+Vt3 t3 0 0
+Vt2 t2 0 0
+Vt1 t1 0 0
+Vt0 t0 0 0
+xa vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q astartrim_analog
+.include $ROOT/benches/saves/gain.inc
+.control
+set num_threads=1
+* points: 0 to 5 uA in 0.5 uA steps, then the current that takes out to 0.75 V where that is
+* above 5 uA. State lives in control variables, since each analysis makes a new plot.
+set g_worst = 1e30
+set vo0 = 0
+set vo5 = 0
+set iextra = 0
+
+let k = 0
+while k < 12
+  if k < 11
+    let is = k * 0.5e-6
+  else
+    let is = 5e-6 * (0.75 - $vo0) / ($vo5 - $vo0)
+    if is le 5e-6
+      break
+    end
+    set iextra = "$&is"
+  end
+  set is_s = "$&is"
+  alter isense dc = $is_s
+  op
+  let vo = v(out)
+  set vo_s = "$&vo"
+  if k = 0
+    set vo0 = "$vo_s"
+  end
+  if k = 10
+    set vo5 = "$vo_s"
+  end
+  ac lin 1 1 1
+  let gdb = db(mag(v(out) / (v(xa.inp) - v(xa.amp_n))))
+  set g_s = "$&gdb"
+  echo "gain point: in $is_s A, out $vo_s V, gain $g_s dB"
+  if $g_s < $g_worst
+    set g_worst = "$g_s"
+  end
+  destroy all
+  let k = k + 1
+end
+echo "the last point is at $iextra A (0: 5 uA already takes out to 0.75 V)"
+echo "dc_gain_db = $g_worst"
+.endc
+.end

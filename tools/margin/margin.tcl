@@ -1,0 +1,426 @@
+#!/usr/bin/env tclsh
+# margin.tcl: operating-point margins of every MOS device of the astartrim channel
+# (specification, requirement 2; architecture, Blocks and ports).
+#
+#   tclsh margin.tcl saves -o OUT.inc TOP.sp [LIB.spice ...]
+#       Walks the netlist hierarchy from the top level of TOP (a deck: its first line is the
+#       title) through every X instance of a subckt defined in TOP, in the files TOP includes,
+#       or in the LIB files, and writes OUT.inc: a .control block that runs `op` and prints
+#       Vgs, Vth, Vds and Vdsat of each sg13_lv_nmos / sg13_lv_pmos (and sg13_hv_*) instance,
+#       one `print` a vector so that ngspice writes one `@dev[x] = value` line each, after an
+#       `echo margin_expect DEVICE` line that lets report notice a device printed nothing.
+#       A deck includes OUT.inc after its circuit and before its own .control block.
+#
+#   tclsh margin.tcl report LOG [-saturated GLOB ...] [-except GLOB ...]
+#       Reads an ngspice log holding those prints and writes, per device,
+#           margin <device> type=<n|p> vov_mv=<Vgs-Vth> sat_mv=<Vds-Vdsat>
+#       then the figures worst_vov_mv, worst_sat_mv (lowest over all devices) and
+#       sat_margin_mv (lowest Vds-Vdsat over the devices matching a -saturated glob, all
+#       devices without one) and not matching an -except glob (switches inside a saturated
+#       block). Globs match the device path (n.xdut.xota.xm1.nsg13_lv_nmos), case-insensitively;
+#       a glob that matches no device is an error (a renamed instance must not pass unseen).
+#       PSP prints the PMOS values as positive source-referred magnitudes, so no sign is
+#       flipped. Exits 1, naming the reason, on a missing or unparsable value, a device lacking
+#       one of the four values, no device, or an unreadable log.
+#
+# Figures are `name = number` lines; every other line avoids that form so that signoff
+# does not take it as a figure.
+
+package require Tcl 8.6
+
+namespace eval margin {
+    # Kit MOS subckts: name -> type. The PSP device inside instance xNAME is `n<subckt>`.
+    variable kitmos {sg13_lv_nmos n sg13_lv_pmos p sg13_hv_nmos n sg13_hv_pmos p}
+    variable params {vgs vth vds vdss}
+    variable errors {}
+}
+
+proc margin::fail {msg} {
+    puts stderr "margin: error: $msg"
+    exit 1
+}
+
+proc margin::usage {} {
+    puts stderr "usage: tclsh margin.tcl saves -o OUT.inc TOP.sp \[LIB.spice ...\]"
+    puts stderr "       tclsh margin.tcl report LOG \[-saturated GLOB ...\] \[-except GLOB ...\]"
+    exit 2
+}
+
+# ---------------------------------------------------------------- netlist reading
+
+# Expand $NAME and ${NAME} from the environment in an include path.
+proc margin::expand_env {path} {
+    while {[regexp {\$\{?([A-Za-z_][A-Za-z0-9_]*)\}?} $path whole name]} {
+        if {![info exists ::env($name)]} {
+            error "environment variable $name in path $path is not set"
+        }
+        set path [string map [list $whole $::env($name)] $path]
+    }
+    return $path
+}
+
+# Remove an inline comment: `;` anywhere, `$` when it stands alone after whitespace
+# (so that `$PDK_ROOT/...` in a path survives).
+proc margin::strip_inline {line} {
+    set i [string first ";" $line]
+    if {$i >= 0} { set line [string range $line 0 [expr {$i - 1}]] }
+    if {[regexp -indices {(^|\s)\$(\s|$)} $line where]} {
+        set line [string range $line 0 [lindex $where 0]]
+    }
+    return [string trimright $line]
+}
+
+# Physical lines -> logical lines ({lineno text}): comments dropped, `+` lines joined.
+proc margin::logical_lines {text} {
+    set out {}
+    set n 0
+    foreach raw [split [string map {"\r" ""} $text] "\n"] {
+        incr n
+        set line [string trim $raw]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        set line [strip_inline $line]
+        if {$line eq ""} continue
+        if {[string index $line 0] eq "+"} {
+            if {[llength $out] == 0} continue
+            set last [lindex $out end]
+            lset out end 1 "[lindex $last 1] [string range $line 1 end]"
+        } else {
+            lappend out [list $n $line]
+        }
+    }
+    return $out
+}
+
+# Split a logical line into tokens: `a = b` becomes `a=b`; braces and quotes hold spaces.
+proc margin::tokens {line} {
+    regsub -all {\s*=\s*} $line {=} line
+    set toks {}
+    set cur ""
+    set depth 0
+    set quote ""
+    foreach c [split $line ""] {
+        if {$quote ne ""} {
+            append cur $c
+            if {$c eq $quote} { set quote "" }
+        } elseif {$c eq "'" || $c eq "\""} {
+            append cur $c; set quote $c
+        } elseif {$c eq "\{" || $c eq "("} {
+            append cur $c; incr depth
+        } elseif {$c eq "\}" || $c eq ")"} {
+            append cur $c; incr depth -1
+        } elseif {[string is space $c] && $depth <= 0} {
+            if {$cur ne ""} { lappend toks $cur; set cur "" }
+        } else {
+            append cur $c
+        }
+    }
+    if {$cur ne ""} { lappend toks $cur }
+    return $toks
+}
+
+# The subckt name of an X line: the last token before `params:` that is not a param.
+proc margin::instance_subckt {toks} {
+    set plain {}
+    foreach t [lrange $toks 1 end] {
+        if {[string tolower $t] eq "params:"} break
+        if {[string first "=" $t] >= 0} continue
+        lappend plain $t
+    }
+    return [lindex $plain end]
+}
+
+# Read one netlist file into the state array st:
+#   st(sub,NAME)  list of {instance subckt} pairs of subckt NAME
+#   st(top)       the same for the top level of the deck
+#   st(files)     files read, st(skip) a path never to read (the output file)
+proc margin::read_netlist {path isdeck stvar {depth 0}} {
+    upvar 1 $stvar st
+    set norm [file normalize $path]
+    if {$norm eq $st(skip) || $norm in $st(files)} return
+    if {$depth > 20} { error "includes nested deeper than 20 at $path" }
+    if {[catch {open $path r} fh]} { error "cannot read netlist $path" }
+    set text [read $fh]
+    close $fh
+    lappend st(files) $norm
+    set lines [logical_lines $text]
+    if {$isdeck} {
+        # The deck's first line is its title, whatever it holds (a comment is dropped already,
+        # so take the first physical line).
+        set first [lindex [split [string map {"\r" ""} $text] "\n"] 0]
+        if {[llength $lines] && [lindex $lines 0 0] == 1 && [string index [string trim $first] 0] ne "*"} {
+            set lines [lrange $lines 1 end]
+        }
+    }
+    set stack {}
+    set incontrol 0
+    foreach item $lines {
+        lassign $item lineno line
+        set toks [tokens $line]
+        set key [string tolower [lindex $toks 0]]
+        if {$incontrol} {
+            if {$key eq ".endc"} { set incontrol 0 }
+            continue
+        }
+        switch -glob -- $key {
+            .control { set incontrol 1 }
+            .end { break }
+            .subckt {
+                set name [string tolower [lindex $toks 1]]
+                if {$name eq ""} { error "$path:$lineno: .subckt without a name" }
+                if {[info exists st(sub,$name)]} {
+                    puts stderr "margin: note: subckt $name defined again in $path:$lineno; the later one counts"
+                }
+                set st(sub,$name) {}
+                lappend stack $name
+            }
+            .ends {
+                if {![llength $stack]} { error "$path:$lineno: .ends without .subckt" }
+                set stack [lrange $stack 0 end-1]
+            }
+            .inc - .include {
+                set file [string trim [lindex $toks 1] "\"'"]
+                set file [expand_env $file]
+                if {[file pathtype $file] ne "absolute"} {
+                    set file [file join [file dirname $path] $file]
+                }
+                if {[file normalize $file] eq $st(skip)} continue
+                read_netlist $file 0 st [expr {$depth + 1}]
+            }
+            x* {
+                set sub [string tolower [instance_subckt $toks]]
+                if {$sub eq ""} { error "$path:$lineno: X instance without a subckt: $line" }
+                set pair [list $key $sub]
+                if {[llength $stack]} {
+                    lappend st(sub,[lindex $stack end]) $pair
+                } else {
+                    lappend st(top) $pair
+                }
+            }
+        }
+        # .lib (kit model sections), .param, .model and other devices carry no MOS subckt.
+    }
+    if {[llength $stack]} { error "$path: .subckt [lindex $stack end] has no .ends" }
+}
+
+# Device paths below one instance list, depth first in netlist order.
+proc margin::walk {stvar prefix pairs chain devsvar skippedvar} {
+    upvar 1 $stvar st $devsvar devs $skippedvar skipped
+    variable kitmos
+    foreach pair $pairs {
+        lassign $pair inst sub
+        if {[dict exists $kitmos $sub]} {
+            lappend devs "n.$prefix$inst.n$sub"
+        } elseif {[info exists st(sub,$sub)]} {
+            if {$sub in $chain} { error "subckt $sub instantiates itself ([join $chain { > }] > $sub)" }
+            walk st "$prefix$inst." $st(sub,$sub) [concat $chain $sub] devs skipped
+        } else {
+            dict incr skipped $sub
+        }
+    }
+}
+
+proc margin::saves {argv} {
+    set out ""
+    set files {}
+    for {set i 0} {$i < [llength $argv]} {incr i} {
+        set a [lindex $argv $i]
+        if {$a eq "-o"} {
+            incr i
+            set out [lindex $argv $i]
+        } else {
+            lappend files $a
+        }
+    }
+    if {$out eq "" || [llength $files] == 0} usage
+    array set st [list top {} files {} skip [file normalize $out]]
+    if {[catch {
+        read_netlist [lindex $files 0] 1 st
+        foreach lib [lrange $files 1 end] { read_netlist $lib 0 st }
+        set devs {}
+        set skipped {}
+        walk st "" $st(top) {} devs skipped
+    } msg]} {
+        fail $msg
+    }
+    if {![llength $devs]} { fail "no MOS device found below the top level of [lindex $files 0]" }
+    set dup [lsort [dict keys [dict filter [lcount $devs] script {k v} {expr {$v > 1}}]]]
+    if {[llength $dup]} { fail "device path repeated: [join $dup {, }]" }
+
+    set nn 0; set np 0
+    foreach d $devs { if {[string match *pmos $d]} { incr np } else { incr nn } }
+    set body {}
+    lappend body "* Operating-point prints written by tools/margin/margin.tcl saves; do not edit."
+    lappend body "* Top: [file tail [lindex $files 0]]; [llength $devs] MOS devices ($nn n, $np p)."
+    lappend body "* Include after the circuit, before the deck's own .control block."
+    lappend body ".control"
+    lappend body "set num_threads=1"
+    lappend body "op"
+    foreach d $devs {
+        lappend body "echo margin_expect $d"
+        foreach p $margin::params { lappend body "print @$d\[$p\]" }
+    }
+    lappend body ".endc"
+    if {[catch {
+        set fh [open $out w]
+        puts $fh [join $body "\n"]
+        close $fh
+    } msg]} { fail "cannot write $out: $msg" }
+    set note ""
+    if {[dict size $skipped]} {
+        set note "; not descended (no definition, kit cells): [join [lsort [dict keys $skipped]] { }]"
+    }
+    puts stderr "margin: saves: [llength $devs] devices ($nn n, $np p) to $out$note"
+}
+
+proc margin::lcount {items} {
+    set d {}
+    foreach x $items { dict incr d $x }
+    return $d
+}
+
+# ---------------------------------------------------------------- log report
+
+proc margin::error_at {lineno msg} {
+    variable errors
+    lappend errors "log line $lineno: $msg"
+}
+
+proc margin::report {argv} {
+    variable params
+    variable kitmos
+    variable errors
+    if {[llength $argv] < 1} usage
+    set log [lindex $argv 0]
+    set globs {}
+    set excepts {}
+    set flag ""
+    foreach a [lrange $argv 1 end] {
+        if {$a in {-saturated -except}} { set flag $a; continue }
+        switch -- $flag {
+            -saturated { lappend globs [string tolower $a] }
+            -except { lappend excepts [string tolower $a] }
+            default usage
+        }
+    }
+    if {[catch {open $log r} fh]} { fail "cannot read log $log" }
+    set text [read $fh]
+    close $fh
+
+    set order {}        ;# devices in order of first print
+    set expect {}       ;# devices that saves asked for (margin_expect lines)
+    array set val {}
+    set tranop 0
+    set n 0
+    foreach line [split [string map {"\r" ""} $text] "\n"] {
+        incr n
+        set t [string trim $line]
+        if {[regexp {^margin_expect\s+(\S+)$} $t -> dev]} {
+            lappend expect [string tolower $dev]
+            continue
+        }
+        if {[regexp -nocase {transient op finished} $t]} { set tranop 1 }
+        if {[regexp -nocase {vector\s+@(\S+)\s+is not available} $t -> vec]} {
+            error_at $n "missing value: $vec is not available (no such device or parameter)"
+            continue
+        }
+        if {[regexp -nocase {no such (device or model name|parameter)\s+(\S+)} $t -> what name]} {
+            error_at $n "missing value: no such $what [string trimright $name .]"
+            continue
+        }
+        set looks [regexp -nocase {@[^\s\[]+\[(vgs|vth|vds|vdss)\]} $t]
+        if {[regexp {^@([^\s\[]+)\[(\w+)\]\s*=\s*(.*)$} $t -> dev par value]} {
+            set dev [string tolower $dev]
+            set par [string tolower $par]
+            if {$par ni $params} continue
+            if {![regexp {^n\..+\.n(sg13_(?:lv|hv)_(?:nmos|pmos))$} $dev -> sub]} {
+                error_at $n "op print of $dev\[$par\] is not a kit MOS device path: $t"
+                continue
+            }
+            set value [string trim $value]
+            if {$value eq "" || [regexp {^\(\s*\)$} $value]} {
+                error_at $n "missing value: $dev\[$par\] printed empty"
+                continue
+            }
+            if {![string is double -strict $value]} {
+                error_at $n "cannot parse the value of $dev\[$par\]: $value"
+                continue
+            }
+            if {$dev ni $order} { lappend order $dev }
+            set val($dev,$par) $value
+        } elseif {$looks} {
+            error_at $n "cannot parse op print: $t"
+        }
+    }
+
+    foreach dev $expect {
+        if {$dev ni $order} { lappend errors "device $dev: saves asked for it, the log has no value of it" }
+    }
+    set rows {}
+    foreach dev $order {
+        set miss {}
+        foreach p $params { if {![info exists val($dev,$p)]} { lappend miss $p } }
+        if {[llength $miss]} {
+            lappend errors "device $dev lacks [join $miss {, }]"
+            continue
+        }
+        regexp {\.n(sg13_\w+)$} $dev -> sub
+        set type [dict get $kitmos $sub]
+        set vov [expr {1000.0 * ($val($dev,vgs) - $val($dev,vth))}]
+        set sat [expr {1000.0 * ($val($dev,vds) - $val($dev,vdss))}]
+        lappend rows [list $dev $type $vov $sat]
+    }
+    if {![llength $order] && ![llength $errors]} { lappend errors "no device op print found in $log" }
+    if {[llength $errors]} {
+        foreach e $errors { puts stderr "margin: error: $e" }
+        puts stderr "margin: report failed: [llength $errors] error(s) in $log"
+        exit 1
+    }
+
+    set worst_vov {}; set worst_sat {}; set worst_ssat {}
+    set nsat 0
+    set globhit {}
+    foreach row $rows {
+        lassign $row dev type vov sat
+        puts [format "margin %s type=%s vov_mv=%.1f sat_mv=%.1f" $dev $type $vov $sat]
+        if {$worst_vov eq "" || $vov < [lindex $worst_vov 1]} { set worst_vov [list $dev $vov] }
+        if {$worst_sat eq "" || $sat < [lindex $worst_sat 1]} { set worst_sat [list $dev $sat] }
+        set insat [expr {[llength $globs] == 0}]
+        foreach g $globs {
+            if {[string match $g $dev]} { set insat 1; dict set globhit $g 1 }
+        }
+        foreach g $excepts {
+            if {[string match $g $dev]} { set insat 0; dict set globhit $g 1 }
+        }
+        if {$insat} {
+            incr nsat
+            if {$worst_ssat eq "" || $sat < [lindex $worst_ssat 1]} { set worst_ssat [list $dev $sat] }
+        }
+    }
+    foreach g [concat $globs $excepts] {
+        if {![dict exists $globhit $g]} {
+            puts stderr "margin: error: glob $g matches no device"
+            exit 1
+        }
+    }
+    if {$worst_ssat eq ""} {
+        puts stderr "margin: error: the -saturated and -except globs leave no device"
+        exit 1
+    }
+    puts "margin_worst_vov_device [lindex $worst_vov 0]"
+    puts "margin_worst_sat_device [lindex $worst_sat 0]"
+    puts "margin_sat_margin_device [lindex $worst_ssat 0] (over $nsat of [llength $rows] devices)"
+    if {$tranop} { puts "margin_note the operating point came from a transient op (op did not converge)" }
+    puts [format "worst_vov_mv = %.2f" [lindex $worst_vov 1]]
+    puts [format "worst_sat_mv = %.2f" [lindex $worst_sat 1]]
+    puts [format "sat_margin_mv = %.2f" [lindex $worst_ssat 1]]
+}
+
+# ---------------------------------------------------------------- main
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    switch -- [lindex $argv 0] {
+        saves { margin::saves [lrange $argv 1 end] }
+        report { margin::report [lrange $argv 1 end] }
+        default { margin::usage }
+    }
+}
