@@ -12,9 +12,12 @@ DECKS := gain loop tz noise step channel startup dac latch
 CELLS := spice/ota_core.spice spice/bias.spice spice/calsw.spice spice/latch.spice spice/feedback.spice
 export ROOT := $(CURDIR)
 
-.PHONY: all signoff test test-margin test-rtl test-saves rtl saves clean
+.PHONY: all deps signoff test test-margin test-rtl test-saves rtl saves clean
 
-all: signoff
+all: deps signoff
+
+deps:
+	bash tools/deps.sh
 
 signoff: rtl
 	signoff run signoff/astartrim.toml
@@ -34,7 +37,7 @@ saves:
 	  rm -f benches/saves/$$b.inc.new; \
 	done
 
-test: test-margin test-rtl test-saves
+test: deps test-margin test-rtl test-saves
 
 test-margin:
 	tclsh tools/margin/tests/run.tcl

@@ -1,0 +1,23 @@
+#!/usr/bin/env bash
+# deps.sh: installs what the project uses and the machine lacks (make deps; .ci/run through make).
+# Debian packages for the plain tools; the EDA tools that the machine provides (ngspice 45 with
+# d_cosim, Icarus Verilog, Verilator, signoff) are checked, never replaced by older packages.
+set -euo pipefail
+need_apt=()
+command -v make   >/dev/null || need_apt+=(make)
+command -v tclsh  >/dev/null || need_apt+=(tcl)
+command -v awk    >/dev/null || need_apt+=(gawk)
+command -v diff   >/dev/null || need_apt+=(diffutils)
+if [ ${#need_apt[@]} -gt 0 ]; then
+  echo "deps: installing ${need_apt[*]}"
+  sudo=; [ "$(id -u)" = 0 ] || sudo=sudo
+  $sudo apt-get update -q && $sudo env DEBIAN_FRONTEND=noninteractive apt-get install -y -q "${need_apt[@]}"
+fi
+missing=0
+for t in ngspice iverilog vvp verilator signoff; do
+  command -v "$t" >/dev/null || { echo "deps: $t is not on PATH (the machine's EDA tools: see README, Tools)" >&2; missing=1; }
+done
+ngspice_lib=$(dirname "$(dirname "$(command -v ngspice)")")/lib/ngspice
+[ -f "$ngspice_lib/ivlng.vpi" ] || [ -f /usr/local/lib/ngspice/ivlng.vpi ] || { echo "deps: ngspice's Icarus bridge (ivlng.vpi) is missing" >&2; missing=1; }
+[ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/ihp-sg13g2" ] || { echo "deps: PDK_ROOT does not hold ihp-sg13g2" >&2; missing=1; }
+exit $missing
