@@ -5,7 +5,6 @@
 .param vos_forced=0 isense_dc=0
 .include $ROOT/spice/astartrim_analog.spice
 .include $ROOT/benches/whole_channel.cir
-.include $ROOT/benches/saves/channel.inc
 .control
 set num_threads=1
 tran 10n 96u 0 50n
@@ -28,4 +27,7 @@ echo "trim code $&code, ready at $&t_ready s"
 let error_mv = err * 1e3
 print error_mv
 .endc
+* operating point of every MOS at the end of the run (after ready: trimmed, loop closed),
+* from the margin tool's save lines (make saves, -at-end: the co-simulation runs one analysis)
+.include $ROOT/benches/saves/channel.inc
 .end

@@ -5,7 +5,6 @@
 .param vos_forced=0 isense_dc=0
 .include $ROOT/spice/astartrim_analog.spice
 .include $ROOT/benches/whole_channel.cir
-.include $ROOT/benches/saves/startup.inc
 .control
 set num_threads=1
 tran 10n 96u 0 50n
@@ -20,4 +19,7 @@ let idd_ua = -idd * 1e6
 print ready_us
 print idd_ua
 .endc
+* operating point of every MOS at the end of the run (after ready: trimmed, loop closed),
+* from the margin tool's save lines (make saves, -at-end: the co-simulation runs one analysis)
+.include $ROOT/benches/saves/startup.inc
 .end

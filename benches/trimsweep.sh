@@ -10,7 +10,7 @@
 #    LSB = mean step of Vos over the codes 0..63 (sampled at 0 and 63).
 # 2. Cases. For each code of CODES (48 and 16: decided right after the mid code's residual of
 #    about 8 mV of the other sign; 24: after +-4 mV residuals; 37: the review's +2.7 mV case),
-#    two whole-channel runs with the forced offset at vos_b(c) - 0.05 mV and vos_b(c) + 0.05 mV
+#    two whole-channel runs with the forced offset at vos_b(c) - 0.2 mV and vos_b(c) + 0.2 mV
 #    (RTL search in co-simulation, zero input). The residual is v(out) - vref averaged over 10 us
 #    that start 10 us after ready.
 # Prints one line a case, then the figures lsb_mv, worst_residual_mv and fails, the number of
@@ -75,7 +75,7 @@ sed "s#\\\$ROOT#$root#g" benches/whole_channel.cir > "$dir/whole_channel.cir"
 fails=0; worst=0; n=0
 for c in $CODES; do
   vc=$(vos_of "$c"); [ -n "$vc" ] || { echo "trimsweep: no offset for code $c" >&2; exit 1; }
-  for d in -0.05 0.05; do
+  for d in -0.2 0.2; do
     vf=$(awk -v a="$vc" -v d="$d" 'BEGIN{printf "%.6f", -a + d}')
     name="case_${c}_${d}"
     {

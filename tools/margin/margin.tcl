@@ -2,7 +2,7 @@
 # margin.tcl: operating-point margins of every MOS device of the astartrim channel
 # (specification, requirement 2; architecture, Blocks and ports).
 #
-#   tclsh margin.tcl saves -o OUT.inc TOP.sp [LIB.spice ...]
+#   tclsh margin.tcl saves [-at-end] -o OUT.inc TOP.sp [LIB.spice ...]
 #       Walks the netlist hierarchy from the top level of TOP (a deck: its first line is the
 #       title) through every X instance of a subckt defined in TOP, in the files TOP includes,
 #       or in the LIB files, and writes OUT.inc: a .control block that runs `op` and prints
@@ -10,6 +10,10 @@
 #       one `print` a vector so that ngspice writes one `@dev[x] = value` line each, after an
 #       `echo margin_expect DEVICE` line that lets report notice a device printed nothing.
 #       A deck includes OUT.inc after its circuit and before its own .control block.
+#       With -at-end, OUT.inc runs no `op`: the deck includes it after its own .control block,
+#       and the prints read each device at the end of the deck's last analysis. This serves
+#       decks with a d_cosim co-simulation, which cannot run a second analysis (an Icarus
+#       simulation that has run once cannot be reused).
 #
 #   tclsh margin.tcl report LOG [-saturated GLOB ...] [-except GLOB ...]
 #       Reads an ngspice log holding those prints and writes, per device,
@@ -41,7 +45,7 @@ proc margin::fail {msg} {
 }
 
 proc margin::usage {} {
-    puts stderr "usage: tclsh margin.tcl saves -o OUT.inc TOP.sp \[LIB.spice ...\]"
+    puts stderr "usage: tclsh margin.tcl saves \[-at-end\] -o OUT.inc TOP.sp \[LIB.spice ...\]"
     puts stderr "       tclsh margin.tcl report LOG \[-saturated GLOB ...\] \[-except GLOB ...\]"
     exit 2
 }
@@ -222,9 +226,12 @@ proc margin::walk {stvar prefix pairs chain devsvar skippedvar} {
 proc margin::saves {argv} {
     set out ""
     set files {}
+    set atend 0
     for {set i 0} {$i < [llength $argv]} {incr i} {
         set a [lindex $argv $i]
-        if {$a eq "-o"} {
+        if {$a eq "-at-end"} {
+            set atend 1
+        } elseif {$a eq "-o"} {
             incr i
             set out [lindex $argv $i]
         } else {
@@ -251,10 +258,16 @@ proc margin::saves {argv} {
     set body {}
     lappend body "* Operating-point prints written by tools/margin/margin.tcl saves; do not edit."
     lappend body "* Top: [file tail [lindex $files 0]]; [llength $devs] MOS devices ($nn n, $np p)."
-    lappend body "* Include after the circuit, before the deck's own .control block."
-    lappend body ".control"
-    lappend body "set num_threads=1"
-    lappend body "op"
+    if {$atend} {
+        lappend body "* Include after the deck's own .control block: no op here; the prints read each device"
+        lappend body "* at the end of the deck's last analysis (decks with a co-simulation run one analysis)."
+        lappend body ".control"
+    } else {
+        lappend body "* Include after the circuit, before the deck's own .control block."
+        lappend body ".control"
+        lappend body "set num_threads=1"
+        lappend body "op"
+    }
     foreach d $devs {
         lappend body "echo margin_expect $d"
         foreach p $margin::params { lappend body "print @$d\[$p\]" }

@@ -137,6 +137,24 @@ puts $fh [join {n.xq.xn.xm1.nsg13_lv_nmos n.xq.xn.xm2.nsg13_lv_nmos n.xq.xp.xm3.
 close $fh
 test_saves saves_lib_arguments $libtop [file join $work libtop.paths] [file join $here hier_cells.spice]
 
+# -at-end: the same prints and no op (decks with a co-simulation run one analysis).
+proc test_saves_at_end {name top expected} {
+    global work
+    set inc [file join $work $name.inc]
+    lassign [tool saves -at-end -o $inc $top] code out err
+    if {$code != 0} { failed $name "saves -at-end exited $code: [string trim $err]"; return }
+    set got [saves_paths $inc]
+    set want [lines_of $expected]
+    if {$got ne $want} { failed $name "paths differ:\n  got  $got\n  want $want"; return }
+    set body [lines_of $inc]
+    if {"op" in $body} { failed $name "an op line in -at-end output"; return }
+    if {[lindex $body 0] ne ".control" || [lindex $body end] ne ".endc"} {
+        failed $name "not a .control block: [lrange $body 0 2] ... [lindex $body end]"; return
+    }
+    pass $name
+}
+test_saves_at_end saves_at_end_no_op [file join $here hier.sp] [file join $here hier.paths]
+
 test_saves_fails saves_recursive_fails [file join $here recursive.sp]
 test_saves_fails saves_lost_include_fails [file join $here badinclude.sp]
 test_saves_fails saves_no_device_fails [file join $here hier_cells.spice]
