@@ -25,6 +25,9 @@ xa vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q astartrim_analog
 .include $ROOT/benches/saves/gain.inc
 .control
 set num_threads=1
+* the loop's state lives in the const plot: each pass ends with destroy all, which also
+* removes the plot of the save lines' op
+setplot const
 * points: 0 to 5 uA in 0.5 uA steps, then the current that takes out to 0.75 V where that is
 * above 5 uA. State lives in control variables, since each analysis makes a new plot.
 set g_worst = 1e30

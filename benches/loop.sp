@@ -37,6 +37,9 @@ Iinj4 0 out4 dc 0 ac 1
 .include $ROOT/benches/saves/loop.inc
 .control
 set num_threads=1
+* the loop's state lives in the const plot: each pass ends with destroy all, which also
+* removes the plot of the save lines' op
+setplot const
 let k = 0
 while k < 2
   let is = k * 5e-6

@@ -23,6 +23,9 @@ xa vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q astartrim_analog
 .include $ROOT/benches/saves/noise.inc
 .control
 set num_threads=1
+* the loop's state lives in the const plot: each pass ends with destroy all, which also
+* removes the plot of the save lines' op
+setplot const
 let k = 0
 while k < 2
   let is = k * 5e-6
