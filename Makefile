@@ -8,7 +8,7 @@
 #   make saves       benches/saves/BENCH.inc for every deck bench (generated, committed)
 
 SHELL := /bin/bash
-DECKS := gain loop tz noise step channel startup dac latch calsw ota_ol
+DECKS := gain loop tz noise step channel startup dac latch calsw
 # decks with the search in co-simulation: one analysis only, so their prints come at the end
 AT_END := channel startup
 CELLS := spice/ota_core.spice spice/bias.spice spice/calsw.spice spice/latch.spice spice/feedback.spice

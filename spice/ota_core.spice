@@ -3,7 +3,7 @@
 * (D on the inn device's drain, X on the inp device's drain = first-stage output), NMOS
 * common-source second stage with a PMOS current-source load, Miller Cc with nulling Rz
 * from out to X. out rises when inp > inn.
-* A 6-bit binary-weighted trim DAC: 63 PMOS unit current sources (Iu 13.9 nA, gate vbd), each
+* A 6-bit binary-weighted trim DAC: 63 PMOS unit current sources (Iu 14.2 nA, gate vbd), each
 * a separate instance, bit k owning 2^k of them, each unit steered by two PMOS switches
 * into D (bit = 0) or X (bit = 1). Sign chain (architecture, Calibration sequence): a unit
 * sourced into X lets the inp device carry Iu less than the inn device, so steering it from D
@@ -11,61 +11,86 @@
 * 63 - c in D: offset(c) = (31.5 - c) LSB, symmetric about the 31/32 boundary, so the mid code
 * 100000 sits half a step low (-0.25 mV). The cal unit sources one full Iu into D while
 * cal = 1: +Iu/gm1, half a step up (design review R4).
-* Operating point at tt (ota_ol bench, zero input): s 0.75 V, X 0.39 V, D 0.27 V, gm1 54.5 uS.
-* Supply at tt (architecture, Budgets): tail 4.05 + second stage 9.92 + cascode bias 0.125
-* + DAC 63 x 13.9 nA = 0.88 (one more Iu while cal = 1) = 15.0 uA; the switch drivers draw
-* only leakage.
+* Operating point at tt (ota_ol bench, zero input): s 0.75 V, X 0.52 V, D 0.27 V, gm1 53.8 uS.
+* Supply at tt (architecture, Budgets): tail 4.04 + second stage 11.55 + cascode bias 0.125
+* + DAC 63 x 14.2 nA = 0.90 (one more Iu while cal = 1) = 16.6 uA; the switch drivers draw
+* only leakage. With the bias cell (0.64) and iref (0.5): 17.8 uA at tt, 0.8 uA over the
+* architecture's 17.0 uA line and inside the 19 uA row; the extra 1.5 uA is the second stage's.
+* The window for X (the first-stage output, M6's gate): X must stay above the cascode's
+* Vds(bottom) + Vdsat(top), ~0.31 V at ff_hot, and ~0.17 V below s (M1 saturated with low gds),
+* 0.57 V at ss_hot, while M6's current runs from 11.6 uA (out 0.35 V) down to 4 uA (ff_hot,
+* out 0.75 V, Rf 52 kohm takes 7.6 uA; design review R3). M6, M7 and the cascode are sized
+* for that window.
 .subckt ota_core vdd vss inp inn out vbp vbd cal t5 t4 t3 t2 t1 t0
 
 * ---------------- first stage ----------------
 * tail: 8 x the vbp diode (w 4 / l 2, 0.5 uA) = 4 uA; w 32 keeps Vdsat ~ 0.1 V: Vsd - Vdsat
-* = 169 mV at ss_cold with the inputs at 0.35 V (>= 50 mV, architecture, Budgets, headroom);
+* = 170 mV at ss_cold with the inputs at 0.35 V (>= 50 mV, architecture, Budgets, headroom);
 * slew 4 uA / 3 pF = 1.3 V/us >= 1.2
 XMT s vbp vdd vdd sg13_lv_pmos w=32u l=2u ng=8
-* input pair: 2 uA each in weak inversion, w 80 / l 2: gm1 54.5 uS (LSB, noise), gds ~ 0.1 uS
-* (first-stage gain); area 160 um2: sigma(Vth) 0.17 mV a device (offset budget 2.4 mV). Not
-* larger: its gate capacitance adds to the 2 pF source at inn and lowers beta and the phase
-* margin (w 160 / l 4 cost 10 deg at 5 uA). Bulk on vdd: the body effect lifts s by ~0.08 V,
+* input pair: 2 uA each in weak inversion, w 120 / l 3 (W/L 40): gm1 53.8 uS at tt (LSB, noise);
+* l 3 for gds: 0.14 uS at tt, 0.26 uS at ss_hot at out 0.35 V, where X is highest and M1's
+* Vsd - Vdsat only 44 mV; that point bounds the whole-channel gain (l 2: 1.1 dB less at ff_hot).
+* Area 360 um2: sigma(Vth) ~ 0.11 mV a device (offset budget 2.4 mV). Not larger: its gate
+* capacitance adds to the 2 pF source at inn and lowers beta and the phase margin (w 80 / l 2
+* to w 120 / l 3 cost 5 deg at ff_hot, 5 uA). Bulk on vdd: the body effect lifts s by ~0.08 V,
 * room for X above the cascoded load while the tail keeps its ss_cold headroom.
-XM1 x inp s vdd sg13_lv_pmos w=80u l=2u ng=8
-XM2 d inn s vdd sg13_lv_pmos w=80u l=2u ng=8
+XM1 x inp s vdd sg13_lv_pmos w=120u l=3u ng=12
+XM2 d inn s vdd sg13_lv_pmos w=120u l=3u ng=12
 * NMOS mirror load, low-voltage cascode (a plain l 16 mirror gives only 0.25 uS at 2 uA, the
 * halo's drain-induced shift, where the first stage needs <= 0.15 uS at X, design review R3).
-* bottom: w 6 / l 3 at 2.4 uA, weak inversion (gm 41.5 uS, low Vdsat); area 18 um2: sigma(Vth)
-* 0.92 mV x gm3/gm1 0.76 = 0.7 mV a device at the input. With D on its gates the mirror pole is
-* gm3/C_D ~ 41.5 uS / 0.3 pF ~ 22 MHz, 9 x the 2.4 MHz crossover (>= 4 x).
-XM4B md d vss vss sg13_lv_nmos w=6u l=3u ng=1
-XM3B mx d vss vss sg13_lv_nmos w=6u l=3u ng=1
-* cascode: w 16 / l 2 (2 fingers), weak inversion: low Vdsat, so X may fall to ~0.25 V at tt;
+* bottom: w 8 / l 5 at 2.4 uA (W/L 1.6), weak to moderate inversion, gm3 39.5 uS at tt; l 5
+* for low gds (1.3 uS at tt) since g3t g3b / gm3t is the cascode's share of the conductance
+* at X. W/L 1.6 puts Vgs (= D) 38 mV (ff_hot) to 125 mV (tt) above its Vdsat, so XM4B stays
+* saturated beside XM4T, which sits in triode at tt and the hot corners (Vds - Vdsat >= +20 mV
+* at every corner, design review, headroom). Area 40 um2: sigma(Vth) 0.62 mV x gm3/gm1 0.73
+* = 0.45 mV a device at the input. The mirror pole (gm3 over D's gates and the DAC switch
+* drains) is inside the loop runs: PM >= 59.7 deg at every corner.
+XM4B md d vss vss sg13_lv_nmos w=8u l=5u ng=1
+XM3B mx d vss vss sg13_lv_nmos w=8u l=5u ng=1
+* cascode, D side: w 64 / l 1 (8 fingers): D is only 16 mV (ff_hot) to 86 mV (tt) above md,
+* so it is in triode there; wide and short so its drop leaves XM4B saturated (+22 mV at
+* ff_hot). It only sets md: md - mx stays within -8..+13 mV over corners, a systematic offset
+* under 1 LSB that the trim takes.
+XM4T d vcn md vss sg13_lv_nmos w=64u l=1u ng=8
+* cascode, X side: w 32 / l 2 (4 fingers), weak inversion: Vdsat 0.11 V at tt, 0.13 V at
+* ff_hot, about the least the device gives, so X may fall to ~0.31 V (ff_hot, out 0.75 V);
 * l 2 for its gm.ro
-XM4T d vcn md vss sg13_lv_nmos w=16u l=2u ng=2
-XM3T x vcn mx vss sg13_lv_nmos w=16u l=2u ng=2
-* cascode bias vcn (0.35 V at tt): 1/4 of the vbp diode (0.125 uA) into a long NMOS diode whose
-* Vgs exceeds the cascode's by ~0.13 V (the bottoms' Vds) and tracks it over corners (same
-* type, same Vth shift); l 16 sets that 0.13 V
+XM3T x vcn mx vss sg13_lv_nmos w=32u l=2u ng=4
+* cascode bias vcn (0.36 V at tt, 0.31 ff_hot, 0.42 ss_cold): 1/4 of the vbp diode (0.125 uA)
+* into a long NMOS diode whose Vgs exceeds the cascode's by the bottoms' Vds and tracks it over
+* corners (same type, same Vth shift); l 18 sets that Vds to Vdsat + 22..31 mV at every corner
+* (XM3B), no higher, since every mV of it is taken from X's window at ff_hot
 XMCP vcn vbp vdd vdd sg13_lv_pmos w=1u l=2u ng=1
-XMCN vcn vcn vss vss sg13_lv_nmos w=0.5u l=16u ng=1
+XMCN vcn vcn vss vss sg13_lv_nmos w=0.5u l=18u ng=1
 
 * ---------------- second stage ----------------
-* M6: 10 uA; w 4 / l 2, moderate inversion: gm6 103 uS at tt and zero input (p2 = gm6/C_out
-* well above the crossover: phase margin), while its Vgs (X 0.39 V at tt) keeps the cascoded
-* load saturated; Vdsat 0.18 V < out min 0.35 V
-XM6 out x vss vss sg13_lv_nmos w=4u l=2u ng=1
-* M7: load, 20 x the vbp diode = 9.9 uA; sources the full 5 uA into Rf with current to spare
-* (architecture, Budgets, supply); Vdsat ~ 0.12 V: Vsd - Vdsat = 47 mV at out 0.93 V at ss_cold
-XM7 out vbp vdd vdd sg13_lv_pmos w=80u l=2u ng=10
-* Miller Cc ~ 3 pF cap_cmim (44 x 44 um): loop crossover 2.4 MHz at tt (beta ~ 0.75), slew
-* 1.3 V/us. The bottom plate (MINUS, larger substrate capacitance) on out, the low impedance
-* node; the top plate on the Rz side.
+* M6: w 0.7 / l 0.3, short channel: the halo lifts its Vth, so X (= its Vgs) stays in the
+* window at every corner (ff_hot: 0.44 V at 11.6 uA to 0.32 V at 4 uA; ss_hot: 0.57 V at
+* 11.6 uA) with the most gm6 for that Vgs: 106 uS at tt and zero input, 48 uS at ff_hot and
+* out 0.75 V. An l 2 device raised to the same Vgs is in stronger inversion, with ~30 % less
+* gm6 (phase margin at ff_hot, 5 uA) and a wider X swing (second design round, attempts 1
+* and 2). gds ~ 2 uS, well under 1/Rf; Vdsat < 0.2 V < out min 0.35 V. Its mismatch is
+* divided by the first-stage gain.
+XM6 out x vss vss sg13_lv_nmos w=0.7u l=0.3u ng=1
+* M7: load, 23.5 x the vbp diode = 11.5 uA at tt; sources the full 5 uA into Rf with current to
+* spare (architecture, Budgets, supply) and leaves M6 4 uA at ff_hot, 0.75 V (gm6, X; 9.9 uA
+* left it 2.3 uA and 37 dB); Vsd - Vdsat = 47 mV at out 0.93 V at ss_cold
+XM7 out vbp vdd vdd sg13_lv_pmos w=94u l=2u ng=10
+* Miller Cc ~ 3 pF cap_cmim (44 x 44 um): loop crossover 2.07 / 2.45 MHz at 5 / 0 uA at tt
+* (beta ~ 0.75), slew 1.3 V/us. The bottom plate (MINUS, larger substrate capacitance) on out,
+* the low impedance node; the top plate on the Rz side.
 XCC cz out cap_cmim w=44u l=44u
-* Rz: nulling resistor, rhigh w 1 / l 16, ~ 22 kohm at tt (14 kohm at ff_hot, 32 kohm at
-* ss_cold): above 1/gm6 at tt, so the zero sits in the left half plane near the crossover
-* (PM 96 / 77 deg at 0 / 5 uA at tt). Larger Rz helps ff_hot at 5 uA but pushes the ss_cold
-* crossover out (l 20: 14 MHz, PM 56 deg); design review R7. Body to vss.
-XRZ cz x vss rhigh w=1e-6 l=16e-6
+* Rz: nulling resistor, rhigh w 1 / l 20, ~ 27 kohm at tt (~ 17 kohm at ff_hot, ~ 40 kohm at
+* ss_cold): gm6 Rz >= 1 at ff_hot and 5 uA (gm6 ~ 67 uS), the worst case of design review R7,
+* so the zero stays in the left half plane there (PM 61 deg); at ss_cold (gm6 Rz ~ 4.8) the
+* zero lifts the crossover to 9.3 MHz at zero input, PM 59.7 deg, which bounds l (l 16: 55 deg
+* at ff_hot, 5 uA). rhigh moves against 1/gm6 over corners, so l sits between the two. Body to
+* vss.
+XRZ cz x vss rhigh w=1e-6 l=20e-6
 
 * ---------------- trim DAC ----------------
-* Unit: PMOS w 0.5 / l 40 from vbd, 13.9 nA, moderate inversion (gm/Id 11.7): sigma(Iu)/Iu =
+* Unit: PMOS w 0.5 / l 40 from vbd, 14.2 nA, moderate inversion (gm/Id 11.7): sigma(Iu)/Iu =
 * 11.7 x 0.49 mV = 0.6 % (area 20 um2), so the mid-code step has sigma 7.9 x 0.6 % = 0.05 LSB,
 * 0.15 LSB at 3 sigma (architecture, Budgets, trim error: DNL <= 0.25 LSB); gds 0.06 nS, so the
 * 32 units on a node leave ~ 530 Mohm (>= 50 Mohm, design review R3).

@@ -27,3 +27,57 @@ Each entry: what failed, the cause found, the fix made. Newest last.
   instance-like line; removing the skip now fails the test.
 - **Margins bench: the header holds no cells.** SIGNOFF_HEADER carries the models, temperature and
   parameters only. Fix: the command benches include SIGNOFF_NETLIST themselves.
+- **Whole-channel benches: the co-simulation ran once and then refused.** With the margin tool's
+  save lines (an `op`) before the transient, every channel and startup run stopped with "This VVP
+  simulation has already run and can not be reused". Cause: a d_cosim Icarus instance serves one
+  analysis. Fix: `margin.tcl saves -at-end` writes the prints without `op`; the co-simulated decks
+  include them after their own `.control` block, so they read the devices at the end of the run
+  (trimmed, loop closed).
+- **Loop benches stopped after their first point.** With the save lines' `op` before the main
+  block, the loop counter was made in the op's plot, and the first `destroy all` removed it.
+  Fix: the benches `setplot const` before their loops.
+
+## OTA core and trim DAC
+
+- **Plain NMOS mirror load.** Even at L = 16 µm its gds was 0.25 to 1 µS at 2 µA (the halo's
+  drain-induced shift): first stage about 38 dB. Fix: a cascoded load.
+- **Self-cascode load.** It needs X ≥ 0.35 V; at ff_hot X falls and the gain collapsed to 24 dB.
+  Fix: a low-voltage cascode with its own cascode-bias branch.
+- **Input pair 160/4 µm.** Its gate capacitance at inn lowers β: ff_hot phase margin at 5 µA was
+  37°. Fix: a smaller pair (80/2, then 120/3 µm with the final second stage).
+- **Fixed rhigh Rz.** rhigh is 1.44 × typical at ss_cold and 0.65 × at ff_hot, so one length cannot
+  centre both extremes (design review R7). Fix for now: l = 20 µm with the final M6; a Rz that
+  tracks 1/gm6 is still open.
+- **Trim DAC unit current too high.** The first cut gave 16.5 nA (LSB 0.62 mV). Fix: the vbd diode
+  resized (a wider diode lowers Iu).
+- **DAC bench, 54 s a run.** Every `op` fell back to gmin stepping. Fix: `option noopiter
+  gminsteps=0`, 14 s.
+- **dc_gain at ff_hot, out 0.75 V: 36 dB with the first second stage.** Cause: Rf 52 kΩ takes
+  7.6 µA, M6 keeps 2.3 µA and X falls to about 0.23 V, under the cascoded load's floor. Long-L M6
+  (attempt 1) gave 50 to 52 dB and PM 39 to 48°: at the Vgs X needs, a long device is in moderate
+  or strong inversion. Fix (attempt 3): a short-channel M6 (0.7/0.3 µm: the halo raises Vth, a
+  higher Vgs at the same gm), the second stage at 11.5 µA, wider cascode tops: 57.5 dB at ff_hot.
+  See docs/attempts/dc_gain_ff_hot.md.
+- **Halved vbp diode to save supply.** The tail ran 11 % low at ss_hot (narrow-width effect).
+  Fix: the 4 µm diode kept; the vbd branch saves current by length instead.
+- **Mirror bottoms at W/L 2.** xm4b had only +9 mV of saturation margin at ff_hot. Fix: W/L 1.6.
+- **M6 0.6/0.3 µm with the 120/3 µm pair.** ss_hot gain fell to 53.1 dB at out 0.35 V: X too
+  high for M1. Fix: M6 0.7 µm wide.
+
+## Calibration switches and latch
+
+- **Latch offset depended on the last decision.** With the NOR inputs straight on the StrongARM
+  outputs: −1.7 mV systematic and up to 3.4 mV history-dependent offset. Cause: the NOR input on
+  the side that would flip q carries extra Miller capacitance. Fix: two inverters a side between
+  the StrongARM and the NOR latch; offset 0, hysteresis under 0.05 mV.
+- **Latch mismatch σ 5.6 mV (budget 5 mV).** The NMOS cross pair (1/1 µm) gave 5.0 mV of it.
+  Fix: NMOS cross pair 3/3 µm, PMOS cross pair 4/1 µm, inputs 8/1 µm: σ 1.83 mV over 30 samples
+  at tt (a bisection deck outside the project).
+- **Latch transients stalled ("timestep too small" at clkb).** A sharp clock edge kicked the
+  internal nodes to −0.5 V through the reset devices. Fix: smaller clock inverter and reset
+  devices, gear integration. Still seen in 1 of 30 bisection runs with the input within 10 µV of
+  the trip point.
+- **Break before make measured −0.3 ns.** The delay chain (L 1 µm) gave about 1 ns, and the fol
+  edge coupled a 1.6 µA spike into S2, above the bench's "on" threshold. Fix: the delay chain at
+  L 2 µm (3.8 ns); the bench counts "on" above 10 µS with 0.25 V across each switch.
+- **S3 at 8 µm held out only within 3.9 mV at ss_cold (386 Ω).** Fix: 10 µm, 292 Ω, 2.9 mV.
