@@ -7,7 +7,8 @@
 * bottom one just above Vdsat without a separate cascode bias branch. iref forces the only
 * operating point: no start-up circuit.
 * Budget (architecture, Budgets): vbp branch 0.50 uA + vbd branch 0.14 uA = 0.64 uA at tt
-* (ota_ol bench), inside bias <= 1.5 uA, plus iref 0.5 uA.
+* (the OTA characterisation deck ota_ol, in the project's history), inside bias <= 1.5 uA, plus
+* iref 0.5 uA.
 * Headroom (design review): every bottom device has Vds - Vdsat >= +23 mV at every corner
 * (closed loop, zero input, mid code; least at ss_cold), from the tops' width: the wider the
 * top at the same current, the lower its Vgs and the more Vds it leaves the bottom.

@@ -11,7 +11,7 @@
 * 63 - c in D: offset(c) = (31.5 - c) LSB, symmetric about the 31/32 boundary, so the mid code
 * 100000 sits half a step low (-0.25 mV). The cal unit sources one full Iu into D while
 * cal = 1: +Iu/gm1, half a step up (design review R4).
-* Operating point at tt (ota_ol bench, zero input): s 0.75 V, X 0.52 V, D 0.27 V, gm1 53.8 uS.
+* Operating point at tt (the characterisation deck ota_ol, in the project's history; zero input): s 0.75 V, X 0.52 V, D 0.27 V, gm1 53.8 uS.
 * Supply at tt (architecture, Budgets): tail 4.04 + second stage 11.55 + cascode bias 0.125
 * + DAC 63 x 14.2 nA = 0.90 (one more Iu while cal = 1) = 16.6 uA; the switch drivers draw
 * only leakage. With the bias cell (0.64) and iref (0.5): 17.8 uA at tt, 0.8 uA over the
