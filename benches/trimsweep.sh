@@ -71,7 +71,12 @@ lim=$(awk -v l="$lsb" 'BEGIN{printf "%.6f", l/2 + 0.15}')
 echo "trimsweep: Vos(0) $v0 mV, Vos(63) $v63 mV, limit +-$lim mV"
 
 # 2. cases
-sed "s#\\\$ROOT#$root#g" benches/whole_channel.cir > "$dir/whole_channel.cir"
+# ngspice lower-cases the netlist, d_cosim's sim_args too: the search's vvp is copied into the
+# run folder and named by a relative, lower-case path (the runs start in the run folder).
+cp build/rtl/astartrim_sar.vvp "$dir/astartrim_sar.vvp"
+sed -e 's#\$ROOT/build/rtl/astartrim_sar.vvp#./astartrim_sar.vvp#' -e "s#\\\$ROOT#$root#g" \
+  benches/whole_channel.cir > "$dir/whole_channel.cir"
+grep -q 'sim_args=\["./astartrim_sar.vvp"\]' "$dir/whole_channel.cir" || { echo "trimsweep: the vvp path was not rewritten" >&2; exit 1; }
 fails=0; worst=0; n=0
 for c in $CODES; do
   vc=$(vos_of "$c"); [ -n "$vc" ] || { echo "trimsweep: no offset for code $c" >&2; exit 1; }
@@ -112,6 +117,8 @@ DECK
     line=$(grep '^case_result' "$dir/$name.log" | tail -1)
     [ -n "$line" ] || { echo "trimsweep: $name printed no result" >&2; tail -20 "$dir/$name.log" >&2; exit 1; }
     code=$(echo "$line" | awk '{print $3}'); res=$(echo "$line" | awk '{print $5}')
+    num='^-?[0-9]+([.][0-9]*)?([eE][-+]?[0-9]+)?$'
+    [[ "$code" =~ $num && "$res" =~ $num ]] || { echo "trimsweep: $name gave no code or residual ($line)" >&2; tail -20 "$dir/$name.log" >&2; exit 1; }
     bad=$(awk -v r="$res" -v l="$lim" 'BEGIN{print ((r < -l || r > l) ? 1 : 0)}')
     fails=$((fails + bad)); n=$((n + 1))
     worst=$(awk -v r="$res" -v w="$worst" 'BEGIN{a = (r < 0 ? -r : r); print (a > w ? a : w)}')
