@@ -36,6 +36,12 @@ Each entry: what failed, the cause found, the fix made. Newest last.
 - **Loop benches stopped after their first point.** With the save lines' `op` before the main
   block, the loop counter was made in the op's plot, and the first `destroy all` removed it.
   Fix: the benches `setplot const` before their loops.
+- **Trim sweep on a clean clone: every case without a search.** The first CI run on a clone in
+  a temporary folder with capitals in its name gave "Unable to open input file" for the search's
+  vvp: ngspice lower-cases the netlist, the d_cosim sim_args string too, so the absolute path
+  named a folder that does not exist. The bench then parsed an empty result as a residual and
+  counted 8 fails instead of failing. Fix: the vvp is copied into the run folder and named by a
+  relative lower-case path; a case that prints no code or residual fails the bench.
 
 ## OTA core and trim DAC
 
