@@ -39,11 +39,11 @@ devices, rhigh and cap_cmim; the trim search is synthesisable SystemVerilog.
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `signoff run signoff/astartrim.toml`
-(`make`), on the schematic netlists (nothing is drawn yet), at the corner named; the bench is
-the one in signoff/astartrim.toml. That run ended `SIGNOFF FAIL` before its pending row was
-written; with signoff/pending as committed it is `SIGNOFF OPEN`: **not signed off**. What is not
-met or not built is in signoff/pending.
+Every figure below comes from the whole sign-off run, `signoff run signoff/astartrim.toml`
+(`make`, as CI runs it), on the schematic netlists (nothing is drawn yet), at the corner named;
+the bench is the one in signoff/astartrim.toml. Its verdict is `SIGNOFF OPEN`: everything that
+fails is in signoff/pending, and the design is **not signed off**. signoff/pending also lists
+what is not built yet.
 
 | row (specification) | limit | worst | where | bench | status |
 |---|---|---|---|---|---|
@@ -88,8 +88,9 @@ Design targets of the architecture (Budgets) against this run: the DC gain desig
 58 dB is missed by 0.3 to 0.5 dB at ff_hot and ss_hot; the 60° phase-margin target is missed at
 ss_cold (57.3° at 0 µA) and the follower preset's loop has 53.9° at ff_hot; the supply is
 17.77 µA at tt against the 17.0 µA budget line (the second stage runs 11.5 µA instead of 10 µA
-to keep the gain at ff_hot). One channel run takes about 70 s on one core; the whole run took
-22 min 46 s on 8 cores.
+to keep the gain at ff_hot). Run times on this machine's 8 cores, from CI (`bash .ci/run` on a clean
+clone): the whole sign-off run about 16 minutes (its spec check 968 s); a channel run 53 to 93 s,
+median 58 s (one of the 100 runs, ss_hot sample 17, over the architecture's 90 s budget).
 
 
 ## Set-up and use
