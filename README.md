@@ -89,8 +89,9 @@ Design targets of the architecture (Budgets) against this run: the DC gain desig
 ss_cold (57.3° at 0 µA) and the follower preset's loop has 53.9° at ff_hot; the supply is
 17.77 µA at tt against the 17.0 µA budget line (the second stage runs 11.5 µA instead of 10 µA
 to keep the gain at ff_hot). Run times on this machine's 8 cores, from CI (`bash .ci/run` on a clean
-clone): the whole sign-off run about 16 minutes (its spec check 968 s); a channel run 53 to 93 s,
-median 58 s (one of the 100 runs, ss_hot sample 17, over the architecture's 90 s budget).
+clone, verdict SIGNOFF OPEN): 21 min 35 s in all, of which the spec check 1293 s; a channel run
+54 to 87 s, median 62 s, against the architecture's 90 s budget (an earlier CI run saw one run of
+93 s, at ss_hot).
 
 
 ## Set-up and use
