@@ -15,6 +15,7 @@ package require Tcl 8.6
 
 set here [file dirname [file normalize [info script]]]
 set tool [file join [file dirname $here] margin.tcl]
+set cases [file join [file dirname [file dirname [file dirname $here]]] tests cases margin]
 set tclsh [info nameofexecutable]
 set keep [expr {"-keep" in $argv}]
 set npass 0
@@ -123,8 +124,8 @@ proc test_saves_fails {name top args} {
     pass "$name (failed as it must: [string trim [lindex [split $err \n] 0]])"
 }
 
-test_saves saves_hierarchy [file join $here hier.sp] [file join $here hier.paths]
-test_saves saves_syntax [file join $here syntax.sp] [file join $here syntax.paths]
+test_saves saves_hierarchy [file join $cases hier.sp] [file join $cases hier.paths]
+test_saves saves_syntax [file join $cases syntax.sp] [file join $cases syntax.paths]
 
 # Cells given as LIB arguments, not included by the deck.
 set libtop [file join $work libtop.sp]
@@ -135,7 +136,7 @@ set fh [open [file join $work libtop.paths] w]
 puts $fh [join {n.xq.xn.xm1.nsg13_lv_nmos n.xq.xn.xm2.nsg13_lv_nmos n.xq.xp.xm3.nsg13_lv_pmos
     n.xq.xp.xm4.nsg13_lv_pmos n.xq.xm5.nsg13_lv_nmos} "\n"]
 close $fh
-test_saves saves_lib_arguments $libtop [file join $work libtop.paths] [file join $here hier_cells.spice]
+test_saves saves_lib_arguments $libtop [file join $work libtop.paths] [file join $cases hier_cells.spice]
 
 # -at-end: the same prints and no op (decks with a co-simulation run one analysis).
 proc test_saves_at_end {name top expected} {
@@ -153,20 +154,20 @@ proc test_saves_at_end {name top expected} {
     }
     pass $name
 }
-test_saves_at_end saves_at_end_no_op [file join $here hier.sp] [file join $here hier.paths]
+test_saves_at_end saves_at_end_no_op [file join $cases hier.sp] [file join $cases hier.paths]
 
-test_saves_fails saves_recursive_fails [file join $here recursive.sp]
-test_saves_fails saves_lost_include_fails [file join $here badinclude.sp]
-test_saves_fails saves_no_device_fails [file join $here hier_cells.spice]
+test_saves_fails saves_recursive_fails [file join $cases recursive.sp]
+test_saves_fails saves_lost_include_fails [file join $cases badinclude.sp]
+test_saves_fails saves_no_device_fails [file join $cases hier_cells.spice]
 
 # ------------------------------------------------------------------ report, recorded log
 
 # Compare a report with hand.expected; returns "" or the first difference.
 proc check_hand {out} {
-    global here
+    global here cases
     lassign [parse_report $out] devs figs names
     set n 0
-    foreach l [lines_of [file join $here hand.expected]] {
+    foreach l [lines_of [file join $cases hand.expected]] {
         set l [lindex [split $l "#"] 0]
         if {[lindex $l 0] eq "figure"} {
             lassign $l - fig value dev
@@ -191,7 +192,7 @@ proc check_hand {out} {
 }
 
 set globs {-saturated *.xa.* *.xb.* n.xm6.*}
-lassign [tool report [file join $here hand.log] {*}$globs] code out err
+lassign [tool report [file join $cases hand.log] {*}$globs] code out err
 if {$code != 0} {
     failed report_hand_margins "report exited $code: [string trim $err]"
 } elseif {[set why [check_hand $out]] ne ""} {
@@ -206,7 +207,7 @@ if {$figs ne {sat_margin_mv worst_sat_mv worst_vov_mv}} {
     pass report_only_three_figures
 }
 # Without -saturated every device counts: sat_margin_mv is the switch's, as worst_sat_mv.
-lassign [tool report [file join $here hand.log]] code out err
+lassign [tool report [file join $cases hand.log]] code out err
 lassign [parse_report $out] devs figs names
 if {$code != 0 || ![dict exists $figs sat_margin_mv] || ![close_to [dict get $figs sat_margin_mv] -502.90 0.006]
     || [dict get $names sat_margin] ne "n.xs1.nsg13_lv_nmos"} {
@@ -216,7 +217,7 @@ if {$code != 0 || ![dict exists $figs sat_margin_mv] || ![close_to [dict get $fi
 }
 
 # -except leaves the switch out of an otherwise whole set.
-lassign [tool report [file join $here hand.log] -except n.xs1.*] code out err
+lassign [tool report [file join $cases hand.log] -except n.xs1.*] code out err
 lassign [parse_report $out] devs figs names
 if {$code != 0 || ![dict exists $figs sat_margin_mv] || ![close_to [dict get $figs sat_margin_mv] 152.69 0.006]
     || [dict get $names sat_margin] ne "n.xb.xn.xm1.nsg13_lv_nmos"} {
@@ -228,8 +229,8 @@ if {$code != 0 || ![dict exists $figs sat_margin_mv] || ![close_to [dict get $fi
 # ------------------------------------------------------------------ worst device, both orders
 
 proc test_worst {name log vov vovdev sat satdev} {
-    global here
-    lassign [tool report [file join $here $log]] code out err
+    global here cases
+    lassign [tool report [file join $cases $log]] code out err
     if {$code != 0} { failed $name "report exited $code: [string trim $err]"; return }
     lassign [parse_report $out] devs figs names
     foreach {fig key want wantdev} [list worst_vov_mv worst_vov $vov $vovdev worst_sat_mv worst_sat $sat $satdev] {
@@ -253,23 +254,23 @@ proc test_report_fails {name log args} {
     if {[llength [figure_lines $out]]} { failed $name "failed but printed figures: [figure_lines $out]"; return }
     pass "$name (failed as it must: [string trim [lindex [split $err \n] 0]])"
 }
-test_report_fails missing_value_fails [file join $here missing_value.log]
-test_report_fails empty_value_fails [file join $here missing_empty.log]
-test_report_fails missing_vdss_fails [file join $here missing_vdss.log]
-test_report_fails missing_device_fails [file join $here missing_device.log]
-test_report_fails expected_device_absent_fails [file join $here missing_expected.log]
-test_report_fails unparsable_value_fails [file join $here garbled.log]
-test_report_fails table_print_fails [file join $here table.log]
-test_report_fails no_device_fails [file join $here nodevice.log]
+test_report_fails missing_value_fails [file join $cases missing_value.log]
+test_report_fails empty_value_fails [file join $cases missing_empty.log]
+test_report_fails missing_vdss_fails [file join $cases missing_vdss.log]
+test_report_fails missing_device_fails [file join $cases missing_device.log]
+test_report_fails expected_device_absent_fails [file join $cases missing_expected.log]
+test_report_fails unparsable_value_fails [file join $cases garbled.log]
+test_report_fails table_print_fails [file join $cases table.log]
+test_report_fails no_device_fails [file join $cases nodevice.log]
 test_report_fails unreadable_log_fails [file join $work no_such.log]
-test_report_fails glob_matching_nothing_fails [file join $here order_a.log] -saturated *.xnone.*
-test_report_fails except_matching_nothing_fails [file join $here order_a.log] -except *.xnone.*
-test_report_fails globs_leaving_no_device_fails [file join $here order_a.log] -saturated *.xa.* -except *.xa.*
+test_report_fails glob_matching_nothing_fails [file join $cases order_a.log] -saturated *.xnone.*
+test_report_fails except_matching_nothing_fails [file join $cases order_a.log] -except *.xnone.*
+test_report_fails globs_leaving_no_device_fails [file join $cases order_a.log] -saturated *.xa.* -except *.xa.*
 
 # ------------------------------------------------------------------ live: saves, ngspice, report
 
 proc live {} {
-    global env here work globs
+    global env here cases work globs
     set name ngspice_hand_circuit
     if {![info exists env(PDK_ROOT)]} { failed $name "PDK_ROOT is not set"; return }
     set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
@@ -288,7 +289,7 @@ proc live {} {
     puts $fh "* margin tool test: hier.sp at tt, 27 C"
     puts $fh ".lib $lib mos_tt"
     puts $fh ".temp 27"
-    puts $fh ".include [file join $here hier.sp]"
+    puts $fh ".include [file join $cases hier.sp]"
     puts $fh ".include saves.inc"
     puts $fh ".control\nset num_threads=1\necho deck control ran\n.endc\n.end"
     close $fh
@@ -307,7 +308,7 @@ proc live {} {
     if {$code != 0} { failed $name "report exited $code: [string trim $err]"; return }
     lassign [parse_report $out] devs figs names
     # The devices are the expected ones.
-    set want [lines_of [file join $here hier.paths]]
+    set want [lines_of [file join $cases hier.paths]]
     if {[lsort [dict keys $devs]] ne [lsort $want]} { failed $name "devices [dict keys $devs]"; return }
     # Each margin is the difference of the printed values (read here on their own), PMOS values
     # are positive, and the numbers agree with the recorded run within 1 mV.
@@ -331,8 +332,8 @@ proc live {} {
     pass "$name ([dict size $devs] devices, sat_margin_mv = [dict get $figs sat_margin_mv])"
 }
 proc tool_report_recorded {} {
-    global here
-    return [lindex [tool report [file join $here hand.log]] 1]
+    global here cases
+    return [lindex [tool report [file join $cases hand.log]] 1]
 }
 live
 

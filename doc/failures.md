@@ -63,7 +63,7 @@ Each entry: what failed, the cause found, the fix made. Newest last.
   (attempt 1) gave 50 to 52 dB and PM 39 to 48°: at the Vgs X needs, a long device is in moderate
   or strong inversion. Fix (attempt 3): a short-channel M6 (0.7/0.3 µm: the halo raises Vth, a
   higher Vgs at the same gm), the second stage at 11.5 µA, wider cascode tops: 57.5 dB at ff_hot.
-  See docs/attempts/dc_gain_ff_hot.md.
+  See doc/attempts/dc_gain_ff_hot.md.
 - **Halved vbp diode to save supply.** The tail ran 11 % low at ss_hot (narrow-width effect).
   Fix: the 4 µm diode kept; the vbd branch saves current by length instead.
 - **Mirror bottoms at W/L 2.** xm4b had only +9 mV of saturation margin at ff_hot. Fix: W/L 1.6.
