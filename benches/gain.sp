@@ -1,16 +1,15 @@
-* gain: open-loop DC gain of the closed channel (specification, How each row is measured: dc_gain).
-* Closed loop, trim code held at 100000, DC input currents that take the input over 0 to 5 uA and
-* the output over 0.35 to 0.75 V (the input goes past 5 uA where Rf is low). At each point the
-* gain is v(out)/(v(inp) - v(inn)) at 1 Hz, inn being the OTA's own pin (amp_n); the figure is the
-* least gain over all points, in dB.
+* gain: open-loop DC gain of the closed channel over the input and output range
 .include $ROOT/spice/astartrim_analog.spice
 Vdd vdd 0 {vdd}
 Vref vref 0 {vref}
 Iref vdd iref {iref}
-* sense source: ideal current sunk from the summing node, 10 Mohm // 2 pF to the reference
+
+* sense source
 Isense iin vref dc 0 ac 1
 Rs iin vref 10Meg
 Cs iin vref 2p
+
+* closed loop, mid code
 Vcal cal 0 0
 Vfol fol 0 0
 Vrst rst 0 0
@@ -21,15 +20,15 @@ Vt3 t3 0 0
 Vt2 t2 0 0
 Vt1 t1 0 0
 Vt0 t0 0 0
+
 xa vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q astartrim_analog
 .include $ROOT/benches/saves/gain.inc
 .control
 set num_threads=1
-* the loop's state lives in the const plot: each pass ends with destroy all, which also
-* removes the plot of the save lines' op
+* State lives in the const plot and in control variables, since each pass ends with
+* destroy all. The last point is the current that takes out to 0.75 V where Rf is low.
 setplot const
-* points: 0 to 5 uA in 0.5 uA steps, then the current that takes out to 0.75 V where that is
-* above 5 uA. State lives in control variables, since each analysis makes a new plot.
+
 set g_worst = 1e30
 set vo0 = 0
 set vo5 = 0
@@ -58,7 +57,7 @@ while k < 12
     set vo5 = "$vo_s"
   end
   ac lin 1 1 1
-  let gdb = db(mag(v(out) / (v(xa.inp) - v(xa.amp_n))))
+  let gdb = db(mag(v(out) / (v(vref) - v(xa.amp_n))))
   set g_s = "$&gdb"
   echo "gain point: in $is_s A, out $vo_s V, gain $g_s dB"
   if $g_s < $g_worst
