@@ -1,14 +1,15 @@
-* noise: input-referred current noise at 10 kHz (specification, How each row is measured:
-* input_noise). .noise of the closed channel (code 100000), output v(out), input source the sense
-* current, at 0 and 5 uA input; in_pa in pA/rtHz. The default sparse solver (KLU breaks .noise).
+* noise: input-referred current noise at 10 kHz, at 0 and 5 uA
 .include $ROOT/spice/astartrim_analog.spice
 Vdd vdd 0 {vdd}
 Vref vref 0 {vref}
 Iref vdd iref {iref}
-* sense source: ideal current sunk from the summing node, 10 Mohm // 2 pF to the reference
+
+* sense source
 Isense iin vref dc 0 ac 1
 Rs iin vref 10Meg
 Cs iin vref 2p
+
+* closed loop, mid code
 Vcal cal 0 0
 Vfol fol 0 0
 Vrst rst 0 0
@@ -19,12 +20,12 @@ Vt3 t3 0 0
 Vt2 t2 0 0
 Vt1 t1 0 0
 Vt0 t0 0 0
+
 xa vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q astartrim_analog
 .include $ROOT/benches/saves/noise.inc
 .control
 set num_threads=1
-* the loop's state lives in the const plot: each pass ends with destroy all, which also
-* removes the plot of the save lines' op
+* State lives in the const plot, since each pass ends with destroy all.
 setplot const
 let k = 0
 while k < 2

@@ -1,13 +1,4 @@
-* rnoise: does the kit's rhigh make both thermal and 1/f noise in ngspice? (design review R8)
-* The feedback block (Rf 80 kohm rhigh 2 um wide, Cf 8 pF) with out held 0.4 V above the summing
-* node, which sits at vref: 5 uA through Rf at tt, as at full scale. The noise current that Rf
-* sends into the summing node is read through a 0 V source and a 1 V/A transresistance.
-*   rf_kohm             Rf from the operating point
-*   thermal_ratio       noise at 1 MHz over sqrt(4kT/R): 1 when the thermal noise is there (Cf
-*                       shorts nothing here: both ends of the block are held)
-*   flicker_pa_10k      sqrt(noise^2 - 4kT/R) at 10 kHz, in pA/rtHz: Rf's 1/f part at 10 kHz
-*                       (architecture, Budgets, noise: about 0.18 pA/rtHz at 2 um wide)
-*   flicker_ratio_10hz  noise at 10 Hz over sqrt(4kT/R): above 1 when the 1/f noise is there
+* rnoise: thermal and 1/f noise of the rhigh feedback resistor, 5 uA through it
 Vref vref 0 {vref}
 Vout out 0 dc {vref + 0.4} ac 1
 xfb out iin 0 feedback

@@ -1,16 +1,15 @@
-* step: settling to 0.1 % of a 5 uA step (specification, How each row is measured: settling,
-* stretch). Closed loop, code 100000 (the state after ready). A 0 to 5 uA step at 20 us and a
-* 5 to 0 uA step at 60 us (10 ns edges); settle_us is the time from the input edge until v(out)
-* stays within 0.1 % of the output step of its final value (taken at the end of each window).
-* Printed once for each edge.
+* step: settling to 0.1 % of a 5 uA step, both edges
 .include $ROOT/spice/astartrim_analog.spice
 Vdd vdd 0 {vdd}
 Vref vref 0 {vref}
 Iref vdd iref {iref}
-* sense source: ideal current sunk from the summing node, 10 Mohm // 2 pF to the reference
+
+* sense source
 Isense iin vref pwl(0 0 20u 0 20.01u 5u 60u 5u 60.01u 0)
 Rs iin vref 10Meg
 Cs iin vref 2p
+
+* closed loop, mid code
 Vcal cal 0 0
 Vfol fol 0 0
 Vrst rst 0 0
@@ -21,6 +20,7 @@ Vt3 t3 0 0
 Vt2 t2 0 0
 Vt1 t1 0 0
 Vt0 t0 0 0
+
 xa vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q astartrim_analog
 .include $ROOT/benches/saves/step.inc
 .control

@@ -1,14 +1,15 @@
-* tz: transimpedance -3 dB bandwidth (specification, How each row is measured: bandwidth).
-* AC input current, v(out) against frequency; the -3 dB point against the 10 Hz value, at 0,
-* 2.5 and 5 uA input, closed loop, code 100000. Printed once for each input.
+* tz: transimpedance bandwidth at 0, 2.5 and 5 uA
 .include $ROOT/spice/astartrim_analog.spice
 Vdd vdd 0 {vdd}
 Vref vref 0 {vref}
 Iref vdd iref {iref}
-* sense source: ideal current sunk from the summing node, 10 Mohm // 2 pF to the reference
+
+* sense source
 Isense iin vref dc 0 ac 1
 Rs iin vref 10Meg
 Cs iin vref 2p
+
+* closed loop, mid code
 Vcal cal 0 0
 Vfol fol 0 0
 Vrst rst 0 0
@@ -19,12 +20,12 @@ Vt3 t3 0 0
 Vt2 t2 0 0
 Vt1 t1 0 0
 Vt0 t0 0 0
+
 xa vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q astartrim_analog
 .include $ROOT/benches/saves/tz.inc
 .control
 set num_threads=1
-* the loop's state lives in the const plot: each pass ends with destroy all, which also
-* removes the plot of the save lines' op
+* State lives in the const plot, since each pass ends with destroy all.
 setplot const
 let k = 0
 while k < 3

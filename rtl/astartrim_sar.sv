@@ -1,21 +1,4 @@
-// astartrim_sar: the offset-trim search of the astartrim channel.
-//
-// Sequence (architecture, Calibration sequence), 1 MHz clock, cycles counted from the first
-// rising edge after `en` rises:
-//   cycles 1-2   en passes two synchroniser flops; cal = fol = rst = 0.
-//   6 bit slots of 10 cycles, bit 5 first:
-//     slot cycle 0     trial code set; cal = 1, fol = 1 (follower preset balances the integrator)
-//     slot cycle 1     cal = 1, rst = 1 (S4 opens before S2 closes; S3 resets out to vref)
-//     slot cycles 2-8  cal = 1; out integrates the residual
-//     slot cycle 9     cal = 1; lclk high for the clock's high half (latch strobe)
-//     the decision (cmp = 1 keeps the trial bit) is taken at the next rising edge.
-//   final preset, 1 cycle  cal = 1, fol = 1 with the final code.
-//   settle, 8 cycles       cal = 0 (loop closed); then ready = 1, code held until en falls.
-// 71 cycles: ready at the 72nd rising edge after en.
-// en low clears every flop asynchronously: code 100000, cal = fol = rst = lclk = ready = 0.
-// A state out of sequence returns to idle, from which a synchronised en starts a new search.
-// lclk = clk & strobe, where strobe changes only on the falling edge, so lclk has no runt
-// (in gates: the kit's clock-gating cell).
+// Offset-trim search of the astartrim channel, one bit every ten clock cycles.
 `timescale 1ns / 1ps
 
 module astartrim_sar (

@@ -1,12 +1,4 @@
-// RTL bench of the trim search (astartrim_sar), run by Icarus (benches/rtl_sar.sh).
-// A comparator stand-in answers each strobe as the channel would: with trial code c and a
-// residual offset of v steps, the output integrates upward (cmp = 1) when 32 - c + v > 0, so the
-// search must end on c* = clamp(ceil(32 + v) - 1, 0, 63) (architecture, Calibration sequence:
-// a set bit lowers the offset; cmp = 1 keeps the trial bit).
-// Cases: the cycle-by-cycle sequence; the final code for a set of offsets, including ones on and
-// next to code boundaries and beyond both ends; en low mid-search (asynchronous clear); a restart
-// after en falls; a 0.5 us en glitch mid-calibration; a state forced out of sequence.
-// It prints `checks = N` and `failures = N` (the bench's figure) and one line per failed check.
+// RTL bench of the trim search, with a comparator stand-in that answers as the channel would.
 `timescale 1ns / 1ps
 
 module tb_astartrim_sar;
@@ -60,7 +52,7 @@ module tb_astartrim_sar;
     return c[5:0];
   endfunction
 
-  // Outputs after the k-th rising edge counted from en (architecture, Calibration sequence).
+  // Outputs after the k-th rising edge counted from en.
   task automatic check_cycle(input integer k);
     integer s, cy;
     logic ecal, efol, erst, erdy;
