@@ -1,0 +1,173 @@
+# astartrim: design notes
+
+These notes hold the reasoning behind the netlists' sizes, the operating point and the budgets.
+The netlists carry only short reasons beside the devices. Figures name the run that made them.
+`signoff sim signoff/astartrim.toml BENCH --corner C` repeats any single bench run named here.
+
+## The channel
+
+A sense mirror sinks 0 to 5 µA from the summing node `iin`. The OTA holds `iin` at vref
+(0.35 V) through Rf, so `out` = vref + I·Rf, 0.35 to 0.75 V with Rf = 80 kΩ at tt. Cf (8 pF)
+across Rf sets the transimpedance pole, 249 kHz at tt and 155 kHz at ss_cold, where rhigh is
+about 116 kΩ and cmim 8.8 pF.
+
+At enable the search opens the loop (S1 off, S5 ties `iin` to vref), trims the OTA's input
+offset with a 6-bit current DAC, closes the loop and raises `ready` 71 µs after `en`.
+
+| block | file | what it holds |
+|---|---|---|
+| OTA core and trim DAC | spice/ota_core.spice | Miller OTA, 63 DAC units and the cal unit, switch drivers. The drawn core. |
+| bias | spice/bias.spice | self-cascoded NMOS mirror from iref, vbp and vbd diodes, vbd start-up boost |
+| calibration switches | spice/calsw.spice | S1 to S5 and their gate logic |
+| latch | spice/latch.spice | PMOS StrongARM and NOR set-reset latch |
+| feedback | spice/feedback.spice | Rf (rhigh) and Cf (cmim) |
+| analog top | spice/astartrim_analog.spice | the blocks and their wiring, no source |
+| trim search | rtl/astartrim_sar.sv | synthesisable SystemVerilog |
+
+## OTA core
+
+Operating point at tt, zero input, mid code (op of the gain bench's circuit): s 0.75 V,
+X 0.52 V, D 0.27 V, mx 0.17 V, md 0.18 V, gm1 53.8 µS, gm6 106 µS at 11.5 µA.
+
+| group | devices | why |
+|---|---|---|
+| tail | XMT w 32 / l 2, 8 fingers, 4 µA | 8 × the vbp diode. Vsd − Vdsat 170 mV at ss_cold with the inputs at 0.35 V. Slew 4 µA / 3 pF = 1.3 V/µs. |
+| input pair | XM1, XM2 w 120 / l 3, 2 µA each | Weak inversion, gm1 53.8 µS (sets the DAC step and the noise). l 3 for gds (0.14 µS at tt, 0.26 µS at ss_hot where X is highest). Area 360 µm², σ(Vth) about 0.11 mV a device. Not larger, since its gate capacitance lowers β. Bulk on vdd lifts s by about 80 mV, which gives X room above the cascoded load. |
+| mirror bottoms | XM3B, XM4B w 8 / l 5 at 2.4 µA | Weak to moderate inversion, gm3 39.5 µS, l 5 for low gds. W/L 1.6 keeps D 38 to 125 mV above Vdsat, so XM4B stays saturated under XM4T. |
+| cascode, D side | XM4T w 64 / l 1 | In triode at tt and the hot corners. Wide and short, so its drop leaves XM4B saturated. It only sets md. md − mx stays within −8 to +13 mV, a systematic offset under 1 LSB that the trim removes. |
+| cascode, X side | XM3T w 32 / l 2 | Weak inversion, Vdsat 0.11 V at tt, 0.13 V at ff_hot. X may fall to about 0.31 V. |
+| cascode bias | XMCP (0.125 µA), XMCN w 0.5 / l 18 | vcn 0.36 V at tt. The long diode's Vgs exceeds the cascode's by the bottoms' Vds and tracks it over corners. l 18 puts the bottoms at Vdsat + 22 to 31 mV. |
+| second stage | XM6 w 0.7 / l 0.3, XM7 w 94 / l 2 at 11.5 µA | Short M6, whose halo Vth keeps X inside its window at every corner with the most gm6 for that Vgs (106 µS at tt, 48 µS at ff_hot and 0.75 V). XM7 sources the full 5 µA into Rf and leaves M6 4 µA at ff_hot, 0.75 V (Rf 52 kΩ takes 7.6 µA). |
+| compensation | Cc 3 pF cmim 44 × 44 µm, Rz rhigh w 1 / l 20 | See the next section. |
+
+The window for X: X must stay above the cascode's Vds(bottom) + Vdsat(top), about 0.31 V at
+ff_hot, and about 0.17 V below s, 0.57 V at ss_hot. M6's current runs from 11.6 µA at
+out 0.35 V down to 4 µA at ff_hot and 0.75 V. M6, M7 and the cascode are sized for that window.
+
+### Compensation and the loop-gain shelf
+
+The loop gain above the Miller zero flattens at β·gm1·(Rz − 1/gm6). Where that shelf is above
+0 dB, the crossover moves out to where parasitic poles set the phase. The shelf stays below 0 dB
+while Rz < 1/gm6 + 1/(β·gm1), and the zero stays in the left half plane while Rz > 1/gm6.
+From op runs of the closed channel (schematic, zero and 5 µA):
+
+| corner | gm6 at 0 / 5 µA | gm1 | window for Rz | rhigh l 20 |
+|---|---|---|---|---|
+| tt | 106 / 74 µS | 54 µS | 13.5 to 34 kΩ | 27 kΩ |
+| ss_cold | 119 / 80 µS | 65 µS | 12.5 to 29 kΩ | 40 kΩ |
+| ff_hot | 95 / 67 µS | 48 µS | 15 to 38 kΩ | 17 kΩ |
+
+A resistor near 20 kΩ at every corner fits every window. rhigh moves by 2.2 between ss_cold and
+ff_hot, so a fixed rhigh cannot: l 14 removes the shelf at ss_cold but leaves ff_hot at 5 µA with
+a right-half-plane zero and 54.8° of margin. A triode NMOS that holds its overdrive fits the
+windows, but its gate must sit a threshold and an overdrive above X, which is 0.6 V at ss_cold:
+1.14 V for 20 kΩ at W/L 1 against a 1.08 V supply. The attempts are in
+doc/attempts/phase_margin_shelf.md.
+
+We keep rhigh l 20 and take the DAC's switch drains off X and D instead. A set bit now steers its
+unit from md into mx, the cascode sources. At DC this is the same as steering from D into X (the
+cascode passes the current), and the DAC's output resistance is multiplied by the cascode's gain.
+X carries only M1's and XM3T's drains, Rz and M6's gate.
+
+Loop runs with estimated wire loads added to a copy of ota_core (x 30 fF, d 30 fF, mx 80 fF,
+md 80 fF, out 50 fF, s 20 fF, cz 10 fF, vbd 100 fF, vbp 50 fF), `loop` bench, each corner:
+
+| corner | PM at 0 / 5 µA | crossover at 0 µA | follower preset PM |
+|---|---|---|---|
+| tt | 96.9 / 84.1° | 2.46 MHz | 71.2° |
+| ss_cold | 62.4 / 84.7° | 9.10 MHz (shelf) | 85.1° |
+| ss_hot | 96.8 / 83.9° | 1.81 MHz | 72.8° |
+| ff_cold | 93.4 / 81.0° | 3.43 MHz | 67.5° |
+| ff_hot | 72.3 / 60.2° | 1.75 MHz | 54.0° |
+
+With the switch drains still on X and D the same wire loads gave 52.7° at ss_cold. The shelf at
+ss_cold remains. Its margin no longer rests on a few tens of fF at X, but the drawn core's
+extraction decides it, in the phase_margin row.
+
+## Trim DAC
+
+| item | value | why |
+|---|---|---|
+| unit | PMOS w 0.5 / l 40 from vbd, 14.2 nA | Moderate inversion, gm/Id 11.7. σ(Iu)/Iu = 0.6 % (area 20 µm²), so the mid-code step has σ 0.05 LSB. gds 0.06 nS. |
+| step | LSB = 2·Iu/gm1 = 0.52 mV at tt (`dac`, tt) | The vbd diode (w 6.3 / l 40, 12.6 units) is set from the dac bench. |
+| switches | PMOS w 1 / l 0.13, gate 0 V on, vdd off | Minimum size. Bit k set turns on the switch into mx. |
+| cal unit | one full unit into md while cal = 1 | Half a step up, so the kept code rounds to the nearest. |
+
+Code c puts c units into mx and 63 − c into md: offset(c) = (31.5 − c) LSB, symmetric about the
+31/32 boundary. Units are separate instances, each with its own mismatch draw.
+
+## Calibration switches
+
+| switch | nodes | on when | size | why |
+|---|---|---|---|---|
+| S1 | iin, amp_n | cal = 0 | NMOS 2 / 0.13, PMOS 1 / 0.13 | In series with the OTA's inverting input. 1.5 kΩ at 0.35 V, under 5 kΩ for noise. |
+| S2 | amp_n, vref | cal = 1, fol = 0 | 0.5 / 0.13 each | Holds amp_n, carries no current. Small for little capacitance on amp_n. |
+| S3 | out, vref | rst = 1 | NMOS 10 / 0.13, PMOS 2 / 0.13 | Holds out within 5 mV of vref while the second stage pushes up to 10 µA. 310 Ω at ss_cold (8 µm gave 386 Ω). Its 10 fC on opening is the one injection that lands on a decision, a few µV at the input. |
+| S4 | out, amp_n | fol = 1 | 1 / 0.13 each | Follower preset. A pole in the GHz with amp_n's 0.1 pF. |
+| S5 | iin, vref | cal = 1 | NMOS 2 / 0.13, PMOS 1 / 0.13 | Takes the sense current (up to 10 µA) to vref during calibration, so no input can pull iin below ground and leak into amp_n. |
+
+S4 and S2 break before make both ways. Each enable is a NOR that waits for the other's copy,
+delayed by three l 2 inverters (about 1 ns a stage) taken after the PMOS gate driver. Off-state
+leakage into amp_n is pA class, against 12.5 nA for 1 mV.
+
+## Latch
+
+A PMOS StrongARM (inputs at 0.35 V) rests its outputs low while clk = 0, so a NOR set-reset latch
+holds q between strobes. q = 1 when out > vref. Decision in about 11 ns at tt for 1 mV.
+
+| group | size | why |
+|---|---|---|
+| input pair | w 8 / l 1, bodies on tail | 8 µm², 1.1 mV σ for the pair (delvto 2.2 mV·µm) |
+| PMOS cross pair | w 4 / l 1 | 1.1 mV at the input, divided by the pair's gain |
+| NMOS cross pair | w 3 / l 3 | It engages while the pair's signal is small, so its mismatch reaches the input nearly whole. 9 µm², 1.8 mV. |
+| tail | w 1 / l 0.5 | Limits the pair's current, so the pair works near weak inversion with high gm/Id |
+| reset devices | w 0.3 / l 0.13 | Near minimum, little charge into xa and xb as clk rises |
+| output buffers | minimum | Driven directly, the NOR inputs loaded om and op with state-dependent capacitance, up to 3.4 mV of offset |
+
+No static current in either phase. Offset σ 1.8 mV at tt in the first cut's mismatch run,
+against a 5 mV budget.
+
+## Feedback network
+
+Rf is rhigh 2 µm wide, l 112.8 µm: 80.0 kΩ at tt with its heads. At 0.5 µm wide its 1/f noise
+would be about 0.7 pA/√Hz at 10 kHz and 5 µA. At 2 µm it is about 0.18. Cf is two 4.0 pF cmim
+plates, 51.6 µm square, top plate on iin so that the bottom plate's substrate capacitance loads
+out, which the OTA drives.
+
+## Wire loads
+
+Blocks not yet drawn carry estimated wire capacitance to vss on the nets that run between
+devices, as plain capacitors with the estimate beside each. ota_core carries none in its
+netlist, since its layout key replaces the schematic with the extraction and an ideal capacitor
+would fail LVS.
+
+## Supply at tt
+
+| part | µA |
+|---|---|
+| iref | 0.50 |
+| bias branches | 0.64 |
+| tail | 4.04 |
+| second stage | 11.55 |
+| cascode bias | 0.13 |
+| DAC, 63 units (one more while cal = 1) | 0.90 |
+| total | 17.8 |
+
+The second stage runs 1.5 µA over the 10 µA budget line to keep gain at ff_hot.
+
+## Trim search
+
+Cycles count from the first rising edge after `en` is synchronised.
+
+| cycles | cal | fol | rst | what happens |
+|---|---|---|---|---|
+| 2 | 0 | 0 | 0 | en through two flops |
+| per bit, cycle 0 | 1 | 1 | 0 | trial code, follower preset balances the integrator |
+| cycle 1 | 1 | 0 | 1 | S3 resets out to vref |
+| cycles 2 to 8 | 1 | 0 | 0 | out integrates the residual for 7 µs |
+| cycle 9 | 1 | 0 | 0 | strobe for the clock's high half, decision at the next edge |
+| final, 1 | 1 | 1 | 0 | final code, follower preset |
+| final, 8 | 0 | 0 | 0 | loop closed, then ready |
+
+en low clears every flop asynchronously (code 100000). A state out of sequence returns to idle.
+lclk = clk & strobe with the strobe changed on the falling edge, so lclk has no runt.
