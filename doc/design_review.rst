@@ -1,0 +1,97 @@
+Design review findings
+======================
+
+The design review of the plan raised R1 to R8, and the review of the first cut R9 to R12. Each
+row gives the failing case, its severity, the fix or the reason for none, and the test or run
+that covers it. Bench names are those of the sign-off configuration; a row name is a row of
+signoff/astartrim.toml or of its locked limits. ``signoff sim signoff/astartrim.toml BENCH
+--corner tt`` runs one bench at one corner. Figures are in the README's results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - R1
+     - The output reset left the Miller integrator charged, so each decision copied the last.
+     - serious
+     - Each bit slot starts with a follower preset (S4, S2 open), then the S3 reset.
+     - ``trimsweep``: forced offsets 0.2 mV either side of the boundaries of codes 48, 16, 24
+       and 37, each after a large opposite residual, and 7 mV either way, from the ramped
+       start. Row trim_sweep at tt. ss_cold and ff_hot by ``make trimsweep-corners``, recorded
+       in doc/trimsweep.md.
+   * - R2
+     - A NAND latch given the StrongARM's resting 0,0 forced q = 1; a rising-edge strobe left a
+       runt.
+     - serious
+     - NOR set-reset latch; strobe changed on the falling edge.
+     - ``latch`` (row latch_decisions at tt); ``rtl`` (row rtl_failures); ``latch_offset``
+       mismatch rows at tt, ss_cold and ff_hot.
+   * - R3
+     - The DC-gain budget added up to 53 dB at ff_hot, 0.75 V.
+     - serious
+     - First stage of 50 dB or more at ff_hot with the DAC's conductance; DAC now behind the
+       cascodes.
+     - ``gain`` at every corner (row dc_gain), on the extracted core; ``core`` in the core's own
+       configuration (row core_dc_gain).
+   * - R4
+     - The half-step cal unit was a quarter step.
+     - serious
+     - One full unit into the diode side during calibration.
+     - ``dac`` (rows dac_lsb, dac_span, dac_dnl, dac_monotonic, dac_cal_shift at tt; mismatch
+       rows at tt, ss_cold and ff_hot).
+   * - R5
+     - A sense current during calibration wrote a false offset into the trim.
+     - serious
+     - S5 ties iin to vref while cal = 1.
+     - ``channelcases`` with 5, 10 and -2 µA held through calibration (row input_during_cal,
+       tt, ss_cold, ff_hot).
+   * - R6
+     - The search had no defined start.
+     - serious
+     - en low clears every flop; a state out of sequence returns to idle.
+     - ``rtl`` (row rtl_failures); ``channelcases`` with en rising with vdd and a 0.5 µs en
+       glitch (rows enable_cases_error and enable_cases_ready, tt, ss_cold, ff_hot).
+   * - R7
+     - The phase-margin budget left out Rz's spread and the mirror pole.
+     - serious
+     - Rz set between the ss_cold and ff_hot extremes; mirror pole inside the loop runs.
+     - ``loop`` at 0 and 5 µA at every corner (rows phase_margin and follower_phase_margin).
+   * - R8
+     - The noise budget left out Rf's flicker noise.
+     - serious
+     - Rf 2 µm wide.
+     - ``noise`` (row input_noise); ``rnoise`` (rows rhigh_thermal_noise and
+       rhigh_flicker_noise).
+   * - R9
+     - The phase margin sat on a loop-gain shelf at ss_cold (57.3° with no wiring, 52.8° with
+       50 fF at X).
+     - serious
+     - DAC switch drains moved from X and D to the cascode sources. The shelf itself remains at
+       ss_cold: no fixed rhigh fits both ss_cold and ff_hot, and a triode Rz lacks gate
+       headroom at 1.08 V (doc/attempts/phase_margin_shelf.md).
+     - ``loop`` with estimated wire loads at every corner (design run, doc/design.md,
+       Compensation); ``loop`` on the extracted core (row phase_margin).
+   * - R10
+     - The whole-channel benches started from a DC solution, so the slow vbd settling was
+       hidden.
+     - serious
+     - Start-up boost on the vbd branch of the bias; every whole-channel bench starts from vdd,
+       vref and iref ramped from zero.
+     - ``biasstart`` (unit current error at the bit-4 and bit-3 strobes); ``startup``,
+       ``channel``, ``channelcases`` and ``trimsweep`` from the ramp.
+   * - R11
+     - The analog top held two bench sources between its blocks.
+     - moderate
+     - Both removed; ``loop`` and ``trimsweep`` build their own tops.
+     - The analog top holds no source (read, and the before-stop hook's check).
+   * - R12
+     - The schematics carried no wire loads.
+     - moderate
+     - Estimated wire capacitance on each undrawn block's nets; ota_core is drawn and
+       extracted instead.
+     - Every row on the extracted core and the blocks' wire-loaded schematics.
