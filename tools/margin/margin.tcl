@@ -1,31 +1,8 @@
 #!/usr/bin/env tclsh
-# margin.tcl: operating-point margins of every MOS device of the astartrim channel
-# (specification, requirement 2; architecture, Blocks and ports).
+# Operating-point margins of every MOS device: save lines for a deck, and a report from its log.
 #
-#   tclsh margin.tcl saves [-at-end] -o OUT.inc TOP.sp [LIB.spice ...]
-#       Walks the netlist hierarchy from the top level of TOP (a deck: its first line is the
-#       title) through every X instance of a subckt defined in TOP, in the files TOP includes,
-#       or in the LIB files, and writes OUT.inc: a .control block that runs `op` and prints
-#       Vgs, Vth, Vds and Vdsat of each sg13_lv_nmos / sg13_lv_pmos (and sg13_hv_*) instance,
-#       one `print` a vector so that ngspice writes one `@dev[x] = value` line each, after an
-#       `echo margin_expect DEVICE` line that lets report notice a device printed nothing.
-#       A deck includes OUT.inc after its circuit and before its own .control block.
-#       With -at-end, OUT.inc runs no `op`: the deck includes it after its own .control block,
-#       and the prints read each device at the end of the deck's last analysis. This serves
-#       decks with a d_cosim co-simulation, which cannot run a second analysis (an Icarus
-#       simulation that has run once cannot be reused).
-#
+#   tclsh margin.tcl saves [-at-end] [-schematic FILE ...] -o OUT.inc TOP.sp [LIB.spice ...]
 #   tclsh margin.tcl report LOG [-saturated GLOB ...] [-except GLOB ...]
-#       Reads an ngspice log holding those prints and writes, per device,
-#           margin <device> type=<n|p> vov_mv=<Vgs-Vth> sat_mv=<Vds-Vdsat>
-#       then the figures worst_vov_mv, worst_sat_mv (lowest over all devices) and
-#       sat_margin_mv (lowest Vds-Vdsat over the devices matching a -saturated glob, all
-#       devices without one) and not matching an -except glob (switches inside a saturated
-#       block). Globs match the device path (n.xdut.xota.xm1.nsg13_lv_nmos), case-insensitively;
-#       a glob that matches no device is an error (a renamed instance must not pass unseen).
-#       PSP prints the PMOS values as positive source-referred magnitudes, so no sign is
-#       flipped. Exits 1, naming the reason, on a missing or unparsable value, a device lacking
-#       one of the four values, no device, or an unreadable log.
 #
 # Figures are `name = number` lines; every other line avoids that form so that signoff
 # does not take it as a figure.
@@ -45,7 +22,7 @@ proc margin::fail {msg} {
 }
 
 proc margin::usage {} {
-    puts stderr "usage: tclsh margin.tcl saves \[-at-end\] -o OUT.inc TOP.sp \[LIB.spice ...\]"
+    puts stderr "usage: tclsh margin.tcl saves \[-at-end\] \[-schematic FILE ...\] -o OUT.inc TOP.sp \[LIB.spice ...\]"
     puts stderr "       tclsh margin.tcl report LOG \[-saturated GLOB ...\] \[-except GLOB ...\]"
     exit 2
 }
@@ -175,6 +152,12 @@ proc margin::read_netlist {path isdeck stvar {depth 0}} {
                     puts stderr "margin: note: subckt $name defined again in $path:$lineno; the later one counts"
                 }
                 set st(sub,$name) {}
+                set st(mos,$name) {}
+                set st(ports,$name) {}
+                foreach t [lrange $toks 2 end] {
+                    if {[string first "=" $t] >= 0 || [string tolower $t] eq "params:"} break
+                    lappend st(ports,$name) [string tolower $t]
+                }
                 lappend stack $name
             }
             .ends {
@@ -196,6 +179,7 @@ proc margin::read_netlist {path isdeck stvar {depth 0}} {
                 set pair [list $key $sub]
                 if {[llength $stack]} {
                     lappend st(sub,[lindex $stack end]) $pair
+                    record_device st [lindex $stack end] $key $sub $toks
                 } else {
                     lappend st(top) $pair
                 }
@@ -206,6 +190,78 @@ proc margin::read_netlist {path isdeck stvar {depth 0}} {
     if {[llength $stack]} { error "$path: .subckt [lindex $stack end] has no .ends" }
 }
 
+# A SPICE number with its scale suffix, or "" when it is not one.
+proc margin::number {text} {
+    set text [string tolower [string trim $text "'\"\{\}"]]
+    if {![regexp {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*$} $text -> num suf]} { return "" }
+    set scale [dict create "" 1 t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15]
+    return [expr {$num * [dict get $scale $suf]}]
+}
+
+# Keep a kit MOS instance of subckt PARENT with its nets, length and origin: Magic's
+# extraction writes pre_layout=0 on every device it draws out of a layout.
+proc margin::record_device {stvar parent inst sub toks} {
+    upvar 1 $stvar st
+    variable kitmos
+    if {![dict exists $kitmos $sub]} return
+    set nets {}
+    set l ""
+    set extracted 0
+    foreach t [lrange $toks 1 end] {
+        if {[string first "=" $t] < 0} { lappend nets [string tolower $t]; continue }
+        lassign [split $t "="] k v
+        switch -- [string tolower $k] {
+            l { set l [number $v] }
+            pre_layout { if {[string trim $v] eq "0"} { set extracted 1 } }
+        }
+    }
+    if {[llength $nets] != 5} { error "MOS instance $inst of $parent has [llength $nets] nodes and model, not 4 and a model" }
+    lappend st(mos,$parent) [list $inst $sub {*}[lrange $nets 0 3] $l $extracted]
+}
+
+# Schematic names of each extracted device of subckt NAME, from the schematic's subckt of the
+# same name: the same model, length, gate, bulk and drain-source pair. A net that the
+# extraction names as the schematic does must be that net; an unnamed one may stand for any
+# net that the extraction does not name (the units of a bit are interchangeable, so LVS cannot
+# name their nets). Returns {inst names} pairs: names is one instance, a class of them, or
+# dummy for a shorted device that the schematic lacks. Fails on a device that matches nothing.
+proc margin::map_extracted {stvar schvar name} {
+    upvar 1 $stvar st $schvar sch
+    set schnets {}
+    foreach d $sch(mos,$name) { foreach n [lrange $d 2 5] { dict set schnets $n 1 } }
+    foreach n $sch(ports,$name) { dict set schnets $n 1 }
+    set named {}
+    foreach d $st(mos,$name) { foreach n [lrange $d 2 5] { if {[dict exists $schnets $n]} { dict set named $n 1 } } }
+    set out {}
+    foreach d $st(mos,$name) {
+        lassign $d inst sub dn gn sn bn l
+        set cands {}
+        foreach c $sch(mos,$name) {
+            lassign $c cinst csub cd cg cs cb cl
+            if {$csub ne $sub} continue
+            if {$l eq "" || $cl eq "" || abs($l - $cl) > 1e-3 * $cl} continue
+            if {![net_fits $gn $cg $schnets $named] || ![net_fits $bn $cb $schnets $named]} continue
+            if {([net_fits $dn $cd $schnets $named] && [net_fits $sn $cs $schnets $named]) ||
+                ([net_fits $dn $cs $schnets $named] && [net_fits $sn $cd $schnets $named])} {
+                lappend cands $cinst
+            }
+        }
+        if {[llength $cands]} {
+            lappend out [list $inst $cands]
+        } elseif {$dn eq $sn} {
+            lappend out [list $inst dummy]
+        } else {
+            error "extracted device $inst of $name ($sub d=$dn g=$gn s=$sn b=$bn) matches no device of the schematic"
+        }
+    }
+    return $out
+}
+
+proc margin::net_fits {ext sch schnets named} {
+    if {[dict exists $schnets $ext]} { return [expr {$ext eq $sch}] }
+    return [expr {![dict exists $named $sch]}]
+}
+
 # Device paths below one instance list, depth first in netlist order.
 proc margin::walk {stvar prefix pairs chain devsvar skippedvar} {
     upvar 1 $stvar st $devsvar devs $skippedvar skipped
@@ -213,7 +269,17 @@ proc margin::walk {stvar prefix pairs chain devsvar skippedvar} {
     foreach pair $pairs {
         lassign $pair inst sub
         if {[dict exists $kitmos $sub]} {
-            lappend devs "n.$prefix$inst.n$sub"
+            set from schematic
+            set as {}
+            set parent [lindex $chain end]
+            if {$parent ne "" && [info exists st(map,$parent)]} {
+                set from extracted
+                if {[dict exists $st(map,$parent) $inst]} { set as [dict get $st(map,$parent) $inst] }
+            } elseif {$parent ne "" && [lsearch -index 0 -exact $st(mos,$parent) $inst] >= 0 &&
+                      [lindex [lsearch -index 0 -inline -exact $st(mos,$parent) $inst] end]} {
+                set from extracted
+            }
+            lappend devs [list "n.$prefix$inst.n$sub" $from $as]
         } elseif {[info exists st(sub,$sub)]} {
             if {$sub in $chain} { error "subckt $sub instantiates itself ([join $chain { > }] > $sub)" }
             walk st "$prefix$inst." $st(sub,$sub) [concat $chain $sub] devs skipped
@@ -227,10 +293,14 @@ proc margin::saves {argv} {
     set out ""
     set files {}
     set atend 0
+    set schfiles {}
     for {set i 0} {$i < [llength $argv]} {incr i} {
         set a [lindex $argv $i]
         if {$a eq "-at-end"} {
             set atend 1
+        } elseif {$a eq "-schematic"} {
+            incr i
+            lappend schfiles [lindex $argv $i]
         } elseif {$a eq "-o"} {
             incr i
             set out [lindex $argv $i]
@@ -243,6 +313,18 @@ proc margin::saves {argv} {
     if {[catch {
         read_netlist [lindex $files 0] 1 st
         foreach lib [lrange $files 1 end] { read_netlist $lib 0 st }
+        array set sch [list top {} files {} skip ""]
+        foreach f $schfiles { read_netlist $f 0 sch }
+        foreach key [array names st mos,*] {
+            set name [string range $key 4 end]
+            if {![llength [lsearch -all -index end $st($key) 1]]} continue
+            if {![info exists sch(mos,$name)]} {
+                if {[llength $schfiles]} { error "subckt $name is extracted, and no -schematic file defines it" }
+                continue
+            }
+            set st(map,$name) {}
+            foreach pair [map_extracted st sch $name] { dict set st(map,$name) {*}$pair }
+        }
         set devs {}
         set skipped {}
         walk st "" $st(top) {} devs skipped
@@ -250,14 +332,19 @@ proc margin::saves {argv} {
         fail $msg
     }
     if {![llength $devs]} { fail "no MOS device found below the top level of [lindex $files 0]" }
-    set dup [lsort [dict keys [dict filter [lcount $devs] script {k v} {expr {$v > 1}}]]]
+    set paths {}
+    foreach d $devs { lappend paths [lindex $d 0] }
+    set dup [lsort [dict keys [dict filter [lcount $paths] script {k v} {expr {$v > 1}}]]]
     if {[llength $dup]} { fail "device path repeated: [join $dup {, }]" }
 
-    set nn 0; set np 0
-    foreach d $devs { if {[string match *pmos $d]} { incr np } else { incr nn } }
+    set nn 0; set np 0; set nx 0
+    foreach d $devs {
+        if {[string match *pmos [lindex $d 0]]} { incr np } else { incr nn }
+        if {[lindex $d 1] eq "extracted"} { incr nx }
+    }
     set body {}
     lappend body "* Operating-point prints written by tools/margin/margin.tcl saves; do not edit."
-    lappend body "* Top: [file tail [lindex $files 0]]; [llength $devs] MOS devices ($nn n, $np p)."
+    lappend body "* Top: [file tail [lindex $files 0]]; [llength $devs] MOS devices ($nn n, $np p), $nx from an extraction."
     if {$atend} {
         lappend body "* Include after the deck's own .control block: no op here; the prints read each device"
         lappend body "* at the end of the deck's last analysis (decks with a co-simulation run one analysis)."
@@ -269,8 +356,11 @@ proc margin::saves {argv} {
         lappend body "op"
     }
     foreach d $devs {
-        lappend body "echo margin_expect $d"
-        foreach p $margin::params { lappend body "print @$d\[$p\]" }
+        lassign $d path from as
+        set line "echo margin_expect $path $from"
+        if {[llength $as]} { append line " as=[join $as ,]" }
+        lappend body $line
+        foreach p $margin::params { lappend body "print @$path\[$p\]" }
     }
     lappend body ".endc"
     if {[catch {
@@ -282,7 +372,7 @@ proc margin::saves {argv} {
     if {[dict size $skipped]} {
         set note "; not descended (no definition, kit cells): [join [lsort [dict keys $skipped]] { }]"
     }
-    puts stderr "margin: saves: [llength $devs] devices ($nn n, $np p) to $out$note"
+    puts stderr "margin: saves: [llength $devs] devices ($nn n, $np p, $nx extracted) to $out$note"
 }
 
 proc margin::lcount {items} {
@@ -319,6 +409,8 @@ proc margin::report {argv} {
     set text [read $fh]
     close $fh
 
+    array set origin {}
+    array set alias {}
     set order {}        ;# devices in order of first print
     set expect {}       ;# devices that saves asked for (margin_expect lines)
     array set val {}
@@ -327,8 +419,15 @@ proc margin::report {argv} {
     foreach line [split [string map {"\r" ""} $text] "\n"] {
         incr n
         set t [string trim $line]
-        if {[regexp {^margin_expect\s+(\S+)$} $t -> dev]} {
-            lappend expect [string tolower $dev]
+        if {[regexp {^margin_expect\s+(\S+)(?:\s+(schematic|extracted))?(?:\s+as=(\S+))?$} $t -> dev from as]} {
+            set dev [string tolower $dev]
+            lappend expect $dev
+            set origin($dev) [expr {$from eq "" ? "schematic" : $from}]
+            set alias($dev) [split [string tolower $as] ,]
+            continue
+        }
+        if {[regexp {^margin_expect} $t]} {
+            error_at $n "cannot parse: $t"
             continue
         }
         if {[regexp -nocase {transient op finished} $t]} { set tranop 1 }
@@ -380,7 +479,9 @@ proc margin::report {argv} {
         set type [dict get $kitmos $sub]
         set vov [expr {1000.0 * ($val($dev,vgs) - $val($dev,vth))}]
         set sat [expr {1000.0 * ($val($dev,vds) - $val($dev,vdss))}]
-        lappend rows [list $dev $type $vov $sat]
+        set from [expr {[info exists origin($dev)] ? $origin($dev) : "schematic"}]
+        set as [expr {[info exists alias($dev)] ? $alias($dev) : {}}]
+        lappend rows [list $dev $type $vov $sat $from $as]
     }
     if {![llength $order] && ![llength $errors]} { lappend errors "no device op print found in $log" }
     if {[llength $errors]} {
@@ -393,17 +494,26 @@ proc margin::report {argv} {
     set nsat 0
     set globhit {}
     foreach row $rows {
-        lassign $row dev type vov sat
-        puts [format "margin %s type=%s vov_mv=%.1f sat_mv=%.1f" $dev $type $vov $sat]
+        lassign $row dev type vov sat from as
+        set line [format "margin %s type=%s vov_mv=%.1f sat_mv=%.1f from=%s" $dev $type $vov $sat $from]
+        if {[llength $as]} { append line " as=[short_class $as]" }
+        puts $line
+        # An extracted device meets a glob through its schematic names, all or none of them.
+        set names [list $dev]
+        if {[llength $as] && $as ne "dummy"} {
+            set names {}
+            foreach a $as { lappend names [regsub {\.[^.]+(\.n[^.]+)$} $dev ".$a\\1"] }
+        }
         if {$worst_vov eq "" || $vov < [lindex $worst_vov 1]} { set worst_vov [list $dev $vov] }
         if {$worst_sat eq "" || $sat < [lindex $worst_sat 1]} { set worst_sat [list $dev $sat] }
         set insat [expr {[llength $globs] == 0}]
         foreach g $globs {
-            if {[string match $g $dev]} { set insat 1; dict set globhit $g 1 }
+            if {[glob_hits $g $names $dev]} { set insat 1; dict set globhit $g 1 }
         }
         foreach g $excepts {
-            if {[string match $g $dev]} { set insat 0; dict set globhit $g 1 }
+            if {[glob_hits $g $names $dev]} { set insat 0; dict set globhit $g 1 }
         }
+        if {$as eq "dummy"} { set insat 0 }
         if {$insat} {
             incr nsat
             if {$worst_ssat eq "" || $sat < [lindex $worst_ssat 1]} { set worst_ssat [list $dev $sat] }
@@ -426,6 +536,33 @@ proc margin::report {argv} {
     puts [format "worst_vov_mv = %.2f" [lindex $worst_vov 1]]
     puts [format "worst_sat_mv = %.2f" [lindex $worst_sat 1]]
     puts [format "sat_margin_mv = %.2f" [lindex $worst_ssat 1]]
+}
+
+# Whether glob G matches every one of NAMES (1) or none (0); a split class is an error.
+proc margin::glob_hits {g names dev} {
+    set hit 0
+    foreach n $names { incr hit [string match $g $n] }
+    if {$hit && $hit < [llength $names]} {
+        puts stderr "margin: error: glob $g matches only some schematic names of extracted device $dev"
+        exit 1
+    }
+    return [expr {$hit > 0}]
+}
+
+# A class of names, short: xu1..xu62 style runs where the names differ only in a number.
+proc margin::short_class {as} {
+    if {[llength $as] < 3} { return [join $as ,] }
+    set first [lindex $as 0]
+    if {[regexp {^(.*?)([0-9]+)$} $first -> stem]} {
+        set nums {}
+        foreach a $as {
+            if {![regexp "^[string map {. \\.} $stem](\[0-9\]+)\$" $a -> k]} { return "[llength $as] of $first.." }
+            lappend nums $k
+        }
+        set nums [lsort -integer $nums]
+        return "$stem[lindex $nums 0]..$stem[lindex $nums end] ([llength $as] devices)"
+    }
+    return "[llength $as] of $first.."
 }
 
 # ---------------------------------------------------------------- main

@@ -60,7 +60,7 @@ proc lines_of {path} {
 proc parse_report {out} {
     set devs {}; set figs {}; set names {}
     foreach l [split $out "\n"] {
-        if {[regexp {^margin (\S+) type=([np]) vov_mv=(\S+) sat_mv=(\S+)$} $l -> d t v s]} {
+        if {[regexp {^margin (\S+) type=([np]) vov_mv=(\S+) sat_mv=(\S+) from=(schematic|extracted)(?: as=.*)?$} $l -> d t v s f]} {
             dict set devs $d [list $t $v $s]
         } elseif {[regexp {^(\w+) = (\S+)$} $l -> n v]} {
             dict set figs $n $v
@@ -86,7 +86,7 @@ proc close_to {a b tol} { expr {abs($a - $b) <= $tol} }
 proc saves_paths {inc} {
     set out {}
     foreach l [split [readfile $inc] "\n"] {
-        if {[regexp {^echo margin_expect (\S+)$} $l -> d]} { lappend out $d }
+        if {[regexp {^echo margin_expect (\S+) (?:schematic|extracted)(?: as=\S+)?$} $l -> d]} { lappend out $d }
     }
     return $out
 }
