@@ -1,15 +1,5 @@
 #!/usr/bin/env tclsh
-# Tests of tools/margin/margin.tcl (specification, requirement 2):
-#   - saves on a two-level hierarchy (hier.sp) and on a deck full of netlist syntax (syntax.sp),
-#     against the expected device paths; saves fails on recursion, a lost include, no device;
-#   - report on a recorded ngspice log (hand.log) against margins worked out by hand
-#     (hand.expected), and the same circuit run now through ngspice with the kit;
-#   - unequal margins in both orders (order_a.log, order_b.log, order_mixed.log): the worst device;
-#   - missing or unreadable values (missing_*.log, garbled.log, table.log, nodevice.log): report
-#     must exit non-zero, and the test passes when it does.
-# Usage: tclsh tools/margin/tests/run.tcl [-keep]   (-keep leaves the ngspice run folder)
-# Prints one line a test and then `N passed, N failed`; exits 1 if any failed. A missing tool
-# (ngspice, the kit) fails its test: nothing is skipped.
+# Tests of the margin tool. Prints one line a test, then `N passed, N failed`; -keep leaves the run folder.
 
 package require Tcl 8.6
 
@@ -160,6 +150,29 @@ test_saves_fails saves_recursive_fails [file join $cases recursive.sp]
 test_saves_fails saves_lost_include_fails [file join $cases badinclude.sp]
 test_saves_fails saves_no_device_fails [file join $cases hier_cells.spice]
 
+# An extracted cell: each device named by the schematic devices it may be, fingers and
+# interchangeable units as classes, a shorted device the schematic lacks as a dummy.
+proc test_saves_extracted {} {
+    global work cases
+    set name saves_extracted_names
+    set inc [file join $work $name.inc]
+    lassign [tool saves -schematic [file join $cases extract_schematic.spice] -o $inc \
+        [file join $cases extract_top.sp] [file join $cases extract_layout.spice]] code out err
+    if {$code != 0} { failed $name "saves exited $code: [string trim $err]"; return }
+    set got {}
+    foreach l [lines_of $inc] {
+        if {[regexp {^echo margin_expect (.*)$} $l -> rest]} { lappend got $rest }
+    }
+    set want [lines_of [file join $cases extract.paths]]
+    if {$got ne $want} { failed $name "names differ:\n  got  $got\n  want $want"; return }
+    pass $name
+}
+test_saves_extracted
+test_saves_fails saves_extracted_stray_device_fails [file join $cases extract_top.sp] \
+    -schematic [file join $cases extract_schematic.spice] [file join $cases extract_stray.spice]
+test_saves_fails saves_extracted_without_schematic_fails [file join $cases extract_top.sp] \
+    -schematic [file join $cases hier_cells.spice] [file join $cases extract_layout.spice]
+
 # ------------------------------------------------------------------ report, recorded log
 
 # Compare a report with hand.expected; returns "" or the first difference.
@@ -226,6 +239,24 @@ if {$code != 0 || ![dict exists $figs sat_margin_mv] || ![close_to [dict get $fi
     pass report_except_glob
 }
 
+# Report on an extracted cell: globs meet schematic names, the dummy is left out, the origin shows.
+proc test_report_extracted {} {
+    global cases
+    set name report_extracted_globs
+    lassign [tool report [file join $cases extract.log] -saturated *.xc.* -except *.xc.xs*] code out err
+    if {$code != 0} { failed $name "report exited $code: [string trim $err]"; return }
+    lassign [parse_report $out] devs figs names
+    if {[dict size $devs] != 4} { failed $name "[dict size $devs] devices reported, want 4"; return }
+    if {![close_to [dict get $figs sat_margin_mv] 300.0 0.006] || [dict get $names sat_margin] ne "n.xc.x0.nsg13_lv_nmos"} {
+        failed $name "sat_margin_mv [dict get $figs sat_margin_mv] at [dict get $names sat_margin], want 300 at x0"; return
+    }
+    if {![regexp -line {^margin n.xc.x3.nsg13_lv_pmos .* from=extracted as=xu1,xu2$} $out]} {
+        failed $name "no origin and schematic names on x3's line"; return
+    }
+    pass $name
+}
+test_report_extracted
+
 # ------------------------------------------------------------------ worst device, both orders
 
 proc test_worst {name log vov vovdev sat satdev} {
@@ -265,6 +296,7 @@ test_report_fails no_device_fails [file join $cases nodevice.log]
 test_report_fails unreadable_log_fails [file join $work no_such.log]
 test_report_fails glob_matching_nothing_fails [file join $cases order_a.log] -saturated *.xnone.*
 test_report_fails except_matching_nothing_fails [file join $cases order_a.log] -except *.xnone.*
+test_report_fails glob_splitting_a_class_fails [file join $cases extract.log] -saturated *.xc.* -except *.xc.xu1.*
 test_report_fails globs_leaving_no_device_fails [file join $cases order_a.log] -saturated *.xa.* -except *.xa.*
 
 # ------------------------------------------------------------------ live: saves, ngspice, report

@@ -1,0 +1,3 @@
+* top of the extraction tests
+xc vdd 0 in out sel cell
+.end
