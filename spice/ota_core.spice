@@ -25,7 +25,9 @@ XM7 out vbp vdd vdd sg13_lv_pmos w=94u l=2u ng=10 $ 23.5 x the vbp diode, 11.5 u
 
 * compensation
 XCC cz out cap_cmim w=44u l=44u $ 3 pF, bottom plate on out
-XRZ cz x vss rhigh w=1e-6 l=20e-6 $ 27 kohm, gm6 Rz > 1 at ff_hot and 5 uA
+XRZ cz x vss rhigh w=1e-6 l=36e-6 $ 49 kohm at tt, 72 at ss_cold, 32 at ff_hot
+XRZP cz vss x x sg13_lv_pmos w=1u l=1u ng=1 $ lowest where rhigh is highest, flattens Rz
+* XRZP sits in its own n-well on X. Its gate is at vss, so it conducts with Vsg = X.
 
 * switch drivers
 XIP5 t5b t5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ minimum inverter

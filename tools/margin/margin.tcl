@@ -358,7 +358,8 @@ proc margin::saves {argv} {
     foreach d $devs {
         lassign $d path from as
         set line "echo margin_expect $path $from"
-        if {[llength $as]} { append line " as=[join $as ,]" }
+        if {[llength $as]} { append line " as=[encode_class $as]" }
+        if {[string length $line] > 200} { fail "the save line of $path is too long for ngspice's echo: $line" }
         lappend body $line
         foreach p $margin::params { lappend body "print @$path\[$p\]" }
     }
@@ -423,7 +424,7 @@ proc margin::report {argv} {
             set dev [string tolower $dev]
             lappend expect $dev
             set origin($dev) [expr {$from eq "" ? "schematic" : $from}]
-            set alias($dev) [split [string tolower $as] ,]
+            set alias($dev) [decode_class [string tolower $as]]
             continue
         }
         if {[regexp {^margin_expect} $t]} {
@@ -496,7 +497,7 @@ proc margin::report {argv} {
     foreach row $rows {
         lassign $row dev type vov sat from as
         set line [format "margin %s type=%s vov_mv=%.1f sat_mv=%.1f from=%s" $dev $type $vov $sat $from]
-        if {[llength $as]} { append line " as=[short_class $as]" }
+        if {[llength $as]} { append line " as=[encode_class $as]" }
         puts $line
         # An extracted device meets a glob through its schematic names, all or none of them.
         set names [list $dev]
@@ -538,6 +539,42 @@ proc margin::report {argv} {
     puts [format "sat_margin_mv = %.2f" [lindex $worst_ssat 1]]
 }
 
+# A class of schematic names for an echo line: runs of numbered names as stem[a-b], joined by
+# + (ngspice's echo turns commas into spaces and cuts long lines).
+proc margin::encode_class {names} {
+    set parts {}
+    set i 0
+    set n [llength $names]
+    while {$i < $n} {
+        set name [lindex $names $i]
+        if {[regexp {^(.*?)([0-9]+)$} $name -> stem k]} {
+            set j $i
+            while {$j + 1 < $n && [regexp {^(.*?)([0-9]+)$} [lindex $names [expr {$j + 1}]] -> s2 k2] &&
+                   $s2 eq $stem && $k2 == $k + ($j + 1 - $i)} { incr j }
+            if {$j > $i} {
+                lappend parts "$stem\[$k-[expr {$k + $j - $i}]\]"
+                set i [expr {$j + 1}]
+                continue
+            }
+        }
+        lappend parts $name
+        incr i
+    }
+    return [join $parts +]
+}
+
+proc margin::decode_class {text} {
+    set names {}
+    foreach part [split $text +] {
+        if {[regexp {^(.*)\[([0-9]+)-([0-9]+)\]$} $part -> stem a b]} {
+            for {set k $a} {$k <= $b} {incr k} { lappend names $stem$k }
+        } elseif {$part ne ""} {
+            lappend names $part
+        }
+    }
+    return $names
+}
+
 # Whether glob G matches every one of NAMES (1) or none (0); a split class is an error.
 proc margin::glob_hits {g names dev} {
     set hit 0
@@ -547,22 +584,6 @@ proc margin::glob_hits {g names dev} {
         exit 1
     }
     return [expr {$hit > 0}]
-}
-
-# A class of names, short: xu1..xu62 style runs where the names differ only in a number.
-proc margin::short_class {as} {
-    if {[llength $as] < 3} { return [join $as ,] }
-    set first [lindex $as 0]
-    if {[regexp {^(.*?)([0-9]+)$} $first -> stem]} {
-        set nums {}
-        foreach a $as {
-            if {![regexp "^[string map {. \\.} $stem](\[0-9\]+)\$" $a -> k]} { return "[llength $as] of $first.." }
-            lappend nums $k
-        }
-        set nums [lsort -integer $nums]
-        return "$stem[lindex $nums 0]..$stem[lindex $nums end] ([llength $as] devices)"
-    }
-    return "[llength $as] of $first.."
 }
 
 # ---------------------------------------------------------------- main

@@ -250,7 +250,7 @@ proc test_report_extracted {} {
     if {![close_to [dict get $figs sat_margin_mv] 300.0 0.006] || [dict get $names sat_margin] ne "n.xc.x0.nsg13_lv_nmos"} {
         failed $name "sat_margin_mv [dict get $figs sat_margin_mv] at [dict get $names sat_margin], want 300 at x0"; return
     }
-    if {![regexp -line {^margin n.xc.x3.nsg13_lv_pmos .* from=extracted as=xu1,xu2$} $out]} {
+    if {![regexp -line {^margin n.xc.x3.nsg13_lv_pmos .* from=extracted as=xu\[1-2\]$} $out]} {
         failed $name "no origin and schematic names on x3's line"; return
     }
     pass $name
