@@ -1,25 +1,48 @@
-* startup: ready time and supply current (specification, How each row is measured: ready_time,
-* supply_current). The whole channel with the search's RTL in co-simulation, no mismatch, zero
-* input. ready_us: from the enable edge to ready. idd_ua: mean current from vdd (iref included;
-* the RTL draws nothing) over 10 us that start 10 us after ready.
-.param vos_forced=0 isense_dc=0
+astartrim startup: ready time, supply current and transfer
 .include $ROOT/spice/astartrim_analog.spice
 .include $ROOT/benches/whole_channel.cir
+
+* enable 1 us after the ramp
+Ven en 0 pwl(0 0 1.05u 0 1.052u {vdd})
+
+* sense current: zero through the idle window, then 2.5 and 5 uA with 100 ns edges
+Isense iin vref pwl(0 0 95u 0 95.1u 2.5u 111u 2.5u 111.1u 5u)
+
 .control
 set num_threads=1
-tran 10n 96u 0 50n
-let vh = v(vdd)[0] / 2
+tran 10n 126u 0 50n
+let vh = v(vdd)[length(v(vdd)) - 1] / 2
 meas tran t_en when v(en) = $&vh rise = 1
 meas tran t_ready when v(ready) = $&vh rise = 1
+
+* mean supply current over 10 us from 10 us after ready
 let ta = t_ready + 10u
 let tb = t_ready + 20u
 meas tran idd avg i(vdd) from = $&ta to = $&tb
+
+* summing node at 2.5 uA and output at 5 uA, each 10 us after its step
+let aerr = abs(v(iin) - v(vref))
+meas tran err_mid avg aerr from = 105u to = 110u
+meas tran out_fs avg v(out) from = 121u to = 126u
+
 let ready_us = (t_ready - t_en) * 1e6
 let idd_ua = -idd * 1e6
+let mid_error_mv = err_mid * 1e3
+let fs_out_v = out_fs
+
+* A late ready would put the idle window over the first step: the transfer then fails.
+if tb > 95u
+  echo "startup: ready at $&t_ready s, the idle window runs past the 2.5 uA step"
+  let mid_error_mv = 999
+  let fs_out_v = 999
+end
+
 print ready_us
 print idd_ua
+print mid_error_mv
+print fs_out_v
 .endc
-* operating point of every MOS at the end of the run (after ready: trimmed, loop closed),
-* from the margin tool's save lines (make saves, -at-end: the co-simulation runs one analysis)
+
+* operating point at the end of the run (make saves, -at-end)
 .include $ROOT/benches/saves/startup.inc
 .end

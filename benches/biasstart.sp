@@ -1,0 +1,60 @@
+astartrim biasstart: DAC unit current from a power-up ramp
+
+* supplies and reference, ramped from 0 in 50 ns
+Vdd vdd 0 pwl(0 0 50n {vdd})
+Vref vref 0 pwl(0 0 50n {vref})
+Iref vdd iref pwl(0 0 50n {iref})
+
+* bias and core, follower at the bit-4 trial code 110000
+Xb vdd 0 iref vbp vbd bias
+Xota vdd 0 vref out out vbp vbd cal t5 t4 t3 t2 t1 t0 ota_core
+Xfb out out 0 feedback
+Vcal cal 0 pwl(0 0 50n {vdd})
+Vt5 t5 0 pwl(0 0 50n {vdd})
+Vt4 t4 0 pwl(0 0 50n {vdd})
+Vt3 t3 0 0
+Vt2 t2 0 0
+Vt1 t1 0 0
+Vt0 t0 0 0
+
+.save v(vbd) v(vdd) @n.xota.xu31.nsg13_lv_pmos[ids]
+.save @n.xb.xsd.nsg13_lv_pmos[ids] @n.xb.xst.nsg13_lv_pmos[ids] @n.xb.xsip1.nsg13_lv_pmos[ids]
+.save @n.xb.xsip2.nsg13_lv_pmos[ids] @n.xb.xsip3.nsg13_lv_pmos[ids] @n.xb.xsrn.nsg13_lv_pmos[ids]
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+tran 20n 120u 0 100n
+
+* unit of bit 5 against its settled current
+let iu = abs(@n.xota.xu31.nsg13_lv_pmos[ids])
+meas tran iu_end avg iu from = 110u to = 120u
+meas tran iu_late avg iu from = 90u to = 100u
+let e = abs(iu / iu_end - 1) * 100
+
+* strobes of bits 5, 4 and 3 with en at 1.05 us: two synchroniser edges, the first slot from 3.5 us
+meas tran e5 find e at = 12.5u
+meas tran e4 find e at = 22.5u
+meas tran e3 find e at = 32.5u
+
+* start-up circuit's current from vdd once settled
+let iboost = abs(@n.xb.xsd.nsg13_lv_pmos[ids]) + abs(@n.xb.xst.nsg13_lv_pmos[ids]) + abs(@n.xb.xsip1.nsg13_lv_pmos[ids]) + abs(@n.xb.xsip2.nsg13_lv_pmos[ids]) + abs(@n.xb.xsip3.nsg13_lv_pmos[ids]) + abs(@n.xb.xsrn.nsg13_lv_pmos[ids])
+meas tran iboost_end avg iboost from = 110u to = 120u
+
+let unit_na = iu_end * 1e9
+let boost_idle_na = iboost_end * 1e9
+let unit_drift_pct = abs(iu_late / iu_end - 1) * 100
+let unit_error_bit5_pct = e5
+let unit_error_bit4_pct = e4
+let unit_error_bit3_pct = e3
+print unit_na
+print unit_drift_pct
+print boost_idle_na
+print unit_error_bit5_pct
+print unit_error_bit4_pct
+print unit_error_bit3_pct
+.endc
+
+* operating point at the end of the run (make saves, -at-end)
+.include $ROOT/benches/saves/biasstart.inc
+.end
