@@ -38,7 +38,7 @@ X 0.52 V, D 0.27 V, mx 0.17 V, md 0.18 V, gm1 53.8 µS, gm6 106 µS at 11.5 µA.
 | cascode, X side | XM3T w 32 / l 2 | Weak inversion, Vdsat 0.11 V at tt, 0.13 V at ff_hot. X may fall to about 0.31 V. |
 | cascode bias | XMCP (0.125 µA), XMCN w 0.5 / l 18 | vcn 0.36 V at tt. The long diode's Vgs exceeds the cascode's by the bottoms' Vds and tracks it over corners. l 18 puts the bottoms at Vdsat + 22 to 31 mV. |
 | second stage | XM6 w 0.7 / l 0.3, XM7 w 94 / l 2 at 11.5 µA | Short M6, whose halo Vth keeps X inside its window at every corner with the most gm6 for that Vgs (106 µS at tt, 48 µS at ff_hot and 0.75 V). XM7 sources the full 5 µA into Rf and leaves M6 4 µA at ff_hot, 0.75 V (Rf 52 kΩ takes 7.6 µA). |
-| compensation | Cc 3 pF cmim 44 × 44 µm, Rz rhigh w 1 / l 20 | See the next section. |
+| compensation | Cc 3 pF cmim 44 × 44 µm, Rz rhigh w 1 / l 36 with a PMOS w 1 / l 1 in parallel | See the next section. |
 
 The window for X: X must stay above the cascode's Vds(bottom) + Vdsat(top), about 0.31 V at
 ff_hot, and about 0.17 V below s, 0.57 V at ss_hot. M6's current runs from 11.6 µA at
@@ -57,32 +57,41 @@ From op runs of the closed channel (schematic, zero and 5 µA):
 | ss_cold | 119 / 80 µS | 65 µS | 12.5 to 29 kΩ | 40 kΩ |
 | ff_hot | 95 / 67 µS | 48 µS | 15 to 38 kΩ | 17 kΩ |
 
+The windows take β = 0.75. The gm figures are from op runs of the first cut's closed channel at
+zero and 5 µA input (schematic); rhigh l 20 is the first cut's Rz.
+
 A resistor near 20 kΩ at every corner fits every window. rhigh moves by 2.2 between ss_cold and
 ff_hot, so a fixed rhigh cannot: l 14 removes the shelf at ss_cold but leaves ff_hot at 5 µA with
 a right-half-plane zero and 54.8° of margin. A triode NMOS that holds its overdrive fits the
 windows, but its gate must sit a threshold and an overdrive above X, which is 0.6 V at ss_cold:
-1.14 V for 20 kΩ at W/L 1 against a 1.08 V supply. The attempts are in
-doc/attempts/phase_margin_shelf.md.
+1.14 V for 20 kΩ at W/L 1 against a 1.08 V supply.
 
-We keep rhigh l 20 and take the DAC's switch drains off X and D instead. A set bit now steers its
-unit from md into mx, the cascode sources. At DC this is the same as steering from D into X (the
-cascode passes the current), and the DAC's output resistance is multiplied by the cascode's gain.
-X carries only M1's and XM3T's drains, Rz and M6's gate.
+Rz is rhigh (w 1 / l 36) in parallel with a PMOS XRZP (w 1 / l 1) whose gate is on vss and whose
+n-well is on X, so it conducts with Vsg = X and no body effect. X follows M6's threshold, so the
+PMOS's overdrive stays near 0.1 to 0.2 V at every corner, and its mobility is highest where
+rhigh is highest (cold). The pair spans far less than rhigh alone between ss_cold and ff_hot,
+and the PMOS's resistance rises at full-scale input, where X falls and 1/gm6 rises.
+
+The DAC's switch drains go to the cascode sources mx and md, not X and D. A set bit steers its
+unit from md into mx. At DC this is the same as steering from D into X (the cascode passes the
+current), and the DAC's output resistance is multiplied by the cascode's gain. X carries only
+M1's and XM3T's drains, Rz and M6's gate.
 
 Loop runs with estimated wire loads added to a copy of ota_core (x 30 fF, d 30 fF, mx 80 fF,
-md 80 fF, out 50 fF, s 20 fF, cz 10 fF, vbd 100 fF, vbp 50 fF), `loop` bench, each corner:
+md 80 fF, out 50 fF, s 20 fF, cz 10 fF, vbd 100 fF, vbp 50 fF), `loop` bench at each corner:
 
-| corner | PM at 0 / 5 µA | crossover at 0 µA | follower preset PM |
-|---|---|---|---|
-| tt | 96.9 / 84.1° | 2.46 MHz | 71.2° |
-| ss_cold | 62.4 / 84.7° | 9.10 MHz (shelf) | 85.1° |
-| ss_hot | 96.8 / 83.9° | 1.81 MHz | 72.8° |
-| ff_cold | 93.4 / 81.0° | 3.43 MHz | 67.5° |
-| ff_hot | 72.3 / 60.2° | 1.75 MHz | 54.0° |
+| corner | PM at 0 / 5 µA | crossover at 0 / 5 µA | loop gain at 10 MHz, 0 µA | follower preset PM |
+|---|---|---|---|---|
+| tt | 93.9 / 90.9° | 2.30 / 2.37 MHz | −9.2 dB | 68.6° |
+| ss_cold | 99.7 / 90.3° | 3.36 / 4.38 MHz | −5.6 dB | 76.0° |
+| ss_hot | 92.5 / 90.1° | 1.69 / 1.73 MHz | −12.6 dB | 69.2° |
+| ff_cold | 90.8 / 86.7° | 3.17 / 3.22 MHz | −6.8 dB | 65.0° |
+| ff_hot | 76.6 / 70.0° | 1.80 / 1.73 MHz | −16.1 dB | 57.8° |
 
-With the switch drains still on X and D the same wire loads gave 52.7° at ss_cold. The shelf at
-ss_cold remains. Its margin no longer rests on a few tens of fF at X, but the drawn core's
-extraction decides it, in the phase_margin row.
+The first cut (rhigh l 20, switch drains on X and D) gave 52.7° at ss_cold with the same loads,
+and a crossover at 8.7 MHz on the shelf. The attempts are in doc/attempts/phase_margin_shelf.md.
+The drawn core's extraction replaces the estimates: its mx and md carry 233 and 287 fF, and the
+phase_margin row is judged on it.
 
 ## Trim DAC
 
@@ -95,6 +104,45 @@ extraction decides it, in the phase_margin row.
 
 Code c puts c units into mx and 63 − c into md: offset(c) = (31.5 − c) LSB, symmetric about the
 31/32 boundary. Units are separate instances, each with its own mismatch draw.
+
+## Bias
+
+A self-cascoded NMOS mirror takes iref (500 nA) and sinks copies from two PMOS diodes: vbp
+(tail, second-stage load and cascode bias, l 2) and vbd (DAC units, l 40). Each NMOS is a long
+bottom device under a wide short top device sharing its gate, so the top holds the bottom just
+above Vdsat with no separate cascode bias branch. iref forces the only operating point.
+
+| branch | devices | why |
+|---|---|---|
+| input | XNB0 w 2 / l 8, XNT0 w 64 / l 1 | strong inversion for matching of the copies; the top in deep weak inversion |
+| vbp, 0.5 µA | XNB1, XNT1, diode XPVP w 4 / l 2 | the tail and the second-stage load run at the same density (w 2 ran the tail 11 % low at ss_hot) |
+| vbd, 0.14 µA | XNB2 w 1 / l 16, XNT2 w 48 / l 1, diode XPVD w 6.3 / l 40 | 12.6 units wide, so a unit carries 14.2 nA |
+
+### Start-up boost
+
+From a 50 ns supply ramp, vbd starts near vdd, since the DAC's gates couple to vdd. The 0.14 µA
+branch alone slews 1530 µm² of DAC gate down and then settles it with a time constant near 7 µs.
+A unit then carried 28 %, 77 % and 94 % of its current at the strobes of bits 5, 4 and 3, and
+trial code 48 corrected too little.
+
+- A second diode XSD at ten times the vbd diode's W/L, at l 5, sits at the same level within
+  0.6 mV. Its sink XSK is ten times the vbd branch (1.3 to 1.4 µA).
+- A timer, a 1/16 copy of the vbp diode (about 30 nA) into 0.34 pF of cmim and three inverters,
+  opens both ends of the boost branch 4.1 to 5.3 µs after power-up. After that the branch draws
+  leakage only (13 nA at ff_hot, under 1 nA at tt).
+- Once off, the switches' middle nodes are held at the rails, so their leakage does not reach
+  vbd.
+- Nothing discharges the timer node but the supply's fall, so a supply that drops and returns
+  within microseconds gets a shorter boost or none. The channel has no power-on reset.
+
+Unit current error at the strobes of bits 5, 4 and 3 (12.5, 22.5 and 32.5 µs), `biasstart`,
+`signoff sim signoff/astartrim.toml biasstart --corner C`:
+
+| corner | bit 5 | bit 4 | bit 3 | without the boost, bit 4 |
+|---|---|---|---|---|
+| tt | 0.06 % | 0.013 % | 0.002 % | 25.1 % |
+| ss_cold | 1.03 % | 0.17 % | 0.03 % | 27.8 % |
+| ff_hot | 1.22 % | 0.31 % | 0.08 % | 23.6 % |
 
 ## Calibration switches
 

@@ -14,6 +14,10 @@ mx 80 fF, md 80 fF, out 50 fF, s 20 fF, cz 10 fF, vbd 100 fF, vbp 50 fF to vss),
 | 2 | as 1, Rz l 16 | 92.1° (5.5 MHz) | 54.4° | 48.6° |
 | 3 | as 1, Rz l 14, Cc 48 × 48 µm | 106.2° (3.5 MHz) | 54.8° | 50.7° |
 | 4 | as 1, Rz l 12, Cc 52 × 52 µm | 107.8° (2.2 MHz) | 54.3° | 52.0° |
+| 5 | as 1, Rz l 24 with a PMOS w 1 / l 1 in parallel (gate vss, n-well on X) | 94.5° (2.7 MHz) | 59.7° | 50.5° |
+| 6 | as 5, Rz l 30 | 98.0° (3.0 MHz) | 65.1° | 54.5° |
+| 7 | as 5, Rz l 36 | 99.7° (3.4 MHz) | 70.0° | 57.8° |
+| 8 | as 5, Rz l 40 | 100.0° (3.6 MHz) | 72.9° | 59.7° |
 
 A shorter Rz removes the shelf at ss_cold and puts a right-half-plane zero into ff_hot at 5 µA,
 where 1/gm6 is 14.9 kΩ and rhigh is 0.65 of its tt value. The window for a fixed resistor exists
@@ -27,6 +31,11 @@ needs the same gate voltage. In weak inversion the stack no longer needs the hea
 then follows exp((vr − X)/UT), and X moves by 76 mV between zero and full-scale input at tt, so
 Rz·gm6 would change by about 4 over the input range.
 
-Kept: attempt 1. The shelf remains at ss_cold (crossover 9.1 MHz) with 62.4° there, and every
-corner has 60° or more at both inputs. The follower preset's loop has 54.0° at ff_hot, above its
-45° row. The extracted core decides the phase_margin row.
+The PMOS in parallel (attempts 5 to 8) conducts with Vsg = X and no body effect. Its
+resistance is lowest where rhigh is highest, so the pair spans much less than rhigh alone over
+the corners. At l 40 the crossover at ss_cold and 5 µA moves to 5.0 MHz, a start of the shelf.
+
+Kept: attempt 7, rhigh l 36 with the PMOS. Every corner has 70° or more at both inputs with the
+estimated loads, the loop gain is at or below −5.5 dB at 10 MHz everywhere, and the follower
+preset has 57.8° at ff_hot. On the drawn core's extraction (`loop` with the layout key, ss_cold
+and ff_hot) it gave 88.3° at ss_cold with the crossover at 3.3 MHz and 67.4° at ff_hot.
