@@ -1,4 +1,4 @@
-astartrim biasstart: DAC unit current from a power-up ramp
+* biasstart: DAC unit current from a power-up ramp
 
 * supplies and reference, ramped from 0 in 50 ns
 Vdd vdd 0 pwl(0 0 50n {vdd})
@@ -17,7 +17,12 @@ Vt2 t2 0 0
 Vt1 t1 0 0
 Vt0 t0 0 0
 
-.save v(vbd) v(vdd) @n.xota.xu31.nsg13_lv_pmos[ids]
+* a unit's copy on vbd, its drain at the cascode sources' level
+* The core is simulated from its extraction, whose devices carry no schematic names.
+XUR ur vbd vdd vdd sg13_lv_pmos w=0.5u l=40u ng=1
+Vur ur 0 0.2
+
+.save v(vbd) v(vdd) i(vur)
 .save @n.xb.xsd.nsg13_lv_pmos[ids] @n.xb.xst.nsg13_lv_pmos[ids] @n.xb.xsip1.nsg13_lv_pmos[ids]
 .save @n.xb.xsip2.nsg13_lv_pmos[ids] @n.xb.xsip3.nsg13_lv_pmos[ids] @n.xb.xsrn.nsg13_lv_pmos[ids]
 .options method=gear reltol=1e-4
@@ -26,8 +31,8 @@ Vt0 t0 0 0
 set num_threads=1
 tran 20n 120u 0 100n
 
-* unit of bit 5 against its settled current
-let iu = abs(@n.xota.xu31.nsg13_lv_pmos[ids])
+* unit against its settled current
+let iu = abs(i(vur))
 meas tran iu_end avg iu from = 110u to = 120u
 meas tran iu_late avg iu from = 90u to = 100u
 let e = abs(iu / iu_end - 1) * 100
@@ -56,5 +61,5 @@ print unit_error_bit3_pct
 .endc
 
 * operating point at the end of the run (make saves, -at-end)
-.include $ROOT/benches/saves/biasstart.inc
+.include $ROOT/build/saves/biasstart.inc
 .end

@@ -1,4 +1,4 @@
-astartrim channel: output error at zero input after trim
+* channel: output error at zero input after trim
 .include $ROOT/spice/astartrim_analog.spice
 .include $ROOT/benches/whole_channel.cir
 
@@ -34,5 +34,5 @@ print error_mv
 .endc
 
 * operating point at the end of the run (make saves, -at-end)
-.include $ROOT/benches/saves/channel.inc
+.include $ROOT/build/saves/channel.inc
 .end

@@ -1,4 +1,4 @@
-astartrim channelcases: input held through calibration, enable with vdd, enable glitch
+* channelcases: input held through calibration, enable with vdd, enable glitch
 .include $ROOT/spice/astartrim_analog.spice
 .include $ROOT/benches/whole_channel.cir
 
@@ -58,5 +58,5 @@ print held_ua
 .endc
 
 * operating point at the end of the run (make saves, -at-end)
-.include $ROOT/benches/saves/channelcases.inc
+.include $ROOT/build/saves/channelcases.inc
 .end

@@ -22,7 +22,7 @@ Vt1 t1 0 0
 Vt0 t0 0 0
 
 xa vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q astartrim_analog
-.include $ROOT/benches/saves/gain.inc
+.include $ROOT/build/saves/gain.inc
 .control
 set num_threads=1
 * State lives in the const plot and in control variables, since each pass ends with

@@ -42,7 +42,11 @@ Cs4 iin4 vref 2p
 xa4 vdd 0 iref4 vref iin4 out4 hi hi 0 hi 0 0 0 0 0 loop_top
 Iinj4 0 out4 dc 0 ac 1
 
-.include $ROOT/benches/saves/loop.inc
+* The latches' NOR pairs are bistable at DC: a nodeset picks one state.
+.nodeset v(xa1.xlat.qi)=0 v(xa1.xlat.qbi)={vdd} v(xa2.xlat.qi)=0 v(xa2.xlat.qbi)={vdd}
+.nodeset v(xa3.xlat.qi)=0 v(xa3.xlat.qbi)={vdd} v(xa4.xlat.qi)=0 v(xa4.xlat.qbi)={vdd}
+
+.include $ROOT/build/saves/loop.inc
 .control
 set num_threads=1
 * Two injections (Middlebrook): Tv = -v(ota_o)/v(out), Ti = -i(Vinj)/(1 + i(Vinj)),

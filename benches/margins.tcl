@@ -4,10 +4,10 @@
 package require Tcl 8.6
 
 # saturated set, by schematic names
-# Left out: the DAC's switches and their drivers, the PMOS of Rz (triode), and the cal unit,
-# which is in triode while cal = 0 opens its switch.
+# Left out: the DAC's switches and drivers, the PMOS of Rz (triode), the bias's start-up devices,
+# and the cal unit, which is in triode while cal = 0 opens its switch.
 set saturated {*.xota.* *.xbias.*}
-set except {*.xota.xs* *.xota.xi[pn]* *.xota.xuc.* *.xota.xrzp.*}
+set except {*.xota.xs* *.xota.xi[pn]* *.xota.xuc.* *.xota.xrzp.* *.xbias.xs*}
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set margin [file join $root tools margin margin.tcl]

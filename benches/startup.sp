@@ -1,4 +1,4 @@
-astartrim startup: ready time, supply current and transfer
+* startup: ready time, supply current and transfer
 .include $ROOT/spice/astartrim_analog.spice
 .include $ROOT/benches/whole_channel.cir
 
@@ -44,5 +44,5 @@ print fs_out_v
 .endc
 
 * operating point at the end of the run (make saves, -at-end)
-.include $ROOT/benches/saves/startup.inc
+.include $ROOT/build/saves/startup.inc
 .end

@@ -36,7 +36,9 @@ PORTS = ["vdd", "vss", "inp", "inn", "out", "vbp", "vbd", "cal", "t5", "t4", "t3
 # outputs and the cascode sources, which collect the DAC's 64 switch drains
 QUIET = {"x", "d", "mx", "md"}
 # trunk order, leftwards from the rows
-TRUNKS = ["vdd", "vss", "x", "d", "mx", "md", "s", "out", "cz", "vcn", "vbp", "vbd", "inp", "inn",
+# vbd runs between vdd and vss, away from the switch gate lines: 63 fF from t4 kicked it by 7 mV
+# at each bit-4 trial, and the DAC's current recovered over the 7 us integration.
+TRUNKS = ["vdd", "vbd", "vss", "x", "d", "mx", "md", "s", "out", "cz", "vcn", "vbp", "inp", "inn",
           "cal", "calb", "t0", "t0b", "t1", "t1b", "t2", "t2b", "t3", "t3b", "t4", "t4b", "t5", "t5b"]
 
 layout = pya.Layout()

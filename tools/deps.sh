@@ -1,7 +1,5 @@
 #!/usr/bin/env bash
-# deps.sh: installs what the project uses and the machine lacks (make deps; .ci/run through make).
-# Debian packages for the plain tools; the EDA tools that the machine provides (ngspice 45 with
-# d_cosim, Icarus Verilog, Verilator, signoff) are checked, never replaced by older packages.
+# Installs what the project uses and the machine lacks; checks the EDA tools, never replaces them.
 set -euo pipefail
 need_apt=()
 command -v make   >/dev/null || need_apt+=(make)
@@ -14,10 +12,11 @@ if [ ${#need_apt[@]} -gt 0 ]; then
   $sudo apt-get update -q && $sudo env DEBIAN_FRONTEND=noninteractive apt-get install -y -q "${need_apt[@]}"
 fi
 missing=0
-for t in ngspice iverilog vvp verilator signoff; do
+for t in ngspice iverilog vvp verilator signoff klayout magic netgen; do
   command -v "$t" >/dev/null || { echo "deps: $t is not on PATH (the machine's EDA tools: see README, Tools)" >&2; missing=1; }
 done
 ngspice_lib=$(dirname "$(dirname "$(command -v ngspice)")")/lib/ngspice
 [ -f "$ngspice_lib/ivlng.vpi" ] || [ -f /usr/local/lib/ngspice/ivlng.vpi ] || { echo "deps: ngspice's Icarus bridge (ivlng.vpi) is missing" >&2; missing=1; }
+${PYTHON_EXE:-python3} -c 'import klayout.db' 2>/dev/null || { echo "deps: ${PYTHON_EXE:-python3} has no klayout module" >&2; missing=1; }
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/ihp-sg13g2" ] || { echo "deps: PDK_ROOT does not hold ihp-sg13g2" >&2; missing=1; }
 exit $missing

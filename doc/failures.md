@@ -87,3 +87,71 @@ Each entry: what failed, the cause found, the fix made. Newest last.
   edge coupled a 1.6 µA spike into S2, above the bench's "on" threshold. Fix: the delay chain at
   L 2 µm (3.8 ns); the bench counts "on" above 10 µS with 0.25 V across each switch.
 - **S3 at 8 µm held out only within 3.9 mV at ss_cold (386 Ω).** Fix: 10 µm, 292 Ω, 2.9 mV.
+
+## Bias start-up
+
+- **A matched parallel diode as the start-up boost was too slow.** From the 50 ns power-up ramp
+  vbd starts near vdd, and a second l 40 diode at two or three times the vbd branch's current
+  (0.28 and 0.42 uA more) still left the DAC unit 8.5 % and 5.6 % low at the bit-4 strobe (tt):
+  the added current only slews the gate from vdd, and the added gate area slows the approach.
+  Fix: the boost diode at l 5 and ten times the W/L, about 1.4 uA, whose level matches the l 40
+  diode within 0.6 mV at tt, ss_cold and ff_hot.
+- **The boost held vbd 29.5 mV under its level.** Its sink, w 5.6 / l 8 with vbd (0.7 V) on its
+  drain, carried 1.99 uA instead of 1.4: the mirror input's bottom runs only 39 mV above its
+  Vdsat. Fix: the sink at w 4.1, set from DC runs with the boost held on: the boosted level
+  within 2.6 mV of the final one at tt, ss_cold and ff_hot (w 3.9 left it 7 mV high).
+- **The boost's release kicked vbd 12 mV low at ff_hot.** The sink's switch took its gate from
+  the slow first timer inverter, so the sink still conducted after the second inverter had
+  opened the diode's source: the unit 0.8 % off at the bit-4 strobe. Fix: a third inverter, so
+  both switches get sharp edges a gate delay apart: 0.27 %.
+- **The released boost leaked 4 nA into vbd at ff_hot.** With its switches open, sp and sb
+  floated: the top switch's leakage ran through the boost diode into vbd and the bottom switch's
+  out of it through the sink, and the unit carried 2.8 % less than without the boost. Fix: sp
+  held at vss and sb at vdd once the boost is off, so the leakage goes to the rails and both
+  boost devices are reverse-biased: the unit within 0.03 % of its current without the boost.
+
+## Mismatch benches
+
+- **The latch offset bench printed stray figures.** Its first cut read q with `meas`, whose
+  `qa = ...` lines signoff took as figures. Fix: q is read from a linearized vector.
+- **The offset bench lost 2 of 30 samples at ss_cold.** A fresh op at each code, as in the dac
+  bench, failed with "trouble with node iref" once the bias cell had its start-up boost, and a
+  second op in the same run failed where the first had passed. Cause: the boost's timer node
+  has no DC path but its 30 nA source. Fix: one op and a DC sweep over the codes (mid, 0, 63,
+  back to mid, each point starting from the last), a 1 Tohm shunt on every node (under 0.01 uV
+  of offset), and the margin prints at the sweep's last point: 30 of 30 at ss_cold.
+- **The dac bench fails the same way at ss_cold, sample 19** (source stepping alone, `option
+  noopiter gminsteps=0`, "trouble with node iref"). Either the default op for its first op
+  (84 s) or `.options rshunt=1e12` (69 s) passed that sample, with a step error of 0.076 and
+  0.073 LSB. Fix: `.options rshunt=1e12` in the dac bench.
+- **The dac bench's cal_shift_lsb spreads from -0.8 to 1.25 LSB over 20 samples at ss_cold**
+  (0.01 LSB at ff_hot). Cause: each code's op stops within the default tolerance, about 0.35 mV
+  at a 0.35 V node, against a 0.2 mV cal step. With reltol 1e-6 and vntol 1e-8 the same four
+  samples give 0.48 to 0.51 LSB, and lsb_mv 0.400 instead of 0.419, but a run takes 320 s.
+  The step error moves little (0.115 against 0.119 LSB), since successive codes' errors agree.
+  Not mended here.
+
+## Loop and the drawn core
+
+- **Phase margin on a loop-gain shelf at ss_cold.** With rhigh Rz at 40 kohm there, the loop gain
+  flattened above 0 dB past the Miller zero and crossed at 8.7 MHz: 52.7° with estimated wire
+  loads. Cause: the shelf is β·gm1·(Rz − 1/gm6), and rhigh spans 2.2 between ss_cold and ff_hot.
+  A shorter rhigh put a right-half-plane zero into ff_hot. Fix: the DAC's switch drains on the
+  cascode sources, and a PMOS (gate vss, n-well on X) in parallel with a longer rhigh, whose
+  resistance falls where rhigh's rises. doc/attempts/phase_margin_shelf.md.
+- **The margin tool's class names were cut.** ngspice's echo turns commas into spaces and cuts a
+  long line, so a class of 62 unit names came back garbled and the report failed. Fix: classes
+  are written as runs, xu[1-62], joined by +, and saves fails on a line over 200 characters.
+- **Benches probed devices by schematic name.** The dac bench read XM1's gm and XU0's current,
+  and the bias start-up bench XU31's current. On the extraction the devices are X0 to X310, so
+  the probes had no value. Fix: the dac bench prints no gm1 or unit current, and the bias
+  start-up bench measures a copy of a unit on vbd in the deck.
+- **The loop bench's op failed at ss with 1.32 V, −40 °C** ("trouble with node xa1.xlat.qbi").
+  The latch's NOR pair is bistable at DC. Fix: a nodeset on each copy's latch.
+- **The trim sweep on the extracted core missed one boundary case.** At tt the code-16 boundary
+  +0.2 mV ended at code 15 (0.46 mV), where the schematic ended at 16. Its bit-4 integration
+  stalled: out settled instead of ramping. Cause: in the layout vbd's track ran beside t4's, 63 fF
+  of coupling, so the bit-4 trial kicked vbd by about 7 mV and the DAC's 32-unit imbalance
+  carried that error while vbd recovered (about 2.7 µs). Removing the extraction's capacitors
+  cured it, which pointed at a coupling. Fix: vbd's track and trunk between vdd and vss; its
+  coupling to any gate line is now under 4 fF, and the case ends at code 16 (−0.05 mV).

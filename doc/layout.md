@@ -49,6 +49,8 @@ the counts and the symmetry when it runs.
   in the top cell.
 - Tracks come in one fixed order. Nets local to a row (the unit drains, u0 to u62) share levels
   where they do not overlap.
+- vbd's trunk and tracks run between vdd and vss. Beside the switch gate lines it took 63 fF
+  from t4, and each bit-4 trial kicked it by about 7 mV (see the failure notes).
 - x, d, mx and md keep a blank track and a blank trunk place on each side. mx and md collect the
   drains of all 64 switches, and x and d are the first stage's high-impedance nodes.
 - Dummies have every terminal on their rail, so LVS drops them.
@@ -80,10 +82,10 @@ From `signoff run signoff/ota_core.toml` (SIGNOFF PASS):
 | DRC, kit deck | no violation |
 | LVS | 219 devices and 14 ports match |
 | area (LVS figure, bounding box) | 125,100 µm² (209.3 × 597.6 µm) |
-| wiring (pex) | 3,990 fF in all |
+| wiring (pex) | 4,017 fF in all |
 | core.dc_gain_db, extracted, tt | 64.53 dB |
 | core.dc_gain_db, extracted, ss_cold | 66.49 dB |
-| core.dc_gain_db, extracted, ff_hot | 57.39 dB (row: at least 54) |
+| core.dc_gain_db, extracted, ff_hot | 57.37 dB (row: at least 54) |
 | layout fault | caught by LVS |
 
 Wiring on the nets that set the loop, from `layout/wiring.py` on the extraction above:
@@ -92,12 +94,12 @@ Wiring on the nets that set the loop, from `layout/wiring.py` on the extraction 
 |---|---|---|
 | x | 51 | 18 to vss |
 | d | 57 | 20 to vss |
-| mx | 233 | 46 to vdd |
-| md | 287 | 47 to vbd |
+| mx | 245 | 42 to md |
+| md | 298 | 42 to mx |
 | s | 70 | 20 to inp |
 | out | 84 | 24 to vss |
 | cz | 58 | 23 to out |
-| vbd | 821 | 594 to vdd |
+| vbd | 816 | 731 to vdd |
 
 The own rule script (`make rules`) finds no violation on the core. The kit's LU.b check passes
 an active that touches a tie's 20 µm zone anywhere. Ours needs every part of the active inside

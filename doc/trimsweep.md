@@ -16,10 +16,30 @@ the bench writes in its run folder; the product's top holds no source.
 Row trim_sweep (fails = 0) binds at tt, ss_cold and ff_hot in CI. One corner takes 383 to 426 s
 with two runs at once (TRIMSWEEP_JOBS=2); the bench runs four at once unless told otherwise.
 
-## Results
+## Results on the extracted core
+
+The whole sign-off run (`make`), the drawn core from its extraction, the other blocks from their
+schematics, no mismatch. One case of ten lies outside at each corner (pending; attempts in
+doc/attempts/trim_sweep_extracted.md).
+
+| case | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| code 48 boundary -0.2 mV | 47, +0.044 | 47, -0.007 | 48, -0.490 (outside) |
+| code 48 boundary +0.2 mV | 47, +0.446 (outside) | 47, +0.397 (outside) | 48, -0.089 |
+| code 16 boundary -0.2 mV | 15, +0.067 | 15, +0.018 | 15, +0.171 |
+| code 16 boundary +0.2 mV | 16, -0.053 | 16, -0.001 | 16, -0.062 |
+| code 24 boundary -0.2 mV | 23, +0.061 | 23, +0.012 | 23, +0.162 |
+| code 24 boundary +0.2 mV | 24, -0.055 | 24, -0.003 | 24, -0.065 |
+| code 37 boundary -0.2 mV | 36, +0.051 | 36, +0.002 | 36, +0.150 |
+| code 37 boundary +0.2 mV | 37, -0.064 | 37, -0.013 | 37, -0.075 |
+| +7 mV | 45, +0.140 | 49, +0.137 | 44, -0.305 |
+| -7 mV | 18, +0.052 | 16, -0.140 | 21, +0.067 |
+| limit | ±0.410 | ±0.359 | ±0.466 |
+
+## Results on the schematic
 
 Command, one corner at a time: `signoff sim signoff/astartrim.toml trimsweep --corner CORNER`,
-schematic netlists, no mismatch.
+schematic netlists before the core's layout key, no mismatch.
 
 | corner | LSB (mV) | limit (mV) | worst residual (mV) | cases outside |
 |---|---|---|---|---|
