@@ -22,8 +22,8 @@ signoff/astartrim.toml or of its locked limits. ``signoff sim signoff/astartrim.
      - Each bit slot starts with a follower preset (S4, S2 open), then the S3 reset.
      - ``trimsweep``: forced offsets 0.2 mV either side of the boundaries of codes 48, 16, 24
        and 37, each after a large opposite residual, and 7 mV either way, from the ramped
-       start. Row trim_sweep at tt. ss_cold and ff_hot by ``make trimsweep-corners``, recorded
-       in doc/trimsweep.md.
+       start. Row trim_sweep at tt, ss_cold and ff_hot, on the extracted core: one case of ten
+       outside at each corner, pending (doc/attempts/trim_sweep_extracted.md).
    * - R2
      - A NAND latch given the StrongARM's resting 0,0 forced q = 1; a rising-edge strobe left a
        runt.
@@ -71,9 +71,11 @@ signoff/astartrim.toml or of its locked limits. ``signoff sim signoff/astartrim.
      - The phase margin sat on a loop-gain shelf at ss_cold (57.3° with no wiring, 52.8° with
        50 fF at X).
      - serious
-     - DAC switch drains moved from X and D to the cascode sources. The shelf itself remains at
-       ss_cold: no fixed rhigh fits both ss_cold and ff_hot, and a triode Rz lacks gate
-       headroom at 1.08 V (doc/attempts/phase_margin_shelf.md).
+     - DAC switch drains moved from X and D to the cascode sources. Rz is rhigh in parallel
+       with a PMOS (gate on vss, n-well on X), whose resistance falls where rhigh's rises; no
+       fixed rhigh fits both ss_cold and ff_hot, and a triode NMOS lacks gate headroom at
+       1.08 V (doc/attempts/phase_margin_shelf.md). On the extracted core the crossover at
+       ss_cold is 3.3 MHz.
      - ``loop`` with estimated wire loads at every corner (design run, doc/design.md,
        Compensation); ``loop`` on the extracted core (row phase_margin).
    * - R10

@@ -90,7 +90,7 @@ md 80 fF, out 50 fF, s 20 fF, cz 10 fF, vbd 100 fF, vbp 50 fF), `loop` bench at 
 
 The first cut (rhigh l 20, switch drains on X and D) gave 52.7° at ss_cold with the same loads,
 and a crossover at 8.7 MHz on the shelf. The attempts are in doc/attempts/phase_margin_shelf.md.
-The drawn core's extraction replaces the estimates: its mx and md carry 233 and 287 fF, and the
+The drawn core's extraction replaces the estimates: its mx and md carry 245 and 298 fF, and the
 phase_margin row is judged on it.
 
 ## Trim DAC
@@ -219,3 +219,20 @@ Cycles count from the first rising edge after `en` is synchronised.
 
 en low clears every flop asynchronously (code 100000). A state out of sequence returns to idle.
 lclk = clk & strobe with the strobe changed on the falling edge, so lclk has no runt.
+
+## Mismatch runs
+
+Fixed seeds at tt, ss_cold and ff_hot. The counts follow run time (CPU time of one corner's runs
+on this machine):
+
+| bench | samples | one run (tt / ss_cold / ff_hot) | what it shows |
+|---|---|---|---|
+| offset | 30 | 2 / 10 / 3 s | the OTA's offset before trim, σ and every sample inside the DAC's range at that corner |
+| dac | 20 | 32 / 77 / 9 s | every sample monotonic, step error within 0.25 LSB |
+| latch_offset | 20 | about 9 s | the latch's offset σ, bisected from both prior states |
+| channel | 20 a corner, five corners | about 90 s | trimmed_error on the whole channel |
+
+The offset bench takes one op and then a DC sweep over the codes (mid, 0, 63, mid), since a fresh
+op on some ss_cold samples failed once the bias had its start-up timer. Its σ is about the
+sample mean; the systematic offset (+0.14 mV at tt, +0.45 mV at ss_cold) is inside every
+sample's range check.
