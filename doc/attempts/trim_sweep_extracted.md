@@ -16,11 +16,30 @@ Attempt 1's cause was found by probing the bit-4 slot: out settled instead of ra
 same run with the extraction's capacitors removed integrated as on the schematic. The 7 mV kick
 on vbd from t4 changed the DAC's 32-unit imbalance while vbd recovered.
 
-Attempt 2's miss is at the bit-4 decision right after bit 5's large residual of the other sign
-(about 8 mV), and its sign differs between corners. It is not found yet. The next steps are a
-probe of X, out, mx and md through the bit-4 slot against the schematic, and the couplings
-left on mx and md (t4 33 fF and t5 27 fF onto md, t5b 19 fF onto mx), which the follower
-preset should absorb.
+Attempt 2's miss is at the bit-4 decision right after bit 5's large residual of the other sign.
+A probe of the tt case (code-48 boundary +0.2 mV, the run's own deck with v(out) and X printed
+every 0.5 µs, extracted core against the schematic core, the rest alike) shows where:
+
+| time in the bit-4 slot | extracted: out, X | schematic: out, X |
+|---|---|---|
+| bit 5's integration ends (13.05 µs) | 1.123 V, 0.105 V | 1.124 V, 0.098 V |
+| end of the follower preset (14.55 µs) | 0.348 V, 0.627 V | 0.350 V, 0.552 V |
+| end of the reset (15.55 µs) | 0.314 V, 0.561 V | 0.337 V, 0.536 V |
+| 0.5 µs after the release (16.05 µs) | 0.288 V, 0.533 V | 0.328 V, 0.525 V |
+| before the strobe (22.05 µs) | 0.308 V | 0.347 V |
+| slope while integrating | 3.3 mV/µs | 3.1 mV/µs |
+
+Both integrate the same +0.2 mV at the same slope. The difference is the step at the reset's
+release: X has not come back from bit 5's excursion (0.1 V, where the second stage was off and
+out on the rail) by the end of the one-cycle follower preset, 75 mV high on the extraction and
+about 25 mV on the schematic, and S3 lets go of out while X is still settling. Out then steps
+down by 62 mV on the extraction and 22 mV on the schematic, which the 7 µs integration of
+0.2 mV (about 21 mV) cannot make up. The schematic passed with 1.8 mV of out to spare at the
+strobe, so this case was marginal there too.
+
+Next steps, none tried yet: two cycles of follower preset (11 cycles a bit, ready at 77 µs,
+inside the 80 µs row, but a change of the calibration sequence); a clamp on out during
+calibration so that X never leaves its window; a faster follower loop.
 
 The specification's trimmed_error row, whole channel on the extracted core over 100 mismatch
 runs, holds with 0.370 mV worst (ff_hot, sample 16).
