@@ -116,9 +116,12 @@ The trim sweep's miss: at each corner one case 0.2 mV beside the code-48 boundar
 off (0.446 mV at tt against ±0.410), on the extracted core where the schematic held every case.
 Two attempts and what is known are in doc/attempts/trim_sweep_extracted.md.
 
-Run times on this machine's 8 cores (the same run): the channel's spec check 2,688 s, the core's
-configuration about 1.5 minutes. One channel run 76 to 122 s, median 93 s, against the
-architecture's 90 s budget: the extracted core carries about 1,000 capacitors.
+Run times on this machine's 8 cores, from CI (`bash .ci/run` on a clean clone with ../shared
+beside it, green, the channel SIGNOFF OPEN and the core SIGNOFF PASS, the same figures as
+above): 2,564 s in all (42.7 minutes, against an aim of 30), of which the channel's spec check
+2,457 s and the core's configuration about 1.5 minutes. One channel run 71 to 112 s, median
+89 s, against the architecture's 90 s budget: the extracted core carries about 1,000
+capacitors.
 
 ## Set-up and use
 
