@@ -78,7 +78,9 @@ current), and the DAC's output resistance is multiplied by the cascode's gain. X
 M1's and XM3T's drains, Rz and M6's gate.
 
 Loop runs with estimated wire loads added to a copy of ota_core (x 30 fF, d 30 fF, mx 80 fF,
-md 80 fF, out 50 fF, s 20 fF, cz 10 fF, vbd 100 fF, vbp 50 fF), `loop` bench at each corner:
+md 80 fF, out 50 fF, s 20 fF, cz 10 fF, vbd 100 fF, vbp 50 fF), `loop` bench at each corner
+through `signoff sim` on a scratch configuration that pointed ota_core at that copy (a design
+run, not kept in the repository):
 
 | corner | PM at 0 / 5 µA | crossover at 0 / 5 µA | loop gain at 10 MHz, 0 µA | follower preset PM |
 |---|---|---|---|---|
