@@ -38,9 +38,9 @@ meas tran iu_late avg iu from = 90u to = 100u
 let e = abs(iu / iu_end - 1) * 100
 
 * strobes of bits 5, 4 and 3 with en at 1.05 us: two synchroniser edges, the first slot from 3.5 us
-meas tran e5 find e at = 12.5u
-meas tran e4 find e at = 22.5u
-meas tran e3 find e at = 32.5u
+meas tran e5 find e at = 13.5u
+meas tran e4 find e at = 24.5u
+meas tran e3 find e at = 35.5u
 
 * start-up circuit's current from vdd once settled
 let iboost = abs(@n.xb.xsd.nsg13_lv_pmos[ids]) + abs(@n.xb.xst.nsg13_lv_pmos[ids]) + abs(@n.xb.xsip1.nsg13_lv_pmos[ids]) + abs(@n.xb.xsip2.nsg13_lv_pmos[ids]) + abs(@n.xb.xsip3.nsg13_lv_pmos[ids]) + abs(@n.xb.xsrn.nsg13_lv_pmos[ids])

@@ -8,7 +8,7 @@ Isense iin vref dc 0
 
 .control
 set num_threads=1
-tran 10n 96u 0 50n
+tran 10n 102u 0 50n
 let vh = v(vdd)[length(v(vdd)) - 1] / 2
 meas tran t_en when v(en) = $&vh rise = 1
 meas tran t_ready when v(ready) = $&vh rise = 1

@@ -10,7 +10,7 @@
 .param ical={chcase == 1 ? 5u : chcase == 2 ? 10u : chcase == 3 ? -2u : 0}
 .param ten={chcase == 4 ? 0 : 1.05u}
 .param tglitch={chcase == 5 ? 30u : 200u}
-.param tstop={chcase == 5 ? 126u : 96u}
+.param tstop={chcase == 5 ? 132u : 102u}
 
 * enable
 Ven en 0 pwl(0 0 {ten} 0 {ten + 50n} {vdd} {tglitch} {vdd} {tglitch + 2n} 0 {tglitch + 0.5u} 0 {tglitch + 0.502u} {vdd})

@@ -116,7 +116,7 @@ Ven en 0 pwl(0 0 1.05u 0 1.052u {vdd})
 Isense iin vref dc 0
 .control
 set num_threads=1
-tran 10n 96u 0 50n
+tran 10n 102u 0 50n
 let vh = v(vdd)[length(v(vdd)) - 1] / 2
 meas tran t_ready when v(ready) = $&vh rise = 1
 let ta = t_ready + 10u

@@ -1,4 +1,4 @@
-// Offset-trim search of the astartrim channel, one bit every ten clock cycles.
+// Offset-trim search of the astartrim channel, one bit every eleven clock cycles.
 `timescale 1ns / 1ps
 
 module astartrim_sar (
@@ -22,9 +22,14 @@ module astartrim_sar (
 
   localparam logic [5:0] CODE_MID = 6'b100000;
 
+  // bit slot: two cycles of follower preset, one of reset, eight of integration
+  localparam logic [3:0] LAST_PRESET = 4'd1;
+  localparam logic [3:0] RESET_CYCLE = 4'd2;
+  localparam logic [3:0] STROBE_CYCLE = 4'd10;
+
   logic       en_s1, en_s2;  // synchroniser
   state_t     state;
-  logic [3:0] cyc;           // cycle inside a bit slot (0..9) or the settle (0..7)
+  logic [3:0] cyc;           // cycle inside a bit slot (0..10) or the settle (0..7)
   logic [2:0] bit_i;         // bit under trial, 5 down to 0
   logic       strobe;        // changes on the falling edge only
 
@@ -66,8 +71,8 @@ module astartrim_sar (
           end
         end
         S_BIT: begin
-          if (cyc == 4'd9) begin
-            // decision of the strobe in cycle 9: cmp = 1 (out above vref) keeps the bit
+          if (cyc == STROBE_CYCLE) begin
+            // decision of the strobe: cmp = 1 (out above vref) keeps the bit
             cyc <= 4'd0;
             fol <= 1'b1;
             rst <= 1'b0;
@@ -79,12 +84,12 @@ module astartrim_sar (
               t[bit_i - 3'd1] <= 1'b1;
               bit_i           <= bit_i - 3'd1;
             end
-          end else if (cyc > 4'd9 || bit_i > 3'd5) begin
+          end else if (cyc > STROBE_CYCLE || bit_i > 3'd5) begin
             state <= S_IDLE;  // out of sequence
           end else begin
             cyc <= cyc + 4'd1;
-            fol <= 1'b0;
-            rst <= (cyc == 4'd0);  // slot cycle 1 resets the output
+            fol <= (cyc < LAST_PRESET);
+            rst <= (cyc == RESET_CYCLE - 4'd1);
           end
         end
         S_FINAL: begin
@@ -116,11 +121,11 @@ module astartrim_sar (
     end
   end
 
-  // The strobe covers slot cycle 9: set at the falling edge inside cycle 8, cleared at the
-  // falling edge inside cycle 9, so clk & strobe is high for cycle 9's high half only.
+  // The strobe covers the slot's last cycle: set at the falling edge inside the cycle before,
+  // cleared at the falling edge inside the last, so clk & strobe is high for its high half only.
   always_ff @(negedge clk or negedge en) begin
     if (!en) strobe <= 1'b0;
-    else     strobe <= (state == S_BIT) && (cyc == 4'd8);
+    else     strobe <= (state == S_BIT) && (cyc == STROBE_CYCLE - 4'd1);
   end
 
   assign lclk = clk & strobe;

@@ -57,21 +57,21 @@ module tb_astartrim_sar;
     integer s, cy;
     logic ecal, efol, erst, erdy;
     ecal = 0; efol = 0; erst = 0; erdy = 0;
-    if (k >= 3 && k <= 62) begin
-      s  = (k - 3) / 10;
-      cy = (k - 3) % 10;
-      ecal = 1; efol = (cy == 0); erst = (cy == 1);
-    end else if (k == 63) begin
+    if (k >= 3 && k <= 68) begin
+      s  = (k - 3) / 11;
+      cy = (k - 3) % 11;
+      ecal = 1; efol = (cy <= 1); erst = (cy == 2);
+    end else if (k == 69) begin
       ecal = 1; efol = 1;
-    end else if (k >= 72) begin
+    end else if (k >= 78) begin
       erdy = 1;
     end
     check(cal === ecal && fol === efol && rst === erst && ready === erdy,
           $sformatf("edge %0d: cal fol rst ready = %b%b%b%b, expected %b%b%b%b", k, cal, fol, rst,
                     ready, ecal, efol, erst, erdy));
     // the trial bit of slot s is set at the slot's first edge
-    if (k >= 3 && k <= 62 && (k - 3) % 10 == 0)
-      check(t[5 - (k - 3) / 10] === 1'b1, $sformatf("edge %0d: trial bit %0d not set", k, 5 - (k - 3) / 10));
+    if (k >= 3 && k <= 68 && (k - 3) % 11 == 0)
+      check(t[5 - (k - 3) / 11] === 1'b1, $sformatf("edge %0d: trial bit %0d not set", k, 5 - (k - 3) / 11));
   endtask
 
   // One search from en rising, v given; checks every edge, the strobes and the final code.
@@ -80,7 +80,7 @@ module tb_astartrim_sar;
     v = off;
     pulses0 = lclk_pulses;
     @(negedge clk); #100 en = 1'b1;        // en rises 400 ns before a rising edge
-    for (k = 1; k <= 75; k = k + 1) begin
+    for (k = 1; k <= 81; k = k + 1) begin
       @(posedge clk); #1;
       if (check_seq) check_cycle(k);
     end
@@ -138,7 +138,7 @@ module tb_astartrim_sar;
     #500 en = 1'b1;                        // returns 200 ns before a rising edge
     k = 0;
     while (ready !== 1'b1 && k < 200) begin @(posedge clk); #1 k = k + 1; end
-    check(k == 72, $sformatf("after the en glitch ready came %0d edges after en returned, expected 72", k));
+    check(k == 78, $sformatf("after the en glitch ready came %0d edges after en returned, expected 78", k));
     check(t === code6(4.4), $sformatf("after the en glitch code %0d, expected %0d", t, expected_code(4.4)));
     // a state forced out of sequence returns to idle and a new search follows (en still high)
     @(negedge clk); en = 1'b0; repeat (2) @(posedge clk);

@@ -12,7 +12,7 @@ across Rf sets the transimpedance pole, 249 kHz at tt and 155 kHz at ss_cold, wh
 about 116 kΩ and cmim 8.8 pF.
 
 At enable the search opens the loop (S1 off, S5 ties `iin` to vref), trims the OTA's input
-offset with a 6-bit current DAC, closes the loop and raises `ready` 71 µs after `en`.
+offset with a 6-bit current DAC, closes the loop and raises `ready` 77 µs after `en`.
 
 | block | file | what it holds |
 |---|---|---|
@@ -212,14 +212,20 @@ Cycles count from the first rising edge after `en` is synchronised.
 | cycles | cal | fol | rst | what happens |
 |---|---|---|---|---|
 | 2 | 0 | 0 | 0 | en through two flops |
-| per bit, cycle 0 | 1 | 1 | 0 | trial code, follower preset balances the integrator |
-| cycle 1 | 1 | 0 | 1 | S3 resets out to vref |
-| cycles 2 to 8 | 1 | 0 | 0 | out integrates the residual for 7 µs |
-| cycle 9 | 1 | 0 | 0 | strobe for the clock's high half, decision at the next edge |
+| per bit, cycles 0 and 1 | 1 | 1 | 0 | trial code, follower preset balances the integrator |
+| cycle 2 | 1 | 0 | 1 | S3 resets out to vref |
+| cycles 3 to 9 | 1 | 0 | 0 | out integrates the residual for 7 µs |
+| cycle 10 | 1 | 0 | 0 | strobe for the clock's high half, decision at the next edge |
 | final, 1 | 1 | 1 | 0 | final code, follower preset |
 | final, 8 | 0 | 0 | 0 | loop closed, then ready |
 
 en low clears every flop asynchronously (code 100000). A state out of sequence returns to idle.
+
+The bit slot has eleven cycles, one more than the architecture's ten. After a trial whose
+residual drove out to a rail (bit 5 always does), one cycle of follower preset left X 75 mV from
+balance on the extracted core, and the reset's release then stepped out by 62 mV, more than a
+0.2 mV residual integrates in 7 µs. A second preset cycle lets X settle; ready moves from 71 to
+77 cycles after en (doc/attempts/trim_sweep_extracted.md, attempt 3).
 lclk = clk & strobe with the strobe changed on the falling edge, so lclk has no runt.
 
 ## Mismatch runs

@@ -155,3 +155,31 @@ Each entry: what failed, the cause found, the fix made. Newest last.
   carried that error while vbd recovered (about 2.7 µs). Removing the extraction's capacitors
   cured it, which pointed at a coupling. Fix: vbd's track and trunk between vdd and vss; its
   coupling to any gate line is now under 4 fF, and the case ends at code 16 (−0.05 mV).
+- **The trim sweep on the extracted core missed the code-48 boundary cases.** At tt and ss_cold
+  the +0.2 mV case ended at code 47, at ff_hot the −0.2 mV case at 48. Cause: after bit 5's
+  trial drove out to a rail, one cycle of follower preset left X 75 mV from balance (25 mV on the
+  schematic), and S3's release stepped out by 62 mV, more than 0.2 mV integrates in 7 µs. Fix:
+  two cycles of follower preset in each bit slot (eleven cycles a bit, ready 77 cycles after en);
+  every case passes at tt and ff_hot.
+
+## Channel model
+
+- **The model's parameters stopped on a VVP error.** A `case` on a string (the parameter's name)
+  ended in "%cmp/u operand width mismatch" under Icarus 13. Fix: an if-else chain of string
+  compares.
+- **The model's output went to NaN with no second pole.** A second pole left at 1e12 rad/s,
+  stepped by forward Euler at 1 ns, is unstable. Fix: each pole is stepped exactly for an input
+  held over the step, a factor 1 − e^(−ω·dt), stable for any pole.
+- **The OTA's gain-bandwidth came out 2.7 times too low** (found in the first tt run's figures,
+  before any comparison). The model took A0 from the closed channel (65.2 dB, the OTA loaded by
+  Rf) and the dominant pole from the loop gain (587 Hz), whose 73.3 dB is the OTA loaded by
+  Rf + Rs. Fix: the model takes the loaded A0 and the unity-gain frequency from the loop gain at
+  10 kHz over β, and its pole is ft/A0.
+- **Cf read high.** The feedback cell's input admittance at `out` carries the plates' substrate
+  capacitance. Fix: Cf from the transadmittance, the current into the held `iin` end over v(out);
+  8.00 pF at tt where the admittance gave 8.03.
+- **The model bench's noise run looked for a plot named noise1,** which after op and ac runs in
+  the same deck has another number ("no such plot named noise1"). Fix: the spectrum is read from
+  the current plot, which the noise analysis leaves on its spectrum.
+- **The model bench's code read failed at the run's last time point** ("find(AT): out of
+  interval"). Fix: the code is read 1 µs before the end.
