@@ -183,3 +183,59 @@ Each entry: what failed, the cause found, the fix made. Newest last.
   the current plot, which the noise analysis leaves on its spectrum.
 - **The model bench's code read failed at the run's last time point** ("find(AT): out of
   interval"). Fix: the code is read 1 µs before the end.
+- **A model bench run stopped on a syntax error at a line that was correct.** The script was
+  edited while signoff ran it, and bash reads a script as it goes. Fix: no edit of a command
+  bench while a run of it is going; the corner was run again.
+
+## Datasheet benches
+
+- **Swing sweep: the operating point failed under tight tolerances.** With reltol 1e-7, vntol
+  1e-12 and abstol 1e-16 as `.options`, the operating-point prints' `op` fell through every
+  stepping method. Cause: the tolerances apply to that first `op` too. Fix: the sweep sets
+  reltol 1e-6, vntol 1e-9, abstol 1e-14 with `option` inside its control block, after the prints.
+- **Swing sweep: the output folded back and spoiled the least gain.** Past the top of the swing
+  the sense current pulls `iin` and the inverting input below ground and `out` falls again, at a
+  gain near 0 dB inside 0.35 to 0.75 V. Fix: figures and plot keep the branch up to the highest
+  output, and the bench prints the input where it ends.
+- **Swing sweep: wrdata wrote garbage after a slice.** `wrdata` of `vo[0,top]` wrote the scale's
+  full length, with values like 1e262 past the slice's end. Fix: full vectors and a 0/1 branch
+  vector beside them.
+- **Swing sweep: the derivative scattered at ss_hot and the sweep stopped at ff_cold.** At
+  0.02 µA steps the input difference moves by about 2 µV a step, and points where the solver fell
+  back to a transient op scattered the gain by up to 10 dB (47 dB against 58 dB from the gain
+  bench's AC point). At ff_cold one point failed outright. Causes: the point-to-point scatter
+  against so small a step, and the bias cell's timer node, which has no DC path. Fix: 0.1 µA
+  steps (one fallback in the sweep at ss_hot, 57.97 dB at 0.354 V) and `rshunt` 1 TΩ as in the
+  offset bench.
+- **Control variables that look like numbers.** `set at = 5ua` printed its figures as
+  `cmrr_db_5E-06`: ngspice reads the value as 5 µ. Fix: tags `at0`, `at5`, `at2p5`.
+- **Noise groups: an extracted rhigh had no group.** The per-device sum met Rz as `x274.nr1` in
+  the extraction, a resistor the MOS map did not hold, and stopped. Fix: every ota_core instance
+  other than a MOS goes to the rest of the OTA. The sum of all groups must match the total within
+  1 %, so a source left out fails the bench.
+
+## Logic bench, flow and gate-level netlist
+
+- **The logic bench did not compile.** Icarus refuses a hierarchical reference (the search's
+  STROBE_CYCLE) in a localparam. Fix: the slot length and the ready edge are variables set at
+  time 0 from the search's localparams.
+- **The gate-level deck's comparator stand-in stopped the run** ("timestep too small, trouble
+  with track-instance"). Cause: ngspice's voltage-controlled switch and u() in a B-source switch
+  in one step. Fix: a track-and-hold made of smooth steps (tanh) and a 1 TΩ leak on the held node,
+  which alone was singular at the operating point.
+- **The gate-level deck used 730 MB and crawled.** It saved every node of 178 cells. Fix: save
+  only the nodes that the deck measures.
+- **The kit's cells at transistor level stop ngspice at a clock or enable edge** ("timestep too
+  small", a step of 6e-20 s, 0.6 ns after the source's edge starts, at a different net each run:
+  clk, en, cyc_3_, _089_, net13). While vdd ramps from 0 in 50 ns they stop at 12.8 ns (vdd near
+  0.3 V), which breakpoints every 1 ns over the ramp cure. At the edges no cure was found in this
+  session: gear or trap, reltol 1e-3 or 1e-4, itl4 = 100, KLU, pivrel, maxord = 1, a maximum step
+  of 10 ns, 0.5 ns edges, a smooth (tanh) clock, gmin up to 1e-9 and the routed nets'
+  capacitance from the extraction all stop between 1.5 µs and 44.5 µs. Trap with reltol 5e-3 ran
+  the whole 90 µs, but its counter stopped at the first slot: a wrong result, not a cure. A maximum step of 2 ns ran 3 µs (the whole search would take about
+  25 minutes). One flop and two buffers alone ran 200 edges without a stop. The gates deck
+  (benches/logic/gates.sp, gear and reltol 1e-4 as in the channel decks, a breakpoint every
+  0.5 ns over the ramp) stopped at 61.5 µs after 11 minutes (signoff sim signoff/astartrim.toml
+  gates --corner tt). A gear run stepped the counter and the switches as the RTL does up to its
+  stop at 11 µs, and the routed netlist under the kit's Verilog models gives code 36 and ready
+  at edge 78, so the netlist is right and the stop is the simulator's. Open.
