@@ -16,9 +16,9 @@
 #   make model-records  the channel model trimmed over offsets and seeds, and its transfer: doc/model.md's records
 
 SHELL := /bin/bash
-DECKS := gain loop tz noise step channel startup dac latch calsw offset latch_offset biasstart channelcases
+DECKS := gain loop tz noise step channel startup startup_gates dac latch calsw offset latch_offset biasstart channelcases
 # decks with the search in co-simulation (one analysis only) or a sweep: their prints come at the end
-AT_END := channel startup biasstart channelcases offset
+AT_END := channel startup startup_gates biasstart channelcases offset
 # the cells as the benches see them: the core from its extraction, the rest from their schematics
 CELLS := build/extracted/ota_core.spice spice/bias.spice spice/calsw.spice spice/latch.spice spice/feedback.spice
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -123,3 +123,14 @@ $(DATASHEET_VENV)/installed:
 model-records:
 	python3 benches/model/records.py model/params_tt.txt doc/model.md build/model-records
 
+# the trim search through the kit's OpenROAD flow (build/flow, about 2 minutes), and its routed
+# netlist typed into SPICE of the kit's cells, committed as flow/astartrim_sar_gates.spice
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/astartrim_sar/base
+.PHONY: flow gates
+flow:
+	bash flow/run.sh
+
+gates: flow
+	python3 flow/gates_to_spice.py $(FLOW_RESULTS)/6_final.v \
+	  $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \
+	  $(FLOW_RESULTS)/6_final.spef flow/astartrim_sar_gates.spice
