@@ -13,12 +13,14 @@
 #   make rules       the own rule script (LU.b, wide-line spacing) on the core's GDS
 #   make crossings   the block benches at the crossing corners, outside CI (build/crossings/table.md)
 #   make datasheet   the datasheet's benches at the five corners, outside CI: doc/datasheet.md's tables and plots
+#   make flow        the trim search through the kit's OpenROAD flow (build/flow); make gates types its routed netlist into SPICE
+#   make gates-startup  the startup bench with the search as the kit's cells at transistor level, outside CI
 #   make model-records  the channel model trimmed over offsets and seeds, and its transfer: doc/model.md's records
 
 SHELL := /bin/bash
-DECKS := gain loop tz noise step channel startup startup_gates dac latch calsw offset latch_offset biasstart channelcases
+DECKS := gain loop tz noise step channel startup dac latch calsw offset latch_offset biasstart channelcases
 # decks with the search in co-simulation (one analysis only) or a sweep: their prints come at the end
-AT_END := channel startup startup_gates biasstart channelcases offset
+AT_END := channel startup biasstart channelcases offset
 # the cells as the benches see them: the core from its extraction, the rest from their schematics
 CELLS := build/extracted/ota_core.spice spice/bias.spice spice/calsw.spice spice/latch.spice spice/feedback.spice
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -134,3 +136,10 @@ gates: flow
 	python3 flow/gates_to_spice.py $(FLOW_RESULTS)/6_final.v \
 	  $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \
 	  $(FLOW_RESULTS)/6_final.spef flow/astartrim_sar_gates.spice
+
+# the startup bench with the routed search as the kit's cells at transistor level, outside CI
+# (about an hour a run; ngspice stopped every run at a clock edge, see signoff/pending)
+GATES_CORNER ?= tt
+.PHONY: gates-startup
+gates-startup: layout
+	signoff sim benches/gates/astartrim_gates.toml startup_gates --corner $(GATES_CORNER) --out build/gates-startup

@@ -65,3 +65,27 @@ if diff -q "$work/astartrim_sar_gates.spice" "$root/flow/astartrim_sar_gates.spi
 else
   echo "gates_differ = 1"
 fi
+
+# the routed netlist against the RTL, both around the channel model in Icarus, under the kit's
+# cell models (a run-time copy without their timing)
+cells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+python3 "$root/flow/cells_for_icarus.py" "$cells/sg13g2_stdcell.v" "$work/cells_icarus.v"
+sed 's/^module astartrim_sar\b/module astartrim_sar_gates/' "$results/6_final.v" > "$work/gates.v"
+grep -q '^module astartrim_sar_gates' "$work/gates.v" || { echo "flow: no module astartrim_sar in 6_final.v"; exit 1; }
+iverilog -g2012 -o "$work/tb_gates.vvp" "$root/rtl/astartrim_sar.sv" "$root/model/astartrim_model.sv" \
+  "$work/gates.v" "$work/cells_icarus.v" "$cells/sg13g2_udp.v" "$root/benches/logic/tb_gates.sv" \
+  > "$work/tb_gates.compile.log" 2>&1 || { cat "$work/tb_gates.compile.log"; echo "flow: the gate-level bench did not compile"; exit 1; }
+checks=0
+mismatches=0
+for vos in -20 -16.5 -7.1 -0.2 0.2 2.2 9.7 16.2 20; do
+  log=$work/tb_gates_$vos.log
+  vvp -n "$work/tb_gates.vvp" +vos_mv="$vos" +dt_ns=2 > "$log" 2>&1 || { cat "$log"; echo "flow: the gate-level run at $vos mV failed"; exit 1; }
+  c=$(sed -n 's/^checks = \([0-9][0-9]*\)$/\1/p' "$log")
+  m=$(sed -n 's/^mismatches = \([0-9][0-9]*\)$/\1/p' "$log")
+  if [ -z "$c" ] || [ -z "$m" ]; then cat "$log"; echo "flow: the gate-level run at $vos mV printed no totals"; exit 1; fi
+  grep -E '^(MISMATCH|offset )' "$log" | head -5
+  checks=$((checks + c))
+  mismatches=$((mismatches + m))
+done
+echo "gates_checks = $checks"
+echo "gates_mismatches = $mismatches"

@@ -1,0 +1,58 @@
+// Routed search against its RTL: both around one channel model, every output compared.
+`timescale 1ns / 1ps
+
+module tb_gates;
+  logic clk = 1'b0, en;   // en undefined until power-up drives it low
+  real iin = 0.0, out;
+  logic ready;
+  logic [5:0] code;
+  integer checks = 0, mismatches = 0;
+
+  // RTL search inside the model, the routed netlist beside it on the model's latch output
+  astartrim_model dut (.clk(clk), .en(en), .iin(iin), .out(out), .ready(ready), .code(code));
+  wire g_cal, g_fol, g_rst, g_lclk, g_ready;
+  wire [5:0] g_t;
+  astartrim_sar_gates gates (.clk(clk), .en(en), .cmp(dut.q), .cal(g_cal), .fol(g_fol),
+                             .rst(g_rst), .lclk(g_lclk), .t(g_t), .ready(g_ready));
+
+  always #500 clk = ~clk;  // 1 MHz
+
+  // every output, each half cycle, 100 ns after the edge
+  task automatic compare(input string when);
+    checks = checks + 1;
+    if ({g_cal, g_fol, g_rst, g_lclk, g_t, g_ready} !== {dut.cal, dut.fol, dut.rst, dut.lclk, code, ready}) begin
+      mismatches = mismatches + 1;
+      $display("MISMATCH at %0t ns (%s): gates cal fol rst lclk t ready = %b %b %b %b %b %b, RTL %b %b %b %b %b %b",
+               $time / 1000, when, g_cal, g_fol, g_rst, g_lclk, g_t, g_ready,
+               dut.cal, dut.fol, dut.rst, dut.lclk, code, ready);
+    end
+  endtask
+
+  integer k;
+  initial begin
+    #1 en = 1'b0;
+    #99 compare("en low at power-up");
+
+    // a whole search and 20 cycles after ready
+    @(negedge clk); #100 en = 1'b1;
+    for (k = 0; k < 2 * 100; k = k + 1) begin
+      @(clk); #100 compare("search");
+    end
+
+    // en low mid-search clears both at once, then a whole new search
+    @(negedge clk); en = 1'b0; #100 compare("en low after ready");
+    repeat (2) @(posedge clk);
+    @(negedge clk); #100 en = 1'b1;
+    repeat (30) @(posedge clk);
+    #200 en = 1'b0; #1 compare("en low mid-search");
+    repeat (3) @(posedge clk);
+    @(negedge clk); #100 en = 1'b1;
+    for (k = 0; k < 2 * 100; k = k + 1) begin
+      @(clk); #100 compare("restart");
+    end
+    $display("offset %0.3f mV: code %0d, routed %0d", dut.analog.vos_mv, code, g_t);
+    $display("checks = %0d", checks);
+    $display("mismatches = %0d", mismatches);
+    $finish;
+  end
+endmodule

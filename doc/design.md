@@ -220,13 +220,13 @@ Cycles count from the first rising edge after `en` is synchronised.
 | final, 8 | 0 | 0 | 0 | loop closed, then ready |
 
 en low clears every flop asynchronously (code 100000). A state out of sequence returns to idle.
+lclk = clk & strobe with the strobe changed on the falling edge, so lclk has no runt.
 
 The bit slot has eleven cycles, one more than the architecture's ten. After a trial whose
 residual drove out to a rail (bit 5 always does), one cycle of follower preset left X 75 mV from
 balance on the extracted core, and the reset's release then stepped out by 62 mV, more than a
-0.2 mV residual integrates in 7 µs. A second preset cycle lets X settle; ready moves from 71 to
+0.2 mV residual integrates in 7 µs. A second preset cycle lets X settle. Ready moves from 71 to
 77 cycles after en (doc/attempts/trim_sweep_extracted.md, attempt 3).
-lclk = clk & strobe with the strobe changed on the falling edge, so lclk has no runt.
 
 ## Mismatch runs
 

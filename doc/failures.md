@@ -226,16 +226,16 @@ Each entry: what failed, the cause found, the fix made. Newest last.
 - **The gate-level deck used 730 MB and crawled.** It saved every node of 178 cells. Fix: save
   only the nodes that the deck measures.
 - **The kit's cells at transistor level stop ngspice at a clock or enable edge** ("timestep too
-  small", a step of 6e-20 s, 0.6 ns after the source's edge starts, at a different net each run:
-  clk, en, cyc_3_, _089_, net13). While vdd ramps from 0 in 50 ns they stop at 12.8 ns (vdd near
-  0.3 V), which breakpoints every 1 ns over the ramp cure. At the edges no cure was found in this
-  session: gear or trap, reltol 1e-3 or 1e-4, itl4 = 100, KLU, pivrel, maxord = 1, a maximum step
-  of 10 ns, 0.5 ns edges, a smooth (tanh) clock, gmin up to 1e-9 and the routed nets'
-  capacitance from the extraction all stop between 1.5 µs and 44.5 µs. Trap with reltol 5e-3 ran
-  the whole 90 µs, but its counter stopped at the first slot: a wrong result, not a cure. A maximum step of 2 ns ran 3 µs (the whole search would take about
-  25 minutes). One flop and two buffers alone ran 200 edges without a stop. The gates deck
-  (benches/logic/gates.sp, gear and reltol 1e-4 as in the channel decks, a breakpoint every
-  0.5 ns over the ramp) stopped at 61.5 µs after 11 minutes (signoff sim signoff/astartrim.toml
-  gates --corner tt). A gear run stepped the counter and the switches as the RTL does up to its
-  stop at 11 µs, and the routed netlist under the kit's Verilog models gives code 36 and ready
-  at edge 78, so the netlist is right and the stop is the simulator's. Open.
+  small", a step of 6e-20 s, about 0.6 ns after the source's edge starts, at a different net each
+  run: clk, en, cyc_3_, _089_, net13, and in the whole channel iin, iref and the OTA's tail).
+  While vdd ramps from 0 in 50 ns the cells alone stop at 12.8 ns (vdd near 0.3 V), which
+  breakpoints every 1 ns over the ramp cure. At the edges no cure was found: gear or trap, reltol
+  1e-3 or 1e-4, itl4 = 100, KLU, pivrel, maxord = 1, a maximum step of 10 ns, 0.5 ns edges, a
+  smooth (tanh) clock, gmin up to 1e-9, rshunt and the routed nets' capacitance all stop between
+  1.5 µs and 61.5 µs. Trap with reltol 5e-3 ran 90 µs, but its counter stopped at the first slot:
+  a wrong result, not a cure. The whole-channel startup deck with the cells (benches/gates/) stopped
+  at 15.0 µs with the channel decks' options and at 44.5 µs after 19 minutes with trtol = 1
+  (`signoff sim benches/gates/astartrim_gates.toml startup_gates --corner tt`). At the speed seen
+  one whole run would take about an hour. Under the kit's Verilog models the routed netlist
+  matches the RTL output for output (row gates_logic), so the netlist is right and the stop is the
+  simulator's. Open, in signoff/pending (gate_level_logic).
