@@ -4,7 +4,7 @@ astartrim is a transimpedance channel on IHP SG13G2 for the light-load current m
 power-management chip. A sense mirror sinks 0 to 5 µA from the summing node `iin`, and `out`
 rises from 0.35 V to 0.75 V through an 80 kΩ feedback resistor (80 mV/µA at the typical corner).
 At enable the channel opens its loop, nulls its own input offset with a 6-bit trim DAC found by a
-successive-approximation search, closes the loop and raises `ready` 71 µs later. It runs from
+successive-approximation search, closes the loop and raises `ready` 77 µs later. It runs from
 1.2 V and draws under 19 µA.
 
 The amplifier is a two-stage Miller OTA: PMOS pair, low-voltage cascode NMOS mirror load, NMOS
@@ -12,7 +12,9 @@ common-source second stage, Miller Cc with a nulling resistor (rhigh with a PMOS
 The trim DAC steers 63 unit currents between the cascode sources. The analog blocks are
 hand-written SPICE on sg13_lv devices, rhigh and cap_cmim. The OTA and its DAC are drawn as one
 core in KLayout from the kit's PCells, and every channel bench simulates the core's extraction.
-The trim search is synthesisable SystemVerilog.
+The trim search is synthesisable SystemVerilog, routed through the kit's OpenROAD flow. A
+real-number SystemVerilog model of the channel, whose parameters come from block runs at each
+corner, runs the search in Icarus.
 
 ## Block diagram
 
@@ -40,42 +42,55 @@ The trim search is synthesisable SystemVerilog.
 | feedback network | spice/feedback.spice | `feedback out iin vss` |
 | analog top, no source | spice/astartrim_analog.spice | `astartrim_analog vdd vss iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q` |
 | trim search | rtl/astartrim_sar.sv | `clk en cmp` in, `cal fol rst lclk t[5:0] ready` out |
+| trim search, routed | flow/ (ORFS script), flow/astartrim_sar_gates.spice (generated) | as the RTL, plus `vdd vss` in SPICE |
+| channel model | model/astartrim_model.sv | `clk en` and `iin` (real) in, `out` (real), `ready`, `code[5:0]` out |
 | margin tool | tools/margin/margin.tcl | `saves`, `report` |
 | own rule script (LU.b, wide-line spacing) | layout/rules.py | GDS and cell in, verdict out |
 
 The design notes are in doc/design.md, the layout in doc/layout.md, the design review's
 findings and their tests in doc/design_review.rst, the failures met in doc/failures.md, the
 attempts at unmet rows in doc/attempts/, the trim sweep in doc/trimsweep.md and the crossings of
-the corner ranges in doc/crossings.md.
+the corner ranges in doc/crossings.md, the channel model in doc/model.md and the datasheet in
+doc/datasheet.md.
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `make` in the work tree (`signoff run
-signoff/ota_core.toml`, then `signoff run signoff/astartrim.toml`), at the corner named. ota_core
-is simulated from its extraction (Magic, capacitance only). bias, calsw, latch and feedback are
-not drawn and run from their schematics with estimated wire loads, so signoff labels the rows
-"on the schematic". The channel's verdict is not a sign-off: all that fails is in
-signoff/pending, which also lists what is not built yet.
+Every figure below comes from one whole sign-off run: CI on a clean clone (`bash .ci/run`, that
+is `make test`, then `make`, which runs `signoff run signoff/ota_core.toml` and `signoff run
+signoff/astartrim.toml`), at the corner named. The "source" column says what was simulated.
+"extracted" means the drawn OTA and DAC from their extraction (Magic, capacitance only) with
+bias, calsw, latch and feedback from their schematics and estimated wire loads, which signoff
+labels "on the schematic". The search runs as RTL in co-simulation in every channel bench: its
+routed netlist at transistor level stops ngspice (signoff/pending, gate_level_logic). The
+channel's verdict is SIGNOFF OPEN, not a sign-off: all that fails is in signoff/pending.
 
 The core's own configuration: DRC of the kit's deck clean, LVS 219 devices and 14 ports match,
 125,100 µm² (209.3 × 597.6 µm), 4,017 fF of wiring, core_dc_gain 57.37 dB worst (ff_hot, row
 54 dB), SIGNOFF PASS.
 
-| row (specification) | limit | worst | where | bench | status |
-|---|---|---|---|---|---|
-| dc_gain, over out 0.35 to 0.75 V and input 0 to 5 µA | ≥ 54 dB | 57.37 dB | ff_hot | gain | met, extracted core |
-| phase_margin, at 0 and 5 µA | ≥ 55° | 67.3° | ff_hot, 5 µA | loop | met, extracted core |
-| bandwidth, at 0, 2.5 and 5 µA | ≥ 150 kHz | 158.2 kHz | ss_cold | tz | met, extracted core |
-| trimmed_error, 20 mismatch seeds a corner | ≤ 1 mV | 0.370 mV | ff_hot, sample 16 | channel | met |
-| ready_time, from a ramped start | ≤ 80 µs | 71.46 µs | every corner | startup | met |
-| input_noise at 10 kHz, 0 and 5 µA | ≤ 2 pA/√Hz | 1.169 pA/√Hz | ff_hot, 5 µA | noise | met, extracted core |
-| supply_current, tt, zero input after ready, iref included | ≤ 19 µA | 17.77 µA | tt | startup | met (the search is RTL and draws nothing here) |
-| transfer_tt, out at 5 µA | 0.746 to 0.754 V | 0.7495 V | tt | startup | met |
-| transfer_error, at 2.5 µA | ≤ 2 mV | 0.321 mV | ss_cold | startup | met |
-| follower_phase_margin | ≥ 45° | 55.7° | ff_hot | loop | met |
-| model_agreement, logic_bench, flow_setup_slack, flow_hold_slack, flow_violations | | | | | not built (next issue), pending |
-| dc_gain_stretch (stretch) | ≥ 62 dB | 57.37 dB | ff_hot | gain | missed, gates nothing |
-| settling to 0.1 % of a 5 µA step (stretch) | ≤ 20 µs | 7.01 µs | ss_cold | step | met |
+| row (specification) | limit | worst | where | bench | source | status |
+|---|---|---|---|---|---|---|
+| dc_gain, over out 0.35 to 0.75 V and input 0 to 5 µA | ≥ 54 dB | 57.37 dB | ff_hot | gain | extracted | met |
+| phase_margin, at 0 and 5 µA | ≥ 55° | 67.3° | ff_hot, 5 µA | loop | extracted | met |
+| bandwidth, at 0, 2.5 and 5 µA | ≥ 150 kHz | 158.2 kHz | ss_cold | tz | extracted | met |
+| trimmed_error, 20 mismatch seeds a corner | ≤ 1 mV | 0.367 mV | ss_hot, sample 19 | channel | extracted, RTL search | met |
+| ready_time, from a ramped start | ≤ 80 µs | 77.45 µs | every corner | startup | extracted, RTL search | met |
+| input_noise at 10 kHz, 0 and 5 µA | ≤ 2 pA/√Hz | 1.169 pA/√Hz | ff_hot, 5 µA | noise | extracted | met |
+| supply_current, tt, zero input after ready, iref included | ≤ 19 µA | 17.77 µA | tt | startup | extracted, RTL search (the logic draws nothing here) | met |
+| transfer_tt, out at 5 µA | 0.746 to 0.754 V | 0.7495 V | tt | startup | extracted, RTL search | met |
+| transfer_error, at 2.5 µA | ≤ 2 mV | 0.321 mV | ss_cold | startup | extracted, RTL search | met |
+| follower_phase_margin | ≥ 45° | 55.7° | ff_hot | loop | extracted | met |
+| model_agreement, settled outputs after a 5 µA step | ≤ 5 mV | 0.356 mV | ss_cold | model | model against extracted, RTL search | met |
+| logic_bench, failures | 0 | 0 of 3,532 checks | 22 offsets | logic | model, RTL search (Icarus) | met |
+| flow_setup_slack, slow and fast, 5 % derate | ≥ 0 ns | 198.78 ns | slow | flow | routed netlist (OpenSTA) | met |
+| flow_hold_slack | ≥ 0 ns | 0.139 ns | fast | flow | routed netlist (OpenSTA) | met |
+| flow_violations, routing DRC | 0 | 0 | | flow | routed layout | met |
+| dc_gain_stretch (stretch) | ≥ 62 dB | 57.37 dB | ff_hot | gain | extracted | missed, gates nothing |
+| settling to 0.1 % of a 5 µA step (stretch) | ≤ 20 µs | 7.01 µs | ss_cold | step | extracted | met |
+
+The routed search (flow bench, ORFS on ihp-sg13g2): 178 cells (25 flops), 2,634.5 µm² of cells
+on a 14,035 µm² die, 0 routing violations, the flow 106 s in CI. Under the kit's cell models in
+Icarus it matches the RTL output for output (row gates_logic, 3,627 checks).
 
 Per corner, same run:
 
@@ -86,9 +101,11 @@ Per corner, same run:
 | loop.pm_follower_deg | 67.9 | 75.1 | 68.3 | 64.4 | 55.7 |
 | tz.bw_khz, least | 258.9 | 158.2 | 216.0 | 330.5 | 481.9 |
 | noise.in_pa, worst | 0.754 | 0.507 | 0.797 | 0.709 | 1.169 |
-| channel.error_mv, worst of 20 | 0.322 | 0.251 | 0.367 | 0.234 | 0.370 |
+| channel.error_mv, worst of 20 | 0.322 | 0.251 | 0.367 | 0.300 | 0.353 |
+| startup.ready_us | 77.45 | 77.45 | 77.45 | 77.45 | 77.45 |
 | step.settle_us, worst edge | 4.33 | 7.01 | 5.21 | 3.39 | 2.47 |
 | startup.mid_error_mv | 0.264 | 0.321 | 0.152 | 0.224 | 0.099 |
+| model.step_error_mv | 0.032 | 0.356 | 0.017 | 0.024 | 0.029 |
 | margins.sat_margin_mv | −15.2 | 23.1 | −57.6 | 27.9 | −113.0 |
 
 The project's own rows, same run:
@@ -96,32 +113,35 @@ The project's own rows, same run:
 | row | limit | figure | corners | bench |
 |---|---|---|---|---|
 | rtl_failures | 0 | 0 | tt | rtl |
+| gates_current, gates_logic | 0, 0 | 0, 0 | tt | flow |
 | dac_lsb, dac_span, dac_dnl, dac_monotonic, dac_cal_shift | 0.45 to 0.55 mV, ≥ 31 mV, ≤ 0.25 LSB, 0, 0.45 to 0.55 LSB | 0.520 mV, 32.76 mV, 0.055 LSB, 0, 0.491 LSB | tt | dac |
 | dac_monotonic_mismatch, dac_dnl_mismatch, 20 seeds | 0, ≤ 0.25 LSB | 0, 0.204 LSB | tt, ss_cold, ff_hot | dac |
 | offset_sigma, 30 seeds | σ ≤ 2.4 mV | 0.639 mV | tt, ss_cold, ff_hot | offset |
 | offset_in_range, 30 seeds | ≥ 0 mV | 10.9 mV | tt, ss_cold, ff_hot | offset |
 | latch_offset_sigma, 20 seeds | σ ≤ 5 mV | 2.54 mV | tt, ss_cold, ff_hot | latch_offset |
 | latch_decisions at ±1 mV | 0 wrong | 0 | tt | latch |
-| bias_start_bit4, bias_start_bit3 | ≤ 2 %, ≤ 1 % | 0.55 %, 0.16 % | tt, ss_cold, ff_hot | biasstart |
+| bias_start_bit4, bias_start_bit3 | ≤ 2 %, ≤ 1 % | 0.43 %, 0.11 % | tt, ss_cold, ff_hot | biasstart |
 | bias_start_idle | ≤ 20 nA | 13.0 nA | tt, ss_cold, ff_hot | biasstart |
 | input_during_cal (5, 10, −2 µA through calibration) | ≤ 1 mV | 0.204 mV | tt, ss_cold, ff_hot | channelcases |
-| enable_cases_error, enable_cases_ready (en with vdd, en glitch) | ≤ 1 mV, 70 to 80 µs | 0.203 mV, 71.0 to 71.5 µs | tt, ss_cold, ff_hot | channelcases |
-| trim_sweep, 10 cases a corner | 0 outside | 1 at each corner | tt, ss_cold, ff_hot | trimsweep: **unmet, pending** |
+| enable_cases_error, enable_cases_ready (en with vdd, en glitch) | ≤ 1 mV, 76 to 80 µs | 0.203 mV, 77.0 to 77.5 µs | tt, ss_cold, ff_hot | channelcases |
+| trim_sweep, 10 cases a corner | 0 outside | 0 (worst residual 0.305 mV against ±0.466 at ff_hot) | tt, ss_cold, ff_hot | trimsweep |
 | saturation_margin | ≥ 0 mV | −113.0 mV (xota.xm4t) | every corner | margins: **unmet, pending** |
 | rhigh_thermal_noise, rhigh_flicker_noise | 0.95 to 1.05, ≥ 2 | 1.001, 9.05 | tt | rnoise |
 | s1_on_resistance, s3_reset_hold | ≤ 5 kΩ, ≤ 5 mV | 2.09 kΩ, 2.92 mV | ss_cold | calsw |
 | break_before_make, fol falling and rising | ≥ 1 ns | 2.55, 2.43 ns | ff_cold | calsw |
 
-The trim sweep's miss: at each corner one case 0.2 mV beside the code-48 boundary ends one code
-off (0.446 mV at tt against ±0.410), on the extracted core where the schematic held every case.
-Two attempts and what is known are in doc/attempts/trim_sweep_extracted.md.
+Planted faults, each caught in the same run: S3 drawn 1 µm wide (s3_reset_hold fails), Cf's
+second plate typed 151.6 µm long (Cf, a parameter of the model, doubles and bandwidth fails),
+ready left out of the search's clear (logic_bench fails), and for the core the Miller
+capacitor's top plate joined to the out track (LVS fails).
 
-Run times on this machine's 8 cores, from CI (`bash .ci/run` on a clean clone with ../shared
-beside it, green, the channel SIGNOFF OPEN and the core SIGNOFF PASS, the same figures as
-above): 2,564 s in all (42.7 minutes, against an aim of 30), of which the channel's spec check
-2,457 s and the core's configuration about 1.5 minutes. One channel run 71 to 112 s, median
-89 s, against the architecture's 90 s budget: the extracted core carries about 1,000
-capacitors.
+The trim sweep needed a second cycle of follower preset in each bit slot on the extracted core
+(doc/attempts/trim_sweep_extracted.md), so ready comes at 77.45 µs, where the first cut gave
+71.46 µs.
+
+Run times on this machine's 8 cores, from that CI run (green, the channel SIGNOFF OPEN and the
+core SIGNOFF PASS): 2,447 s in all (40.8 minutes, against an aim of 30), of which the channel's
+spec check 2,343 s.
 
 ## Set-up and use
 
@@ -133,7 +153,11 @@ project needs and the machine lacks, through tools/deps.sh):
 
 `bash .ci/run` is CI: `make test`, then `make`, and it prints signoff/pending. One bench at one
 corner while working: `make saves`, then `signoff sim signoff/astartrim.toml BENCH --corner tt`.
-`make crossings` runs the block benches at the crossing corners, outside CI.
+Outside CI: `make crossings` runs the block benches at the crossing corners, `make datasheet`
+the datasheet's benches at the five corners (it writes doc/datasheet.md's tables and plots),
+`make model-records` the model's long records into doc/model.md, `make flow` and `make gates` the
+search through the kit's OpenROAD flow and its SPICE, and `make gates-startup` the startup bench
+with the routed search at transistor level (ngspice stops it, see signoff/pending).
 
 ## Tools
 
@@ -142,14 +166,24 @@ corner while working: `make saves`, then `signoff sim signoff/astartrim.toml BEN
   failed is listed in signoff/pending with its reason, and the design is not signed off.
 - ngspice 45 with XSPICE d_cosim and its Icarus bridge (ivlng), Icarus Verilog 13, Verilator
   (lint), KLayout with the kit's SG13_dev PCells and a Python with the klayout module
-  ($PYTHON_EXE), Magic and Netgen (through signoff), tclsh 8.6, GNU make, and the IHP SG13G2 kit
-  under $PDK_ROOT/ihp-sg13g2.
+  ($PYTHON_EXE), Magic and Netgen (through signoff), OpenROAD and Yosys with
+  OpenROAD-flow-scripts in $FLOW_HOME (platform ihp-sg13g2), tclsh 8.6, Python 3, GNU make, and
+  the IHP SG13G2 kit under $PDK_ROOT/ihp-sg13g2. `make datasheet` installs matplotlib from PyPI
+  into a virtual environment under build/.
 
 ## Layout of the repository
 
 - spice/: one block a file, the reason for each size beside the device.
 - layout/: the core's KLayout script, the own rule script, the layout picture's script.
 - rtl/: the trim search. benches/rtl/: its RTL bench (Icarus), run by benches/rtl_sar.sh.
+- model/: the channel model. benches/model.sh and benches/model/: its command bench and records.
+- benches/logic/: the logic bench around the model, and the routed search against its RTL.
+- flow/: the search through the kit's OpenROAD flow (run.sh, config.mk, constraint.sdc), the
+  script that types its routed netlist into SPICE and the generated astartrim_sar_gates.spice.
+- benches/gates/: the startup bench with the routed search as kit cells, and its configuration
+  (outside CI).
+- benches/datasheet/ and tools/datasheet/: the datasheet's benches, configuration, runner and
+  plots (outside CI).
 - benches/: plain ngspice decks, one a figure family, and the command benches trimsweep.sh and
   margins.tcl. benches/whole_channel.cir is the whole channel from a ramped start with the search
   in co-simulation, shared by channel, startup, channelcases and the trim sweep. The decks'
@@ -159,5 +193,6 @@ corner while working: `make saves`, then `signoff sim signoff/astartrim.toml BEN
 - signoff/: astartrim.limits.toml and ota_core.limits.toml (byte copies of the locked files),
   astartrim.toml and ota_core.toml (cells, benches, the project's rows and faults), pending.
 - crossings/: the configuration of the crossing corners and its runner, outside CI.
-- doc/: design notes, the review table, failures, attempts, layout, trim sweep, crossings, and
-  the layout picture (generated by `make png`).
+- doc/: design notes, the review table, failures, attempts, layout, trim sweep, crossings, the
+  model, the datasheet, the layout picture (generated by `make png`) and the datasheet's plots
+  (generated by `make datasheet`).

@@ -228,6 +228,56 @@ balance on the extracted core, and the reset's release then stepped out by 62 mV
 0.2 mV residual integrates in 7 µs. A second preset cycle lets X settle. Ready moves from 71 to
 77 cycles after en (doc/attempts/trim_sweep_extracted.md, attempt 3).
 
+## Trim search in gates
+
+We run the search through the kit's stock OpenROAD flow (flow/run.sh, ORFS platform ihp-sg13g2)
+with the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners, a 5 % derate in the
+SDC and a 1 MHz clock. The flow bench times the routed block with OpenSTA, one corner loaded at a
+time, and takes the routing DRC count from the detailed router's last iteration.
+
+| figure | value |
+|---|---|
+| cells | 178: 25 flops, 29 buffers (ports and clock tree), 2 delay cells for hold, the rest logic |
+| cell area | 2,634.5 µm² |
+| die | 14,035 µm² (most of it the platform's margin for the power rings) |
+| setup slack, worse corner | 198.8 ns (slow) |
+| hold slack, worse corner | 0.139 ns (fast) |
+| routing DRC | 0 |
+| flow wall time | 70 s on two threads |
+
+Figures from `signoff sim signoff/astartrim.toml flow --corner tt`. The strobe's half-cycle path
+sets the setup slack. lclk (`clk & strobe`, an and2 after synthesis) gets no gating check from
+OpenSTA, so the SDC leaves it without an output budget and the RTL changes the strobe on the
+falling edge only.
+
+flow/gates_to_spice.py types the routed netlist into a SPICE subcircuit of the kit's cells,
+each routed net with its extracted capacitance to vss. The flow bench types it again and
+compares it with the committed file (row gates_current). It also runs the routed netlist beside
+the RTL, both around the channel model in Icarus under the kit's cell models, and compares every
+output each half cycle at nine offsets and through an en drop mid-search (row gates_logic, 3,627
+checks, no mismatch).
+
+At transistor level the cells stop ngspice 45 at a clock or en edge in every run we made, so the
+startup bench still runs the RTL in co-simulation. The record is in doc/failures.md and
+signoff/pending (gate_level_logic). The logic's supply current from a partial run at tt is about
+1.1 µA during calibration, more than the 0.3 µA the architecture budgets. If the logic drew as
+much after ready, the supply row (17.77 µA for the analog blocks, startup at tt) would keep about
+0.1 µA of margin. The first change once a transistor run completes would be a clock gate that
+stops the registers after ready.
+
+## Channel model
+
+model/astartrim_model.sv holds the search's RTL and a real-number analog part that reads like
+its equations (doc/model.md). The command bench `model` measures the parameters from block runs
+at each corner, then puts the model and the transistor channel through the same 5 µA step. The
+settled outputs agree within 0.36 mV at every corner (row model_agreement, 5 mV). Records too
+long for CI, such as 484 trims over offsets and noise seeds and the transfer's linearity, run on
+the model with `make model-records`.
+
+The logic bench (benches/logic/) runs the search around the model at 22 offsets over the DAC's
+range and beyond both ends. It checks every edge of the sequence, the final code, out after ready
+and a reset test that compares every output with === against 0 and 1.
+
 ## Mismatch runs
 
 Fixed seeds at tt, ss_cold and ff_hot. The counts follow run time (CPU time of one corner's runs

@@ -18,14 +18,15 @@ with two runs at once (TRIMSWEEP_JOBS=2); the bench runs four at once unless tol
 
 ## Results on the extracted core
 
-The whole sign-off run (`make`), the drawn core from its extraction, the other blocks from their
-schematics, no mismatch. One case of ten lies outside at each corner (pending; attempts in
-doc/attempts/trim_sweep_extracted.md).
+CI's whole sign-off run (`bash .ci/run` on a clean clone, `make`), the drawn core from its
+extraction, the other blocks from their schematics, no mismatch, the search with two cycles of
+follower preset a bit. Every case lies inside at each corner. The search before that change (one
+preset cycle) left one case of ten outside at each corner (doc/attempts/trim_sweep_extracted.md).
 
 | case | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| code 48 boundary -0.2 mV | 47, +0.044 | 47, -0.007 | 48, -0.490 (outside) |
-| code 48 boundary +0.2 mV | 47, +0.446 (outside) | 47, +0.397 (outside) | 48, -0.089 |
+| code 48 boundary -0.2 mV | 47, +0.044 | 47, -0.007 | 47, +0.142 |
+| code 48 boundary +0.2 mV | 48, -0.077 | 48, -0.026 | 48, -0.089 |
 | code 16 boundary -0.2 mV | 15, +0.067 | 15, +0.018 | 15, +0.171 |
 | code 16 boundary +0.2 mV | 16, -0.053 | 16, -0.001 | 16, -0.062 |
 | code 24 boundary -0.2 mV | 23, +0.061 | 23, +0.012 | 23, +0.162 |
@@ -39,7 +40,7 @@ doc/attempts/trim_sweep_extracted.md).
 ## Results on the schematic
 
 Command, one corner at a time: `signoff sim signoff/astartrim.toml trimsweep --corner CORNER`,
-schematic netlists before the core's layout key, no mismatch.
+schematic netlists before the core's layout key, no mismatch, the search with its earlier ten-cycle slot.
 
 | corner | LSB (mV) | limit (mV) | worst residual (mV) | cases outside |
 |---|---|---|---|---|
