@@ -213,12 +213,12 @@ Every run here: the drawn core from its extraction, the other blocks from their 
 | supply current, 10 to 20 µs after ready, iref included | µA | 17.77 | 17.59 | 17.67 | 17.94 | 18.10 |
 | ready after enable | µs | 77.45 | 77.45 | 77.45 | 77.45 | 77.45 |
 
-**The sign-off's startup bench** in the whole sign-off run (`make`, that is `signoff run signoff/astartrim.toml`, of 2026-12-25 12:21 UTC; **since changed in this tree: benches/startup.sp, build/rtl/astartrim_sar.vvp, benches/whole_channel_gates.cir**; rerun make to refresh)
+**The sign-off's startup bench** in the whole sign-off run (`make`, that is `signoff run signoff/astartrim.toml`, of 2026-12-25 17:34 UTC; its inputs match this tree)
 
 | figure | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | supply current after ready, iref included | µA | 17.77 | 17.59 | 17.67 | 17.94 | 18.10 |
-| ready after enable | µs | 71.46 | 71.46 | 71.46 | 71.46 | 71.46 |
+| ready after enable | µs | 77.45 | 77.45 | 77.45 | 77.45 | 77.45 |
 | summing-node error at 2.5 µA | mV | 0.264 | 0.321 | 0.152 | 0.224 | 0.099 |
 | output at 5 µA | V | 0.7495 | 0.9311 | 0.7863 | 0.6988 | 0.6121 |
 
@@ -250,15 +250,15 @@ Every run here: the drawn core from its extraction, the other blocks from their 
 | peak sunk | µA | 121.2 | 75.7 | 67.2 | 188.7 | 147.3 |
 | mean | µA | 1.196 | 0.739 | 0.809 | 1.655 | 1.462 |
 
-**Trim codes** of the channel bench's 20 mismatch seeds a corner (the whole sign-off run, `make`, that is `signoff run signoff/astartrim.toml`, of 2026-12-25 12:21 UTC; **since changed in this tree: benches/channel.sp, build/rtl/astartrim_sar.vvp, benches/whole_channel_gates.cir**; rerun make to refresh)
+**Trim codes** of the channel bench's 20 mismatch seeds a corner (the whole sign-off run, `make`, that is `signoff run signoff/astartrim.toml`, of 2026-12-25 17:34 UTC; its inputs match this tree)
 
 | corner | least | median | greatest | codes (seed order) | worst error after trim, mV |
 |---|---|---|---|---|---|
 | tt | 29 | 32 | 34 | 34 31 34 34 31 31 31 31 33 32 30 32 31 33 32 31 29 32 33 33 | 0.322 |
 | ss_cold | 30 | 32 | 36 | 35 31 36 36 32 32 32 32 34 33 31 32 32 34 32 31 30 33 34 34 | 0.251 |
-| ss_hot | 30 | 32 | 35 | 34 31 34 35 32 31 32 32 34 32 31 32 32 34 32 31 30 32 34 33 | 0.367 |
-| ff_cold | 29 | 31.5 | 35 | 34 31 34 35 31 31 31 31 33 32 30 31 31 33 32 31 29 32 33 33 | 0.234 |
-| ff_hot | 30 | 32 | 35 | 34 32 34 35 32 32 32 32 33 33 31 32 32 34 32 31 30 32 33 33 | 0.370 |
+| ss_hot | 30 | 32 | 35 | 34 31 34 35 32 31 32 31 34 32 31 32 32 34 32 31 30 32 34 33 | 0.367 |
+| ff_cold | 29 | 32 | 35 | 34 31 34 35 31 31 31 31 33 32 30 32 31 33 32 31 29 32 33 33 | 0.300 |
+| ff_hot | 30 | 32 | 35 | 34 32 34 35 32 32 32 32 33 33 31 32 32 34 32 32 30 32 33 33 | 0.353 |
 
 <!-- End of the generated tables. -->
 
