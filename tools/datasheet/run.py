@@ -324,7 +324,7 @@ def write_tables(data, offset, startup, codes):
     ], own("s3") + ", the search's RTL in co-simulation")
 
     if codes is not None:
-        out += [f"**Trim codes** of the channel bench's {CHANNEL_SAMPLES} mismatch seeds a corner (the whole sign-off "
+        out += [f"**Trim codes** of the channel bench's {CHANNEL_SAMPLES} mismatch seeds a corner, the search's RTL in co-simulation (the whole sign-off "
                 f"run, `make`, that is `signoff run {SIGNOFF}`, of {codes['when']}; {stale(codes)})", "",
                 "| corner | least | median | greatest | codes (seed order) | worst error after trim, mV |",
                 "|---|---|---|---|---|---|"]

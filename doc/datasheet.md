@@ -250,7 +250,7 @@ Every run here: the drawn core from its extraction, the other blocks from their 
 | peak sunk | µA | 121.2 | 75.7 | 67.2 | 188.7 | 147.3 |
 | mean | µA | 1.196 | 0.739 | 0.809 | 1.655 | 1.462 |
 
-**Trim codes** of the channel bench's 20 mismatch seeds a corner (the whole sign-off run, `make`, that is `signoff run signoff/astartrim.toml`, of 2026-12-25 17:34 UTC; its inputs match this tree)
+**Trim codes** of the channel bench's 20 mismatch seeds a corner, the search's RTL in co-simulation (the whole sign-off run, `make`, that is `signoff run signoff/astartrim.toml`, of 2026-12-25 17:34 UTC; its inputs match this tree)
 
 | corner | least | median | greatest | codes (seed order) | worst error after trim, mV |
 |---|---|---|---|---|---|
