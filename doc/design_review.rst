@@ -19,11 +19,13 @@ signoff/astartrim.toml or of its locked limits. ``signoff sim signoff/astartrim.
    * - R1
      - The output reset left the Miller integrator charged, so each decision copied the last.
      - serious
-     - Each bit slot starts with a follower preset (S4, S2 open), then the S3 reset.
+     - Each bit slot starts with two cycles of follower preset (S4, S2 open), then the S3
+       reset.
      - ``trimsweep``: forced offsets 0.2 mV either side of the boundaries of codes 48, 16, 24
        and 37, each after a large opposite residual, and 7 mV either way, from the ramped
-       start. Row trim_sweep at tt, ss_cold and ff_hot, on the extracted core: one case of ten
-       outside at each corner, pending (doc/attempts/trim_sweep_extracted.md).
+       start. Row trim_sweep at tt, ss_cold and ff_hot, on the extracted core: every case
+       inside in CI's whole run (``bash .ci/run``), after a second preset cycle
+       (doc/attempts/trim_sweep_extracted.md, attempt 3).
    * - R2
      - A NAND latch given the StrongARM's resting 0,0 forced q = 1; a rising-edge strobe left a
        runt.

@@ -259,10 +259,11 @@ checks, no mismatch).
 
 At transistor level the cells stop ngspice 45 at a clock or en edge in every run we made, so the
 startup bench still runs the RTL in co-simulation. The record is in doc/failures.md and
-signoff/pending (gate_level_logic). The logic's supply current from a partial run at tt is about
-1.1 µA during calibration, more than the 0.3 µA the architecture budgets. If the logic drew as
-much after ready, the supply row (17.77 µA for the analog blocks, startup at tt) would keep about
-0.1 µA of margin. The first change once a transistor run completes would be a clock gate that
+signoff/pending (gate_level_logic). The logic's supply current is about 1.1 µA during
+calibration, averaged over 2 to 11 µs at tt in a partial gear run of the cells alone with a
+comparator stand-in (a hand deck that benches/gates/ replaced, stopped at 11 µs). That is more
+than the 0.3 µA the architecture budgets. If the logic drew as much after ready, the supply row
+(17.77 µA for the analog blocks, startup at tt) would keep about 0.1 µA of margin. The first change once a transistor run completes would be a clock gate that
 stops the registers after ready.
 
 ## Channel model
@@ -270,13 +271,15 @@ stops the registers after ready.
 model/astartrim_model.sv holds the search's RTL and a real-number analog part that reads like
 its equations (doc/model.md). The command bench `model` measures the parameters from block runs
 at each corner, then puts the model and the transistor channel through the same 5 µA step. The
-settled outputs agree within 0.36 mV at every corner (row model_agreement, 5 mV). Records too
+settled outputs agree within 0.36 mV at every corner (row model_agreement, 5 mV, worst at
+ss_cold, model bench in CI's whole run, `bash .ci/run`). Records too
 long for CI, such as 484 trims over offsets and noise seeds and the transfer's linearity, run on
 the model with `make model-records`.
 
 The logic bench (benches/logic/) runs the search around the model at 22 offsets over the DAC's
 range and beyond both ends. It checks every edge of the sequence, the final code, out after ready
-and a reset test that compares every output with === against 0 and 1.
+and a reset test that compares every output with === against 0 and 1 (3,532 checks, no failure,
+logic bench in CI's whole run).
 
 ## Mismatch runs
 
