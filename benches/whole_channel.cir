@@ -6,7 +6,7 @@ Vref vref 0 pwl(0 0 50n {vref})
 Iref vdd iref pwl(0 0 50n {iref})
 
 * sense source impedance, 10 Mohm // 2 pF
-* The deck that includes this file drives en and the sense current into iin.
+* The deck that includes this file drives en, rng and the sense current into iin.
 Rs iin vref 10Meg
 Cs iin vref 2p
 
@@ -14,7 +14,7 @@ Cs iin vref 2p
 Vclk clk 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 
 * channel
-xa vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q astartrim_analog
+xa vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q rng astartrim_analog
 
 * trim search, RTL in Icarus behind one input and one output vector
 aadc [clk en q] [dclk den dq] sar_in

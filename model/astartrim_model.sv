@@ -7,13 +7,15 @@ module astartrim_analog_model (
     input  logic       rst,
     input  logic       lclk,
     input  logic [5:0] t,
+    input  logic       rng,
     input  real        iin,
     output real        out,
     output logic       q
 );
   localparam real PI = 3.14159265358979;
 
-  // parameters, defaults rounded from the model bench at tt
+  // PARAMETERS
+  // Defaults rounded from the model bench at tt. Range 1 keeps the OTA's poles and offset.
   real vref_v        = 0.35;    // reference and non-inverting input
   real a0_db         = 65.2;    // OTA gain loaded by the feedback network
   real ft_hz         = 2.72e6;  // OTA unity-gain frequency, gm1 / (2 pi Cc)
@@ -21,6 +23,10 @@ module astartrim_analog_model (
   real pm_deg        = 93.0;    // loop phase margin there
   real rf_kohm       = 80.0;    // feedback resistor, chord over 0 to 5 uA
   real cf_pf         = 8.0;     // feedback capacitor
+  real a0_r1_db      = 73.0;    // OTA gain loaded by range 1's path
+  real rf1_kohm      = 400.0;   // range 1 resistor, switch included
+  real cf1_pf        = 1.6;     // range 1 capacitor
+  real in_r1_pa      = 0.3;     // input current noise density in range 1
   real rs_mohm       = 10.0;    // sense source resistance
   real cs_pf         = 2.0;     // sense source capacitance
   real vos_mv        = 0.0;     // input offset at the mid code, cal = 0
@@ -28,18 +34,18 @@ module astartrim_analog_model (
   real cal_shift_lsb = 0.49;    // offset added by the cal unit
   real vout_min_v    = 0.058;   // output limits
   real vout_max_v    = 1.126;
-  real in_pa         = 0.73;    // input current noise density, pA/rtHz
+  real in_pa         = 0.73;    // input current noise density, pA/rtHz, range 0
   real latch_vos_mv  = 0.0;     // latch offset, out against vref
   real noise_seed    = 1;
   real dt_ns         = 1.0;     // fixed time step
 
-  // derived
-  real dt, a0, wp, wp2, rf, cf, rs, cs, sigma_n;
+  // DERIVED
+  real dt, a0, a0_r1, wp, wp2, rf, cf, rf1, cf1, rs, cs, sigma_n, sigma_n1;
   real x, y, re, im, beta_deg, lag_deg;
-  real k1, k2;  // pole steps, exact for an input held over dt
+  real k1, k1_r1, k2;  // pole steps, exact for an input held over dt
   integer seed;
 
-  // state
+  // STATE
   real y1;    // dominant-pole (Miller integrator) output, from vref
   real y2;    // after the second pole: out - vref
   real vs;    // summing node
@@ -47,6 +53,8 @@ module astartrim_analog_model (
   real vos;   // offset at this code and cal state
   real inoise;
   real out_old;
+  logic range1;  // rng, an unknown level taken as range 0
+  real gain, kp, rfb, cfb;
 
   function automatic bit set_param(input string name, input real v);
     set_param = 1'b1;
@@ -57,6 +65,10 @@ module astartrim_analog_model (
     else if (name == "pm_deg") pm_deg = v;
     else if (name == "rf_kohm") rf_kohm = v;
     else if (name == "cf_pf") cf_pf = v;
+    else if (name == "a0_r1_db") a0_r1_db = v;
+    else if (name == "rf1_kohm") rf1_kohm = v;
+    else if (name == "cf1_pf") cf1_pf = v;
+    else if (name == "in_r1_pa") in_r1_pa = v;
     else if (name == "rs_mohm") rs_mohm = v;
     else if (name == "cs_pf") cs_pf = v;
     else if (name == "vos_mv") vos_mv = v;
@@ -75,7 +87,8 @@ module astartrim_analog_model (
   task automatic read_params;
     string names[$] = '{"vref_v", "a0_db", "ft_hz", "fc_hz", "pm_deg", "rf_kohm", "cf_pf",
                         "rs_mohm", "cs_pf", "vos_mv", "lsb_mv", "cal_shift_lsb", "vout_min_v",
-                        "vout_max_v", "in_pa", "latch_vos_mv", "noise_seed", "dt_ns"};
+                        "vout_max_v", "in_pa", "latch_vos_mv", "noise_seed", "dt_ns",
+                        "a0_r1_db", "rf1_kohm", "cf1_pf", "in_r1_pa"};
     string file, line, name;
     real v;
     integer fd, n;
@@ -103,7 +116,8 @@ module astartrim_analog_model (
     return $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * PI * u2);
   endfunction
 
-  // latch: out against vref at the strobe's rise, held between strobes
+  // LATCH
+  // out against vref at the strobe's rise, held between strobes
   initial q = 1'b0;
   always @(posedge lclk) q <= (out - vref_v) > 1e-3 * latch_vos_mv;
 
@@ -113,10 +127,13 @@ module astartrim_analog_model (
     a0  = 10.0 ** (a0_db / 20.0);
     rf  = 1e3 * rf_kohm;
     cf  = 1e-12 * cf_pf;
+    a0_r1 = 10.0 ** (a0_r1_db / 20.0);
+    rf1 = 1e3 * rf1_kohm;
+    cf1 = 1e-12 * cf1_pf;
     rs  = 1e6 * rs_mohm;
     cs  = 1e-12 * cs_pf;
 
-    // dominant pole of the OTA loaded by Rf
+    // dominant pole of the OTA loaded by Rf, the same ft in both ranges
     wp  = 2.0 * PI * ft_hz / a0;
 
     // feedback factor at the crossover, beta = 1 / (1 + Zf / Zs)
@@ -131,10 +148,12 @@ module astartrim_analog_model (
     lag_deg = 90.0 - pm_deg + beta_deg;
     wp2 = (lag_deg > 0.5) ? 2.0 * PI * fc_hz / $tan(lag_deg * PI / 180.0) : 1e12;
     k1 = 1.0 - $exp(-dt * wp);
+    k1_r1 = 1.0 - $exp(-dt * 2.0 * PI * ft_hz / a0_r1);
     k2 = 1.0 - $exp(-dt * wp2);
     seed = $rtoi(noise_seed);
     // white noise of in_pa over the step's bandwidth 1/(2 dt)
     sigma_n = 1e-12 * in_pa * $sqrt(1.0 / (2.0 * dt));
+    sigma_n1 = 1e-12 * in_r1_pa * $sqrt(1.0 / (2.0 * dt));
 
     // closed loop at rest, mid code
     y1 = 1e-3 * vos_mv;
@@ -146,9 +165,16 @@ module astartrim_analog_model (
       #(dt_ns);
       out_old = out;
 
+      // range: its feedback path, and the OTA's gain and pole under that load
+      range1 = (rng === 1'b1);
+      gain = range1 ? a0_r1 : a0;
+      kp   = range1 ? k1_r1 : k1;
+      rfb  = range1 ? rf1 : rf;
+      cfb  = range1 ? cf1 : cf;
+
       // offset at this code: a set bit lowers it, the cal unit raises it
       vos = 1e-3 * (vos_mv - (real'(t) - 32.0) * lsb_mv + (cal ? cal_shift_lsb * lsb_mv : 0.0));
-      inoise = sigma_n * gauss();
+      inoise = (range1 && !cal ? sigma_n1 : sigma_n) * gauss();
 
       // switches: S1 closed loop, S5 iin to vref, S4 follower, S2 amp_n to vref
       if (!cal) vn = vs;
@@ -157,8 +183,8 @@ module astartrim_analog_model (
       if (cal) vs = vref_v;
 
       // OTA: A0 with its dominant pole, then the second pole
-      // In calibration the input noise acts as the OTA's own, in * Rf at its input.
-      y1 = y1 + k1 * (a0 * (vref_v + vos + (cal ? inoise * rf : 0.0) - vn) - y1);
+      // In calibration the input noise acts as the OTA's own, range 0's in * Rf at its input.
+      y1 = y1 + kp * (gain * (vref_v + vos + (cal ? inoise * rf : 0.0) - vn) - y1);
       if (y1 < vout_min_v - vref_v) y1 = vout_min_v - vref_v;
       if (y1 > vout_max_v - vref_v) y1 = vout_max_v - vref_v;
       y2 = y2 + k2 * (y1 - y2);
@@ -170,10 +196,10 @@ module astartrim_analog_model (
       end
       out = vref_v + y2;
 
-      // summing node: Cs and Rs to vref, Rf and Cf to out, the sense current sunk
+      // summing node: Cs and Rs to vref, the range's Rf and Cf to out, the sense current sunk
       if (!cal)
-        vs = vs + (cf * (out - out_old)
-                   + dt * ((out - vs) / rf + (vref_v - vs) / rs - iin - inoise)) / (cs + cf);
+        vs = vs + (cfb * (out - out_old)
+                   + dt * ((out - vs) / rfb + (vref_v - vs) / rs - iin - inoise)) / (cs + cfb);
     end
   end
 endmodule
@@ -181,6 +207,7 @@ endmodule
 module astartrim_model (
     input  logic       clk,
     input  logic       en,
+    input  logic       rng,
     input  real        iin,
     output real        out,
     output logic       ready,
@@ -188,14 +215,15 @@ module astartrim_model (
 );
   logic cal, fol, rst, lclk, q;
 
-  // trim search
+  // TRIM SEARCH
   astartrim_sar search (
       .clk(clk), .en(en), .cmp(q), .cal(cal), .fol(fol), .rst(rst), .lclk(lclk), .t(code),
       .ready(ready)
   );
 
-  // analog channel
+  // ANALOG CHANNEL
   astartrim_analog_model analog (
-      .cal(cal), .fol(fol), .rst(rst), .lclk(lclk), .t(code), .iin(iin), .out(out), .q(q)
+      .cal(cal), .fol(fol), .rst(rst), .lclk(lclk), .t(code), .rng(rng), .iin(iin), .out(out),
+      .q(q)
   );
 endmodule
