@@ -2,21 +2,21 @@
 
 .subckt bias vdd vss iref vbp vbd
 
-* input mirror, self-cascoded
+* INPUT MIRROR, SELF-CASCODED
 XNB0 n0 iref vss vss sg13_lv_nmos w=2u l=8u ng=1 $ strong inversion, matching of the copies
 XNT0 iref iref n0 vss sg13_lv_nmos w=64u l=1u ng=4 $ deep weak inversion, n0 just above Vdsat
 
-* vbp branch, 0.5 uA
+* VBP BRANCH, 0.5 UA
 XNB1 n1 iref vss vss sg13_lv_nmos w=2u l=8u ng=1
 XNT1 vbp iref n1 vss sg13_lv_nmos w=64u l=1u ng=4
 XPVP vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 $ density of the tail and second-stage load
 
-* vbd branch, 0.14 uA
+* VBD BRANCH, 0.14 UA
 XNB2 n2 iref vss vss sg13_lv_nmos w=1u l=16u ng=1 $ l 16, half the input bottom's current
 XNT2 vbd iref n2 vss sg13_lv_nmos w=48u l=1u ng=6 $ bottom at Vdsat + 28 mV at ss_cold
 XPVD vbd vbd vdd vdd sg13_lv_pmos w=6.3u l=40u ng=1 $ 12.6 DAC units, a unit carries 14.2 nA
 
-* start-up boost
+* START-UP BOOST
 * For about 5 us after power-up a second diode at the same level and ten times the current holds
 * vbd, then the timer opens both ends of its branch. Once off, sp sits at vss and sb at vdd, so
 * the switches' leakage goes to the rails and not into vbd.
@@ -27,7 +27,7 @@ XSD vbd vbd sp vdd sg13_lv_pmos w=7.9u l=5u ng=1 $ ten times the vbd diode's W/L
 XSRP sp tp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum, holds sp while off
 XSRN sb tn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum, holds sb while off
 
-* timer
+* TIMER
 * Nothing but the supply's fall discharges tm: a supply that dips and returns within
 * microseconds gets a shorter boost or none.
 XST tm vbp vdd vdd sg13_lv_pmos w=1u l=8u ng=1 $ 1/16 of the vbp diode, about 30 nA
@@ -39,7 +39,7 @@ XSIN2 tp ta vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XSIP3 tn tp vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XSIN3 tn tp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* wire loads, 0.1 fF/um
+* WIRE LOADS, 0.1 FF/UM
 CWVBD vbd vss 30f $ 300 um to and across the DAC array
 CWVBP vbp vss 15f $ 150 um to the tail, load and cascode bias
 CWIREF iref vss 10f $ 100 um from the pin to the mirror gates

@@ -2,34 +2,34 @@
 
 .subckt ota_core vdd vss inp inn out vbp vbd cal t5 t4 t3 t2 t1 t0
 
-* tail
+* TAIL
 XMT s vbp vdd vdd sg13_lv_pmos w=32u l=2u ng=8 $ 8 x the vbp diode, 4 uA
 
-* input pair
+* INPUT PAIR
 XM1 x inp s vdd sg13_lv_pmos w=120u l=3u ng=12 $ weak inversion, gm1 54 uS, l 3 for gds
 XM2 d inn s vdd sg13_lv_pmos w=120u l=3u ng=12 $ bulk on vdd lifts s, room for X
 
-* mirror load, low-voltage cascode
+* MIRROR LOAD, LOW-VOLTAGE CASCODE
 XM4B md d vss vss sg13_lv_nmos w=8u l=5u ng=1 $ W/L 1.6 keeps it saturated under XM4T
 XM3B mx d vss vss sg13_lv_nmos w=8u l=5u ng=1 $ l 5 for low gds
 XM4T d vcn md vss sg13_lv_nmos w=64u l=1u ng=8 $ wide and short, small drop in triode
 XM3T x vcn mx vss sg13_lv_nmos w=32u l=2u ng=4 $ weak inversion, least Vdsat for X's floor
 
-* cascode bias
+* CASCODE BIAS
 XMCP vcn vbp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 $ 1/4 of the vbp diode, 0.125 uA
 XMCN vcn vcn vss vss sg13_lv_nmos w=0.5u l=18u ng=1 $ l 18 puts the bottoms at Vdsat + 25 mV
 
-* second stage
+* SECOND STAGE
 XM6 out x vss vss sg13_lv_nmos w=0.7u l=0.3u ng=1 $ short, halo Vth keeps X in its window
 XM7 out vbp vdd vdd sg13_lv_pmos w=94u l=2u ng=10 $ 23.5 x the vbp diode, 11.5 uA
 
-* compensation
+* COMPENSATION
 XCC cz out cap_cmim w=44u l=44u $ 3 pF, bottom plate on out
 XRZ cz x vss rhigh w=1e-6 l=36e-6 $ 49 kohm at tt, 72 at ss_cold, 32 at ff_hot
 XRZP cz vss x x sg13_lv_pmos w=1u l=1u ng=1 $ lowest where rhigh is highest, flattens Rz
 * XRZP sits in its own n-well on X. Its gate is at vss, so it conducts with Vsg = X.
 
-* switch drivers
+* SWITCH DRIVERS
 XIP5 t5b t5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ minimum inverter
 XIN5 t5b t5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XIP4 t4b t4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
@@ -45,16 +45,16 @@ XIN0 t0b t0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XIPC calb cal vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XINC calb cal vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* trim DAC
+* TRIM DAC
 * A set bit steers its units from md into mx, the cascode sources, so no switch drain
 * loads X or D. Each unit is its own instance so that each draws its own mismatch.
 
-* bit 0
+* BIT 0
 XU0 u0 vbd vdd vdd sg13_lv_pmos w=0.5u l=40u ng=1 $ 14.2 nA, l 40 for matching and output resistance
 XSX0 mx t0b u0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ minimum, off at vdd
 XSD0 md t0 u0 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-* bit 1
+* BIT 1
 XU1 u1 vbd vdd vdd sg13_lv_pmos w=0.5u l=40u ng=1
 XSX1 mx t1b u1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XSD1 md t1 u1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -62,7 +62,7 @@ XU2 u2 vbd vdd vdd sg13_lv_pmos w=0.5u l=40u ng=1
 XSX2 mx t1b u2 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XSD2 md t1 u2 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-* bit 2
+* BIT 2
 XU3 u3 vbd vdd vdd sg13_lv_pmos w=0.5u l=40u ng=1
 XSX3 mx t2b u3 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XSD3 md t2 u3 vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -76,7 +76,7 @@ XU6 u6 vbd vdd vdd sg13_lv_pmos w=0.5u l=40u ng=1
 XSX6 mx t2b u6 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XSD6 md t2 u6 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-* bit 3
+* BIT 3
 XU7 u7 vbd vdd vdd sg13_lv_pmos w=0.5u l=40u ng=1
 XSX7 mx t3b u7 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XSD7 md t3 u7 vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -102,7 +102,7 @@ XU14 u14 vbd vdd vdd sg13_lv_pmos w=0.5u l=40u ng=1
 XSX14 mx t3b u14 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XSD14 md t3 u14 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-* bit 4
+* BIT 4
 XU15 u15 vbd vdd vdd sg13_lv_pmos w=0.5u l=40u ng=1
 XSX15 mx t4b u15 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XSD15 md t4 u15 vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -152,7 +152,7 @@ XU30 u30 vbd vdd vdd sg13_lv_pmos w=0.5u l=40u ng=1
 XSX30 mx t4b u30 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XSD30 md t4 u30 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-* bit 5
+* BIT 5
 XU31 u31 vbd vdd vdd sg13_lv_pmos w=0.5u l=40u ng=1
 XSX31 mx t5b u31 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XSD31 md t5 u31 vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -250,7 +250,7 @@ XU62 u62 vbd vdd vdd sg13_lv_pmos w=0.5u l=40u ng=1
 XSX62 mx t5b u62 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XSD62 md t5 u62 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-* cal unit, one full unit into md while cal = 1
+* CAL UNIT, ONE FULL UNIT INTO MD WHILE CAL = 1
 XUC uc vbd vdd vdd sg13_lv_pmos w=0.5u l=40u ng=1
 XSC md calb uc vdd sg13_lv_pmos w=1u l=0.13u ng=1
 .ends ota_core
