@@ -61,6 +61,33 @@ def trim_case(vvp, params, vos, seed):
     return vos, seed, float(m.group(1)), int(m.group(2)), float(m.group(3))
 
 
+def transfer_table(lin, rng, vref, rf_kohm, seed):
+    i0, v0 = lin[0]
+    i1, v1 = lin[-1]
+    slope = (v1 - v0) / (i1 - i0)
+    n = len(lin)
+    mi = sum(a for a, _ in lin) / n
+    mv = sum(b for _, b in lin) / n
+    fit = sum((a - mi) * (b - mv) for a, b in lin) / sum((a - mi) ** 2 for a, _ in lin)
+    lines = ["Transfer in range %d after trim at the corner's offset (seed %d), 0 to %g µA in ten "
+             "levels, each the mean of the last 5 µs of 10:" % (rng, seed, i1), ""]
+    lines.append("| input (µA) | out (V) | from the end-point line (mV) | from vref + input x Rf (mV) |")
+    lines.append("|---|---|---|---|")
+    worst_end = 0.0
+    for a, b in lin:
+        e = 1e3 * (b - (v0 + slope * (a - i0)))
+        worst_end = max(worst_end, abs(e))
+        ideal = 1e3 * (b - (vref + 1e-6 * a * 1e3 * rf_kohm))
+        lines.append("| %.2f | %.6f | %+.4f | %+.4f |" % (a, b, e, ideal))
+    lines.append("")
+    lines.append("End-point slope %.4f kΩ, best-fit slope %.4f kΩ (Rf %.4f kΩ). The worst "
+                 "deviation from the end-point line is %.4f mV, %.4f %% of the %.4f V span."
+                 % (slope * 1e3, fit * 1e3, rf_kohm, worst_end,
+                    100 * worst_end / (1e3 * (v1 - v0)), v1 - v0))
+    lines.append("")
+    return lines
+
+
 def main():
     if len(sys.argv) != 4:
         fail("usage: records.py PARAMS DOC WORKDIR")
@@ -81,11 +108,14 @@ def main():
     if len(results) != len(cases):
         fail("%d records for %d cases" % (len(results), len(cases)))
 
-    # transfer at the corner's own offset
-    out = run(vvp, params, ["+mode=linearity"])
-    lin = [(float(a), float(b)) for a, b in re.findall(r"^record_lin iin_ua (\S+) out_v (\S+)", out, re.M)]
-    if len(lin) != 11:
-        fail("the transfer run gave %d levels, not 11" % len(lin))
+    # transfer at the corner's own offset, each range
+    transfers = []
+    for rng in (0, 1):
+        out = run(vvp, params, ["+mode=linearity", "+rng=%d" % rng])
+        lin = [(float(a), float(b)) for a, b in re.findall(r"^record_lin iin_ua (\S+) out_v (\S+)", out, re.M)]
+        if len(lin) != 11:
+            fail("the range %d transfer run gave %d levels, not 11" % (rng, len(lin)))
+        transfers.append(lin)
 
     lsb = p["lsb_mv"]
     lo, hi = -32.5 * lsb, 31.5 * lsb
@@ -101,7 +131,7 @@ def main():
                  "corner's %.3f mV. The DAC reaches %.2f to %.2f mV (32.5 steps below the mid "
                  "code, 31.5 above, at %.4f mV a step)."
                  % (corner(params), params, len(OFFSETS_MV), OFFSETS_MV[0], OFFSETS_MV[-1],
-                    ", ".join(map(str, SEEDS)), len(results) + 1, p["vos_mv"], lo, hi, lsb))
+                    ", ".join(map(str, SEEDS)), len(results) + 2, p["vos_mv"], lo, hi, lsb))
     lines.append("")
 
     # summary
@@ -148,31 +178,13 @@ def main():
         lines.append("| %+g | " % v + " | ".join("%d, %+.3f" % (row[s][3], row[s][4]) for s in SEEDS) + " |")
     lines.append("")
 
-    # transfer
-    i0, v0 = lin[0]
-    i1, v1 = lin[-1]
-    slope = (v1 - v0) / (i1 - i0)
-    n = len(lin)
-    mi = sum(a for a, _ in lin) / n
-    mv = sum(b for _, b in lin) / n
-    fit = sum((a - mi) * (b - mv) for a, b in lin) / sum((a - mi) ** 2 for a, _ in lin)
-    lines.append("Transfer after trim at the corner's offset (seed %d), 0 to 5 µA in 0.5 µA levels, "
-                 "each the mean of the last 5 µs of 10:" % int(p.get("noise_seed", 1)))
-    lines.append("")
-    lines.append("| input (µA) | out (V) | from the end-point line (mV) | from vref + input x Rf (mV) |")
-    lines.append("|---|---|---|---|")
-    worst_end = 0.0
-    for a, b in lin:
-        e = 1e3 * (b - (v0 + slope * (a - i0)))
-        worst_end = max(worst_end, abs(e))
-        ideal = 1e3 * (b - (p["vref_v"] + 1e-6 * a * 1e3 * p["rf_kohm"]))
-        lines.append("| %.1f | %.6f | %+.4f | %+.4f |" % (a, b, e, ideal))
-    lines.append("")
-    lines.append("End-point slope %.4f kΩ, best-fit slope %.4f kΩ (Rf %.4f kΩ). The worst "
-                 "deviation from the end-point line is %.4f mV, %.4f %% of the %.4f V span."
-                 % (slope * 1e3, fit * 1e3, p["rf_kohm"], worst_end,
-                    100 * worst_end / (1e3 * (v1 - v0)), v1 - v0))
-    lines.append("")
+    # transfer, each range
+    for rng, lin in enumerate(transfers):
+        rf_name = "rf1_kohm" if rng else "rf_kohm"
+        if rf_name not in p:
+            fail("%s has no %s" % (params, rf_name))
+        lines += transfer_table(lin, rng, p["vref_v"], p[rf_name], int(p.get("noise_seed", 1)))
+
     lines.append(END)
 
     with open(doc) as f:
@@ -183,7 +195,7 @@ def main():
     _, tail = rest.split(END, 1)
     with open(doc, "w") as f:
         f.write(head + "\n".join(lines) + tail)
-    print("model-records: %d trim runs and one transfer run written to %s" % (len(results), doc))
+    print("model-records: %d trim runs and two transfer runs written to %s" % (len(results), doc))
 
 
 if __name__ == "__main__":

@@ -1,21 +1,23 @@
-// Records bench of the channel model: the trim at enable, then the residual or the transfer.
+// Records bench of the channel model: the trim at enable, then the residual or the transfer in either range.
 `timescale 1ns / 1ps
 
 module tb_records;
   logic clk = 1'b0;
   logic en;
+  logic rng = 1'b0;
   real  iin = 0.0;
   real  out;
   logic ready;
   logic [5:0] code;
 
   string mode = "trim";
-  real   t_en = 1.05, t_ready, sum;
+  integer range_select = 0;
+  real   t_en = 1.05, t_ready, sum, span;
   integer n, level;
 
-  astartrim_model dut (.clk(clk), .en(en), .iin(iin), .out(out), .ready(ready), .code(code));
+  astartrim_model dut (.clk(clk), .en(en), .rng(rng), .iin(iin), .out(out), .ready(ready), .code(code));
 
-  // 1 MHz clock, first rising edge at 0.5 us
+  // CLOCK, 1 MHZ, FIRST RISING EDGE AT 0.5 US
   initial begin
     #500;
     forever begin
@@ -38,9 +40,13 @@ module tb_records;
     mean = sum / n;
   endtask
 
+  // RUN
   initial begin
     real mean;
     void'($value$plusargs("mode=%s", mode));
+    void'($value$plusargs("rng=%d", range_select));
+    rng = (range_select == 1);
+    span = rng ? 1e-6 : 5e-6;
     #1 en = 1'b0;
     #(1e3 * t_en - 1) en = 1'b1;
     fork
@@ -58,10 +64,10 @@ module tb_records;
                1e3 * (mean - dut.analog.vref_v));
     end
 
-    // transfer: 0 to 5 uA in 0.5 uA levels, 10 us each, the last 5 us averaged
+    // transfer: the range's span in ten levels, 10 us each, the last 5 us averaged
     else if (mode == "linearity") begin
       for (level = 0; level <= 10; level++) begin
-        iin = 0.5e-6 * level;
+        iin = 0.1 * span * level;
         #5000;
         average(5.0, mean);
         $display("record_lin iin_ua %0.2f out_v %0.6f code %0d", 1e6 * iin, mean, code);

@@ -27,6 +27,10 @@ the same 5 µA step (row model_agreement, ≤ 5 mV).
   since Rf's share does not reach the OTA in calibration.
 - Latch: at each rise of `lclk`, q = 1 when out − vref is above the latch's offset; q holds
   between strobes.
+- Range: `rng` = 1 puts Rf1 and Cf1 in the summing node's equation and the OTA's gain under that
+  load, a0_r1, with its pole moved so that ft stays the same. The offset, the DAC and the second
+  pole belong to the OTA and do not change. In range 1 the closed loop sinks in_r1 as its noise,
+  and in calibration the noise stays range 0's in·Rf, the OTA's own.
 
 Switches as the search drives them:
 
@@ -47,6 +51,7 @@ and the bias's start-up. The search's timing comes from the RTL itself.
 |---|---|---|---|
 | clk | in | logic | 1 MHz clock |
 | en | in | logic | enable; low clears the search |
+| rng | in | logic | range: 1 selects 400 kΩ (0 to 1 µA); an unknown level is taken as range 0 |
 | iin | in | real | sense current sunk from the summing node, A |
 | out | out | real | output, V |
 | ready | out | logic | trim done, loop closed |
@@ -78,6 +83,10 @@ stops the run), then any `+NAME=value` plusarg overrides one, for example `+vos_
 | cal_shift_lsb | step | 0.49 | the same follower at mid code, Vos(cal = 1) − Vos(cal = 0) |
 | vout_min_v, vout_max_v | V | 0.058, 1.126 | core open in its calibration state, ±30 mV at its input, out loaded by Rf and Cf to vref |
 | in_pa | pA/√Hz | 0.73 | .noise of the closed channel, input-referred at 10 kHz, zero input |
+| a0_r1_db | dB | 73.0 | closed channel in range 1 at mid code and 1 µA, as a0_db: the OTA loaded by Rf1 |
+| rf1_kohm | kΩ | 400 | feedback cell in range 1 with 1 µA through it, its switch included |
+| cf1_pf | pF | 1.6 | feedback cell in range 1, as cf_pf |
+| in_r1_pa | pA/√Hz | 0.3 | .noise of the closed channel in range 1, zero input |
 | latch_vos_mv | mV | 0 | written as 0: the corner runs carry no mismatch, and the latch's spread is the latch_offset bench's |
 | noise_seed | | 1 | seed of the noise sequence |
 | dt_ns | ns | 1 | time step |
@@ -91,22 +100,26 @@ ft/A0 is 1.5 kHz at tt. The bench prints both (loop_low_db, loop_pole_hz, fp_hz)
 ## The bench `model`
 
 `benches/model.sh`, a command bench over the five leaf cells, with the core from its
-extraction. At each corner it writes and runs its own decks through `$SIGNOFF_HEADER` and
-`$SIGNOFF_NETLIST`:
+extraction. At each corner it runs the decks in `benches/model/`, each with `$SIGNOFF_HEADER`
+and `$SIGNOFF_NETLIST` put in after its title line:
 
 | deck | circuit | figures |
 |---|---|---|
-| closed | analog top, mid code, sense source; feedback cell alone | vref_v, a0_db (0 and 5 µA), tz pole, in_pa (0 and 5 µA), rf_kohm, cf_pf |
+| closed | analog top, mid code, sense source, once in each range; feedback cell alone in each range | vref_v, a0_db (0 and 5 µA), a0_r1_db (0 and 1 µA), tz poles, in_pa (0 and 5 µA), in_r1_pa (0 and 1 µA), rf_kohm, cf_pf, rf1_kohm, cf1_pf |
 | loop | the channel broken at the OTA output, as the loop bench | loop_low_db, loop_pole_hz, loop at 10 kHz, fc_hz, pm_deg |
 | dacsweep | core as a follower; a second core open in calibration | vos_mv, lsb_mv, cal_shift_lsb, vout_min_v, vout_max_v |
-| channel | whole channel, RTL in co-simulation, en at 1.05 µs, 0 to 5 µA at 86 µs in 100 ns | ready, code, out over 81 to 86 µs and 101 to 106 µs |
+| channel | whole channel, RTL in co-simulation, en at 1.05 µs, 0 to 5 µA at 86 µs in 100 ns, back to 0 at 106 µs, range 1 at 107 µs, 0 to 1 µA at 121 µs | ready, code at 81 µs and at the end, out over 81 to 86, 101 to 106, 116 to 121 and 136 to 141 µs |
 
-It writes `model_params.txt`, runs the model through the same step (`benches/model/tb_step.sv`)
-and prints every parameter, the checks beside them (fp_hz, fc_model_hz, loop_low_db,
-loop_pole_hz, tz_pole_khz against rfcf_pole_khz, in_pa_5ua, a0_db_0ua), both codes, zero_error_mv
-(outputs at zero input after trim) and step_error_mv: the settled outputs at 5 µA, model against
-transistors, absolute. It exits non-zero when a deck, a measure or the model fails. A run takes
-about 2 minutes, most of it the channel's transient.
+The step times live once, on the channel deck's `.param` line, and the script hands them to the
+model's bench as plusargs. It writes `model_params.txt`, runs the model through the same steps
+(`benches/model/tb_step.sv`) and prints every parameter, the checks beside them (fp_hz,
+fc_model_hz, loop_low_db, loop_pole_hz, tz_pole_khz against rfcf_pole_khz, tz_pole_r1_khz,
+in_pa_5ua, in_r1_pa_1ua, a0_db_0ua), the codes, and zero_error_mv and step_error_mv once for
+each range, range 0 first: the outputs at zero input after trim and the settled outputs at full
+scale, model against transistors, absolute. Row model_agreement binds both step_error_mv values.
+It exits non-zero when a deck, a measure or the model fails. A run takes about 3.5 minutes at tt,
+most of it the channel's transient (`signoff sim signoff/astartrim.toml model --corner tt`: 213 s
+on one thread).
 
 Results, `signoff sim signoff/astartrim.toml model --corner C` (core extracted, the other
 blocks from their schematics):
