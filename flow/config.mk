@@ -6,6 +6,8 @@ export DESIGN_NICKNAME = astartrim_sar
 export PLATFORM = ihp-sg13g2
 
 export VERILOG_FILES = $(ROOT)/rtl/astartrim_sar.sv
+# The RTL instantiates the kit's clock gate (sg13g2_lgcp_1) under SYNTHESIS. The platform lists the
+# cell as dont_use, which only keeps the tools from adding one: the instance stays.
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(ROOT)/flow/constraint.sdc
 

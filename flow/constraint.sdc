@@ -1,7 +1,8 @@
 # Trim search at 1 MHz, slow and fast corners with a 5 % derate
 current_design astartrim_sar
 
-set period 1000.0
+# report.tcl sets ::period_ns to find the fastest clock the routed block meets
+set period [expr {[info exists ::period_ns] ? $::period_ns : 1000.0}]
 create_clock -name clk -period $period [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
@@ -27,4 +28,4 @@ set_output_delay -min 0.0 -clock clk $outputs
 set_max_delay [expr 0.2 * $period] -ignore_clock_latency -from [get_ports en]
 set_false_path -hold -from [get_ports en]
 
-# lclk is the gated clock to the latch (clk and the strobe flop); no port budget on it
+# lclk is the latch's clock (the flops' gated clock and the strobe flop); no port budget on it

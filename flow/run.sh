@@ -1,10 +1,14 @@
 #!/usr/bin/env bash
 # Command bench `flow`: the trim search through the stock ORFS flow (ihp-sg13g2), then OpenSTA on
 # the routed block, one corner loaded at a time. Prints setup_slack_ns, hold_slack_ns (the worse
-# of slow and fast), violations (routing DRC), cells, area_um2 and flow_s (wall time of the flow).
+# of slow and fast), violations (routing DRC), cells, flops, area_um2 and flow_s (wall time of the
+# flow); per corner also the clocked paths' slack and the fastest clock they meet
+# (clk_setup_slack_ns_slow, clk_min_period_ns_slow and so on).
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 out=${SIGNOFF_DIR:-$root/build}
+mkdir -p "$out"
+out=$(cd "$out" && pwd)  # ORFS runs in $FLOW_HOME: a relative folder would land there
 work=$out/flow
 platform=ihp-sg13g2
 results=$work/results/$platform/astartrim_sar/base
@@ -34,7 +38,7 @@ for corner in slow fast; do
     openroad -exit -no_init "$root/flow/report.tcl" > "$work/sta_$corner.log" 2>&1 \
     || { tail -20 "$work/sta_$corner.log"; echo "flow: OpenSTA failed at $corner"; exit 1; }
   grep -q '^setup_slack_ns ' "$work/sta_$corner.log" || { echo "flow: no slack at $corner"; exit 1; }
-  sed -n 's/^\(setup_slack_ns\|hold_slack_ns\|cells\|area_um2\|cell_area_um2\|unconstrained\) /\1_'$corner' /p' "$work/sta_$corner.log"
+  sed -n 's/^\(setup_slack_ns\|hold_slack_ns\|clk_setup_slack_ns\|clk_min_period_ns\|cells\|flops\|area_um2\|cell_area_um2\|unconstrained\) /\1_'$corner' /p' "$work/sta_$corner.log"
 done
 python3 - "$work" <<'PY'
 import re, sys
@@ -47,7 +51,7 @@ def figure(corner, name):
     sys.exit(f"flow: {name} missing at {corner}")
 for name in ("setup_slack_ns", "hold_slack_ns"):
     print(f"{name} = {min(figure(c, name) for c in ('slow', 'fast')):.3f}")
-for name in ("cells", "area_um2", "cell_area_um2"):
+for name in ("cells", "flops", "area_um2", "cell_area_um2"):
     print(f"{name} = {figure('slow', name):g}")
 PY
 

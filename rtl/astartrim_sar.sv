@@ -1,4 +1,4 @@
-// Offset-trim search of the astartrim channel, one bit every eleven clock cycles.
+// Offset-trim search of the astartrim channel, which stops its own clock once done.
 `timescale 1ns / 1ps
 
 module astartrim_sar (
@@ -12,13 +12,12 @@ module astartrim_sar (
     output logic [5:0] t,
     output logic       ready
 );
-  typedef enum logic [2:0] {
-    S_IDLE   = 3'd0,
-    S_BIT    = 3'd1,
-    S_FINAL  = 3'd2,
-    S_SETTLE = 3'd3,
-    S_DONE   = 3'd4
-  } state_t;
+  // STATES
+  localparam logic [2:0] S_IDLE = 3'd0;
+  localparam logic [2:0] S_BIT = 3'd1;
+  localparam logic [2:0] S_FINAL = 3'd2;
+  localparam logic [2:0] S_SETTLE = 3'd3;
+  localparam logic [2:0] S_DONE = 3'd4;
 
   localparam logic [5:0] CODE_MID = 6'b100000;
 
@@ -28,12 +27,34 @@ module astartrim_sar (
   localparam logic [3:0] STROBE_CYCLE = 4'd10;
 
   logic       en_s1, en_s2;  // synchroniser
-  state_t     state;
+  logic [2:0] state;
   logic [3:0] cyc;           // cycle inside a bit slot (0..10) or the settle (0..7)
   logic [2:0] bit_i;         // bit under trial, 5 down to 0
   logic       strobe;        // changes on the falling edge only
+  logic       clock_enable;
+  logic       gated_clock;   // clock of every flop
 
-  always_ff @(posedge clk or negedge en) begin
+  // CLOCK GATE
+  // Closed only on the done state's own outputs (ready high, switches off), so that any other
+  // state met at power-up keeps its clock and returns to idle. en low clears the state and so
+  // opens the gate within half a cycle.
+  assign clock_enable = !(state == S_DONE && ready && !cal && !fol && !rst);
+
+`ifdef SYNTHESIS
+  // the kit's latch-and-AND gate, kept whole by the flow
+  sg13g2_lgcp_1 clock_gate (.CLK(clk), .GATE(clock_enable), .GCLK(gated_clock));
+`else
+  logic clock_open;          // latch, transparent while clk is low
+
+  always_latch begin
+    if (!clk) clock_open = clock_enable;
+  end
+
+  assign gated_clock = clk & clock_open;
+`endif
+
+  // SYNCHRONISER
+  always_ff @(posedge gated_clock or negedge en) begin
     if (!en) begin
       en_s1 <= 1'b0;
       en_s2 <= 1'b0;
@@ -43,7 +64,8 @@ module astartrim_sar (
     end
   end
 
-  always_ff @(posedge clk or negedge en) begin
+  // SEARCH
+  always_ff @(posedge gated_clock or negedge en) begin
     if (!en) begin
       state <= S_IDLE;
       cyc   <= 4'd0;
@@ -110,23 +132,21 @@ module astartrim_sar (
             cyc <= cyc + 4'd1;
           end
         end
-        S_DONE: begin
-          ready <= 1'b1;
-          cal   <= 1'b0;
-          fol   <= 1'b0;
-          rst   <= 1'b0;
-        end
+        // The gate passes no edge once done. An edge here means a done state with ready low or a
+        // switch on, met only at power-up: out of sequence.
+        S_DONE:  state <= S_IDLE;
         default: state <= S_IDLE;
       endcase
     end
   end
 
+  // STROBE
   // The strobe covers the slot's last cycle: set at the falling edge inside the cycle before,
-  // cleared at the falling edge inside the last, so clk & strobe is high for its high half only.
-  always_ff @(negedge clk or negedge en) begin
+  // cleared at the falling edge inside the last, so lclk is high for the clock's high half only.
+  always_ff @(negedge gated_clock or negedge en) begin
     if (!en) strobe <= 1'b0;
     else     strobe <= (state == S_BIT) && (cyc == STROBE_CYCLE - 4'd1);
   end
 
-  assign lclk = clk & strobe;
+  assign lclk = gated_clock & strobe;
 endmodule

@@ -9,10 +9,12 @@ module tb_logic;
   logic [5:0] code;
   integer failures = 0, checks = 0;
 
-  astartrim_model dut (.clk(clk), .en(en), .iin(iin), .out(out), .ready(ready), .code(code));
+  astartrim_model dut (.clk(clk), .en(en), .rng(1'b0), .iin(iin), .out(out), .ready(ready),
+                       .code(code));  // range 0
 
   always #500 clk = ~clk;  // 1 MHz
 
+  // TIMING
   // bit slot and ready edge from the search's own localparams (set at time 0)
   integer SLOT, LAST_PRESET, RESET_CYCLE, FINAL, READY;
   localparam integer FIRST = 3;  // two synchroniser edges, then slot 0
@@ -29,6 +31,7 @@ module tb_logic;
     end
   endtask
 
+  // EXPECTED CODE
   // The kept code is the last whose offset, with the cal unit's half step, stays positive.
   function automatic integer expected_code;
     real x;
@@ -42,6 +45,7 @@ module tb_logic;
     return c;
   endfunction
 
+  // RESET
   // Every output of the search and the channel defined, and at its value with en low.
   task automatic check_reset(input string when);
     logic [10:0] outputs;
@@ -57,6 +61,7 @@ module tb_logic;
     check(out == out && out > 0.0 && out < 1.2, $sformatf("%s: out = %f V", when, out));
   endtask
 
+  // SEQUENCE
   // Switches after the k-th rising edge counted from en.
   task automatic check_edge(input integer k);
     integer cy;
@@ -80,9 +85,61 @@ module tb_logic;
                     dut.fol, dut.rst, ready, ecal, efol, erst, erdy));
   endtask
 
-  integer k, strobes = 0, strobes0, ready_edge;
+  integer k, strobes = 0, strobes0, ready_edge, idle_edge;
+  bit cleared;
   real sum;
   always @(posedge dut.lclk) strobes = strobes + 1;
+
+  // GATED CLOCK
+  // Edges of the search's flop clock, and the count when ready rises.
+  integer gated_rises = 0, gated_falls = 0, rises_at_ready = 0, falls_at_ready = 0;
+  always @(posedge dut.search.gated_clock) gated_rises = gated_rises + 1;
+  always @(negedge dut.search.gated_clock) gated_falls = gated_falls + 1;
+  always @(posedge ready) begin
+    rises_at_ready = gated_rises;
+    falls_at_ready = gated_falls;
+  end
+
+  // After ready no rising edge, and only the falling edge that ends ready's own high half.
+  task automatic check_gate_closed(input string when);
+    check(gated_rises == rises_at_ready && gated_falls == falls_at_ready + 1,
+          $sformatf("%s: %0d rising and %0d falling edges of the gated clock after ready, expected 0 and 1",
+                    when, gated_rises - rises_at_ready, gated_falls - falls_at_ready));
+  endtask
+
+  // POWER-UP INTO AN ODD STATE
+  // With en high, every flop of the search and the gate's latch take the values of one case while
+  // clk is low. Without an en pulse the search must reach idle at the first edge and run a whole
+  // search; with one it must clear at once and search from en's return.
+  integer odd_case = -1;
+  string odd_name;
+  task automatic deposit(input integer n);
+    logic [2:0] s, b;
+    logic [3:0] c;
+    logic r;
+    logic [2:0] switches;
+    case (n)
+      0: begin odd_name = "unused state 5"; s = 3'd5; c = 4'd3; b = 3'd2; r = 1'b0; switches = 3'b000; end
+      1: begin odd_name = "unused state 6"; s = 3'd6; c = 4'd15; b = 3'd7; r = 1'b1; switches = 3'b101; end
+      2: begin odd_name = "unused state 7"; s = 3'd7; c = 4'd0; b = 3'd0; r = 1'b1; switches = 3'b000; end
+      3: begin odd_name = "done, ready low"; s = 3'd4; c = 4'd7; b = 3'd0; r = 1'b0; switches = 3'b000; end
+      4: begin odd_name = "done, ready high, cal on"; s = 3'd4; c = 4'd7; b = 3'd0; r = 1'b1; switches = 3'b100; end
+      5: begin odd_name = "done, ready high, fol on"; s = 3'd4; c = 4'd7; b = 3'd0; r = 1'b1; switches = 3'b010; end
+      6: begin odd_name = "bit slot, cycle 14"; s = 3'd1; c = 4'd14; b = 3'd3; r = 1'b0; switches = 3'b110; end
+      7: begin odd_name = "bit slot, bit 6"; s = 3'd1; c = 4'd4; b = 3'd6; r = 1'b0; switches = 3'b100; end
+      default: begin odd_name = "settle, cycle 9"; s = 3'd3; c = 4'd9; b = 3'd0; r = 1'b1; switches = 3'b000; end
+    endcase
+    dut.search.state = s;
+    dut.search.cyc = c;
+    dut.search.bit_i = b;
+    dut.search.ready = r;
+    {dut.search.cal, dut.search.fol, dut.search.rst} = switches;
+    dut.search.t = 6'b010110;
+    dut.search.en_s1 = 1'b1;
+    dut.search.en_s2 = 1'b1;
+    dut.search.strobe = n[0];
+    dut.search.clock_open = 1'b0;
+  endtask
 
   initial begin
     $timeformat(-9, 0, " ns", 0);
@@ -95,7 +152,10 @@ module tb_logic;
     void'($value$plusargs("lsb_mv=%f", lsb_mv));
     void'($value$plusargs("cal_shift_lsb=%f", cal_shift_lsb));
     void'($value$plusargs("vref_v=%f", vref_v));
+    void'($value$plusargs("odd_case=%d", odd_case));
+    check(odd_case >= 0 && odd_case <= 8, $sformatf("odd_case %0d: not given or outside 0 to 8", odd_case));
 
+    // RUN
     // reset: en undefined, then low, no clock edge needed
     #100 en = 1'b0;
     #1 check_reset("en low at power-up");
@@ -129,7 +189,8 @@ module tb_logic;
     check(strobes - strobes0 == 6, "lclk pulsed after ready");
 
     // en low mid-search: cleared at once, then a whole new search from the same offset
-    @(negedge clk); en = 1'b0;
+    @(negedge clk); #1 check_gate_closed("first search");
+    en = 1'b0;
     #1 check_reset("en falls after ready");
     repeat (2) @(posedge clk);
     @(negedge clk); #100 en = 1'b1;
@@ -145,6 +206,43 @@ module tb_logic;
     end
     check(k == READY, $sformatf("restart: ready %0d edges after en, expected %0d", k, READY));
     check(code === expected_code(), $sformatf("restart: code %0d, expected %0d", code, expected_code()));
+    repeat (10) @(posedge clk);
+    @(negedge clk); #1 check_gate_closed("restart");
+
+    // odd state at power-up, en high, no pulse: idle at the first edge, ready 77 edges on
+    #99 en = 1'b1;
+    deposit(odd_case);
+    k = 0;
+    idle_edge = 0;
+    cleared = 1'b0;
+    while (!(ready === 1'b1 && cleared) && k < 2 * READY) begin
+      @(posedge clk); #1 k = k + 1;
+      if (idle_edge == 0 && dut.search.state === 3'd0) idle_edge = k;
+      if (idle_edge > 0 && ready === 1'b0) cleared = 1'b1;
+    end
+    check(idle_edge == 1, $sformatf("%s: idle at edge %0d after the deposit, expected the first", odd_name, idle_edge));
+    check(k == READY - 1, $sformatf("%s: ready %0d edges after the deposit, expected %0d", odd_name, k, READY - 1));
+    check(code === expected_code() && dut.cal === 1'b0 && dut.fol === 1'b0 && dut.rst === 1'b0,
+          $sformatf("%s: code %0d cal fol rst %b%b%b, expected %0d and 000", odd_name, code, dut.cal,
+                    dut.fol, dut.rst, expected_code()));
+    repeat (10) @(posedge clk);
+    @(negedge clk); #1 check_gate_closed(odd_name);
+
+    // the same odd state, then an en pulse of two cycles: cleared at once, a whole search
+    #99 deposit(odd_case);
+    @(negedge clk); #100 en = 1'b0;
+    #1 check_reset($sformatf("%s, en pulse", odd_name));
+    repeat (2) @(posedge clk);
+    @(negedge clk); #100 en = 1'b1;
+    k = 0;
+    while (ready !== 1'b1 && k < 2 * READY) begin
+      @(posedge clk); #1 k = k + 1;
+    end
+    check(k == READY, $sformatf("%s, en pulse: ready %0d edges after en, expected %0d", odd_name, k, READY));
+    check(code === expected_code(), $sformatf("%s, en pulse: code %0d, expected %0d", odd_name, code,
+                                              expected_code()));
+    repeat (10) @(posedge clk);
+    @(negedge clk); #1 check_gate_closed($sformatf("%s, en pulse", odd_name));
 
     $display("offset %0.3f mV: code %0d, expected %0d", vos_mv, code, expected_code());
     $display("checks = %0d", checks);

@@ -15,7 +15,10 @@ module tb_astartrim_sar;
 
   always #500 clk = ~clk;    // 1 MHz
 
-  // The comparator answers at the strobe (lclk rise), as the latch does, and holds between.
+  localparam logic [2:0] S_IDLE = 3'd0, S_BIT = 3'd1, S_SETTLE = 3'd3, S_DONE = 3'd4;
+
+  // COMPARATOR STAND-IN
+  // It answers at the strobe (lclk rise), as the latch does, and holds between.
   always @(posedge lclk) begin
     cmp <= (32.0 - $itor(t) + v) > 0.0;
   end
@@ -33,6 +36,46 @@ module tb_astartrim_sar;
     end
   endtask
 
+  // GATED CLOCK
+  // Edges of the flops' clock, the count at ready's rise, and every high half whole.
+  integer gated_rises = 0, gated_falls = 0, rises_at_ready = 0, falls_at_ready = 0;
+  integer runts = 0;
+  real gated_rise_t = 0.0;
+  bit watch_width = 1'b0;    // off while flops are deposited
+  always @(posedge dut.gated_clock) begin
+    gated_rises = gated_rises + 1;
+    gated_rise_t = $realtime;
+  end
+  always @(negedge dut.gated_clock) begin
+    gated_falls = gated_falls + 1;
+    if (watch_width && ($realtime - gated_rise_t < 499.0 || $realtime - gated_rise_t > 501.0)) begin
+      runts = runts + 1;
+      $display("gated clock high for %0.1f ns at %0t ns", $realtime - gated_rise_t, $time);
+    end
+  end
+  always @(posedge ready) begin
+    rises_at_ready = gated_rises;
+    falls_at_ready = gated_falls;
+  end
+
+  // After ready no rising edge, and only the falling edge that ends ready's own high half.
+  integer searches_closed = 0, rises_after_ready = 0;
+  task automatic check_gate_closed(input string when);
+    searches_closed = searches_closed + 1;
+    rises_after_ready = rises_after_ready + gated_rises - rises_at_ready;
+    check(gated_rises == rises_at_ready && gated_falls == falls_at_ready + 1,
+          $sformatf("%s: %0d rising and %0d falling edges of the gated clock after ready, expected 0 and 1",
+                    when, gated_rises - rises_at_ready, gated_falls - falls_at_ready));
+  endtask
+
+  // Drops en a half cycle before a rising edge, once the gate's count after ready is checked.
+  task automatic drop_en(input string when);
+    @(negedge clk); #1;
+    if (ready === 1'b1) check_gate_closed(when);
+    en = 1'b0;
+  endtask
+
+  // EXPECTED CODE
   function automatic integer expected_code(input real off);
     integer c;
     real x;
@@ -52,6 +95,7 @@ module tb_astartrim_sar;
     return c[5:0];
   endfunction
 
+  // SEQUENCE
   // Outputs after the k-th rising edge counted from en.
   task automatic check_cycle(input integer k);
     integer s, cy;
@@ -96,31 +140,103 @@ module tb_astartrim_sar;
     check(t === code6(off) && ready === 1'b1, $sformatf("v=%0.3f: code did not hold after ready", off));
   endtask
 
+  // RESET
   task automatic check_cleared(input string when);
     check(t === 6'b100000 && cal === 0 && fol === 0 && rst === 0 && lclk === 0 && ready === 0,
           $sformatf("%s: outputs t=%b cal=%b fol=%b rst=%b lclk=%b ready=%b, expected cleared", when,
                     t, cal, fol, rst, lclk, ready));
   endtask
 
+  // POWER-UP INTO AN ODD STATE
+  // Every flop and the gate's latch take the given values with en high, while clk is low. Without
+  // an en pulse the search must pass through idle and run a whole search with the right code;
+  // with one (two cycles low) it must clear at once and search from en's return.
+  task automatic odd_state(input string what, input logic [2:0] s, input logic [3:0] c,
+                           input logic [2:0] b, input logic r, input logic [2:0] switches,
+                           input logic strobe, input bit pulse, input real off);
+    integer k, idle_edge;
+    bit cleared;
+    v = off;
+    @(negedge clk); #100 en = 1'b1;
+    watch_width = 1'b0;
+    dut.state = s;
+    dut.cyc = c;
+    dut.bit_i = b;
+    dut.ready = r;
+    {dut.cal, dut.fol, dut.rst} = switches;
+    dut.t = 6'b010110;
+    dut.en_s1 = 1'b1;
+    dut.en_s2 = 1'b1;
+    dut.strobe = strobe;
+    dut.clock_open = 1'b0;
+    @(posedge clk); #1 watch_width = 1'b1;
+    if (pulse) begin
+      @(negedge clk); #100 en = 1'b0;
+      #1 check_cleared($sformatf("%s, en pulse", what));
+      repeat (2) @(posedge clk);
+      @(negedge clk); #100 en = 1'b1;
+      k = 0;
+      while (ready !== 1'b1 && k < 200) begin @(posedge clk); #1 k = k + 1; end
+      check(k == 78, $sformatf("%s, en pulse: ready %0d edges after en returned, expected 78", what, k));
+    end else begin
+      k = 0;
+      idle_edge = 0;
+      cleared = 1'b0;
+      while (!(ready === 1'b1 && cleared) && k < 200) begin
+        @(posedge clk); #1 k = k + 1;
+        if (idle_edge == 0 && dut.state === S_IDLE) idle_edge = k;
+        if (idle_edge > 0 && ready === 1'b0) cleared = 1'b1;
+      end
+      check(idle_edge == 1,
+            $sformatf("%s: idle at edge %0d after the deposit, expected the first", what, idle_edge));
+      check(k == 77, $sformatf("%s: ready %0d edges after the deposit, expected 77", what, k));
+    end
+    check(ready === 1'b1 && t === code6(off) && cal === 0 && fol === 0 && rst === 0,
+          $sformatf("%s%s: code %0d ready %b cal fol rst %b%b%b, expected %0d ready 1 and switches off",
+                    what, pulse ? ", en pulse" : "", t, ready, cal, fol, rst, expected_code(off)));
+    repeat (10) @(posedge clk);
+    drop_en($sformatf("%s%s", what, pulse ? ", en pulse" : ""));
+    repeat (2) @(posedge clk);
+  endtask
+
   real offs[$] = '{0.0, 0.01, -0.01, 0.5, -0.5, 0.99, 1.0, -1.0, 2.7, -2.7, 7.3, -15.5, 16.2,
                    31.0, 31.2, -31.5, -32.0, -32.2, 40.0, -40.0, 13.0, -13.0, 5.49};
-  integer i, k;
+  integer i, k, rises0, falls0, p;
 
   initial begin
-    // power-up: en driven low clears every flop
+    // POWER-UP
+    // en driven low clears every flop
     en = 1'b0;
     #1 check_cleared("en low at power-up");
     repeat (3) @(posedge clk);
     check_cleared("en held low");
+    watch_width = 1'b1;
+
+    // SEARCHES
     // sequence and code, cycle by cycle, then the set of offsets
     search(2.7, 1'b1);
     foreach (offs[i]) begin
-      @(negedge clk); en = 1'b0; #1 check_cleared("en falls after ready");
+      drop_en($sformatf("v=%0.3f", i == 0 ? 2.7 : offs[i - 1]));
+      #1 check_cleared("en falls after ready");
       repeat (2) @(posedge clk);
       search(offs[i], (i % 5) == 0);
     end
+
+    // the gate closed: no edge over a long wait, then en low opens it within half a cycle
+    rises0 = gated_rises;
+    falls0 = gated_falls;
+    repeat (200) @(posedge clk);
+    check(gated_rises == rises0 && gated_falls == falls0 && ready === 1'b1 && t === code6(5.49),
+          $sformatf("200 cycles after ready: %0d gated edges, code %0d ready %b", gated_rises - rises0
+                    + gated_falls - falls0, t, ready));
+    drop_en("200 cycles after ready");
+    #1 check_cleared("en falls 200 cycles after ready");
+    @(posedge clk); #1;
+    check(gated_rises == rises0 + 1, "en low: the gate did not open at the next rising edge");
+
+    // EN CASES
     // en low mid-search: cleared at once, without a clock edge
-    @(negedge clk); en = 1'b0; repeat (2) @(posedge clk);
+    repeat (2) @(posedge clk);
     v = -9.0;
     @(negedge clk); #100 en = 1'b1;
     repeat (30) @(posedge clk);
@@ -130,7 +246,8 @@ module tb_astartrim_sar;
     search(-9.0, 1'b1);
     // a 0.5 us en glitch mid-calibration: everything clears, then a whole new search from en's
     // return, with the right timing and code
-    @(negedge clk); en = 1'b0; repeat (2) @(posedge clk);
+    drop_en("v=-9.000");
+    repeat (2) @(posedge clk);
     v = 4.4;
     @(negedge clk); #100 en = 1'b1;
     repeat (25) @(posedge clk);
@@ -140,20 +257,76 @@ module tb_astartrim_sar;
     while (ready !== 1'b1 && k < 200) begin @(posedge clk); #1 k = k + 1; end
     check(k == 78, $sformatf("after the en glitch ready came %0d edges after en returned, expected 78", k));
     check(t === code6(4.4), $sformatf("after the en glitch code %0d, expected %0d", t, expected_code(4.4)));
+    // a 0.2 us en glitch after ready, inside the clock's low half
+    repeat (3) @(posedge clk);
+    @(negedge clk); #100 en = 1'b0; #1 check_cleared("during a 0.2 us en glitch after ready");
+    #200 en = 1'b1;
+    k = 0;
+    while (ready !== 1'b1 && k < 200) begin @(posedge clk); #1 k = k + 1; end
+    check(k == 78, $sformatf("after the en glitch after ready: ready %0d edges after en, expected 78", k));
+    check(t === code6(4.4), $sformatf("after the en glitch after ready: code %0d, expected %0d", t, expected_code(4.4)));
     // a state forced out of sequence returns to idle and a new search follows (en still high)
-    @(negedge clk); en = 1'b0; repeat (2) @(posedge clk);
+    drop_en("v=4.400");
+    repeat (2) @(posedge clk);
     v = -3.3;
     @(negedge clk); #100 en = 1'b1;
     repeat (20) @(posedge clk);
     #100 force dut.cyc = 4'd13;
     @(posedge clk); #1 release dut.cyc;
-    check(dut.state === 3'd0 && ready === 1'b0, "out-of-sequence state did not return to idle");
+    check(dut.state === S_IDLE && ready === 1'b0, "out-of-sequence state did not return to idle");
     @(posedge clk); #1;
     check(t === 6'b100000 && cal === 1'b1 && fol === 1'b1 && rst === 1'b0,
           "no new search from the trial code 100000 after an out-of-sequence state");
     k = 0;
     while (ready !== 1'b1 && k < 200) begin @(posedge clk); #1 k = k + 1; end
     check(ready === 1'b1 && t === code6(-3.3), $sformatf("after an out-of-sequence state: code %0d ready %b", t, ready));
+    repeat (5) @(posedge clk);
+    drop_en("v=-3.300");
+    repeat (2) @(posedge clk);
+
+    // POWER-UP INTO ODD STATES, en high
+    for (p = 0; p < 2; p = p + 1) begin
+      odd_state("unused state 5", 3'd5, 4'd3, 3'd2, 1'b0, 3'b000, 1'b0, p, 6.2);
+      odd_state("unused state 6", 3'd6, 4'd15, 3'd7, 1'b1, 3'b101, 1'b1, p, -6.2);
+      odd_state("unused state 7", 3'd7, 4'd0, 3'd0, 1'b1, 3'b000, 1'b0, p, 21.4);
+      odd_state("done, ready low", S_DONE, 4'd7, 3'd0, 1'b0, 3'b000, 1'b0, p, -17.8);
+      odd_state("done, ready high, cal on", S_DONE, 4'd7, 3'd0, 1'b1, 3'b100, 1'b0, p, 0.3);
+      odd_state("done, ready high, rst on", S_DONE, 4'd7, 3'd0, 1'b1, 3'b001, 1'b0, p, -0.3);
+      odd_state("bit slot, cycle 14", S_BIT, 4'd14, 3'd3, 1'b0, 3'b110, 1'b1, p, 11.1);
+      odd_state("bit slot, bit 6", S_BIT, 4'd4, 3'd6, 1'b0, 3'b100, 1'b0, p, -27.6);
+      odd_state("settle, cycle 9", S_SETTLE, 4'd9, 3'd0, 1'b1, 3'b000, 1'b0, p, 2.5);
+    end
+
+    // A done state with ready high and the switches off cannot be told from a finished search:
+    // the gate stays closed and the code stays as found until en falls.
+    v = 9.5;
+    @(negedge clk); #100 en = 1'b1;
+    watch_width = 1'b0;
+    dut.state = S_DONE; dut.cyc = 4'd7; dut.bit_i = 3'd0; dut.ready = 1'b1;
+    {dut.cal, dut.fol, dut.rst} = 3'b000; dut.t = 6'b010110;
+    dut.en_s1 = 1'b1; dut.en_s2 = 1'b1; dut.strobe = 1'b0; dut.clock_open = 1'b1;
+    @(posedge clk); #1 watch_width = 1'b1;
+    rises0 = gated_rises;
+    falls0 = gated_falls;
+    repeat (100) @(posedge clk);
+    check(gated_rises == rises0 && gated_falls == falls0 && t === 6'b010110 && ready === 1'b1,
+          $sformatf("power-up into a whole done state: %0d rising edges, code %b ready %b, expected held",
+                    gated_rises - rises0, t, ready));
+    @(negedge clk); #100 en = 1'b0;
+    #1 check_cleared("power-up into a whole done state, en pulse");
+    repeat (2) @(posedge clk);
+    @(negedge clk); #100 en = 1'b1;
+    k = 0;
+    while (ready !== 1'b1 && k < 200) begin @(posedge clk); #1 k = k + 1; end
+    check(k == 78 && t === code6(9.5),
+          $sformatf("power-up into a whole done state, after en: ready at edge %0d, code %0d, expected 78 and %0d",
+                    k, t, expected_code(9.5)));
+    repeat (10) @(posedge clk);
+    drop_en("whole done state");
+
+    check(runts == 0, $sformatf("%0d high halves of the gated clock cut short or stretched", runts));
+    $display("searches = %0d", searches_closed);
+    $display("gated_rises_after_ready = %0d", rises_after_ready);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;
