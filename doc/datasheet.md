@@ -28,10 +28,11 @@ run. The design's reasoning is in the design notes.
 | iref | input | 500 nA bias reference current, sourced into the pin from vdd |
 | vref | input | 0.35 V reference: the OTA's non-inverting input, the output reset level and the latch's threshold |
 | iin | input | summing node; the sense current is sunk from it |
-| out | output | vref + Rf · i(iin), 0.35 to 0.75 V over 0 to 5 µA |
+| out | output | vref + Rf · i(iin), 0.35 to 0.75 V over 0 to 5 µA (range 0) or 0 to 1 µA (range 1) |
 | clk | input | 1 MHz clock of the trim search |
 | en | input | high starts the search; low clears it and leaves the loop closed at the untrimmed mid code 100000 |
 | ready | output | high once the trim code is kept and the loop has settled |
+| rng | input | static CMOS level: 0 selects range 0 (80 kΩ, 0 to 5 µA), 1 selects range 1 (400 kΩ, 0 to 1 µA); it may change at any time after `ready` with no new search |
 
 Between the analog top and the search, inside the IP: `cal`, `fol`, `rst`, `lclk`, `t[5:0]` from
 the search, and `q` from the latch back to it.
@@ -45,7 +46,7 @@ the search, and `q` from the latch back to it.
 | vref | 0.35 V |
 | iref | 500 nA |
 | clock | 1 MHz |
-| input | 0 to 5 µA sunk from `iin` |
+| input | 0 to 5 µA sunk from `iin` in range 0, 0 to 1 µA in range 1 |
 | source impedance | 10 MΩ in parallel with 2 pF to vref (every bench) |
 | load on out | none beyond the latch and the feedback network (every bench) |
 

@@ -220,7 +220,25 @@ Cycles count from the first rising edge after `en` is synchronised.
 | final, 8 | 0 | 0 | 0 | loop closed, then ready |
 
 en low clears every flop asynchronously (code 100000). A state out of sequence returns to idle.
-lclk = clk & strobe with the strobe changed on the falling edge, so lclk has no runt.
+lclk = gated clock & strobe with the strobe changed on the falling edge, so lclk has no runt.
+
+The search stops its own clock once done. A latch-and-AND gate (the kit's `sg13g2_lgcp_1` in
+the routed netlist, a behavioural latch and AND in simulation) closes only when the state is done
+with ready high and cal, fol and rst low. Any other state met at power-up keeps its clock and
+returns to idle at the next edge, and a done state with ready low starts a new search, so ready
+comes 77 edges later with a proper code. en low clears the state through the asynchronous clear
+and the gate opens within half a cycle. The strobe flop sees one falling edge after ready (the
+end of ready's own cycle) and no edge after that.
+
+- A power-up straight into a complete done state (ready high, switches off) cannot be told from a
+  finished search. The gate closes and a random code is held until en falls. en must therefore
+  stay low for two cycles at power-up, as the channel's enable sequence has it.
+- The RTL bench checks that no rising edge of the gated clock reaches a flop after ready, that
+  every high half of the gated clock has its full width, and each odd power-up state (unused
+  states 5 to 7, done with ready low, done with a switch on, a bit slot at cycle 14 or bit 6,
+  settle at cycle 9) with and without an en pulse (1,352 checks, 46 searches, no failure, `make
+  test-rtl`). The logic bench runs one odd state per offset around the model (4,038 checks, no
+  failure, `SIGNOFF_DIR=build/logic bash benches/logic/run.sh`).
 
 The bit slot has eleven cycles, one more than the architecture's ten. After a trial whose
 residual drove out to a rail (bit 5 always does), one cycle of follower preset left X 75 mV from
