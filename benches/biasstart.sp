@@ -1,14 +1,14 @@
 * biasstart: DAC unit current from a power-up ramp
 
-* supplies and reference, ramped from 0 in 50 ns
+* SUPPLIES AND REFERENCE, RAMPED FROM 0 IN 50 NS
 Vdd vdd 0 pwl(0 0 50n {vdd})
 Vref vref 0 pwl(0 0 50n {vref})
 Iref vdd iref pwl(0 0 50n {iref})
 
-* bias and core, follower at the bit-4 trial code 110000
+* BIAS AND CORE, FOLLOWER AT THE BIT-4 TRIAL CODE 110000
 Xb vdd 0 iref vbp vbd bias
 Xota vdd 0 vref out out vbp vbd cal t5 t4 t3 t2 t1 t0 ota_core
-Xfb out out 0 feedback
+Xfb vdd 0 out out 0 feedback
 Vcal cal 0 pwl(0 0 50n {vdd})
 Vt5 t5 0 pwl(0 0 50n {vdd})
 Vt4 t4 0 pwl(0 0 50n {vdd})
@@ -17,7 +17,8 @@ Vt2 t2 0 0
 Vt1 t1 0 0
 Vt0 t0 0 0
 
-* a unit's copy on vbd, its drain at the cascode sources' level
+* A UNIT'S COPY ON VBD
+* Its drain sits at the cascode sources' level.
 * The core is simulated from its extraction, whose devices carry no schematic names.
 XUR ur vbd vdd vdd sg13_lv_pmos w=0.5u l=40u ng=1
 Vur ur 0 0.2
@@ -31,18 +32,19 @@ Vur ur 0 0.2
 set num_threads=1
 tran 20n 120u 0 100n
 
-* unit against its settled current
+* UNIT AGAINST ITS SETTLED CURRENT
 let iu = abs(i(vur))
 meas tran iu_end avg iu from = 110u to = 120u
 meas tran iu_late avg iu from = 90u to = 100u
 let e = abs(iu / iu_end - 1) * 100
 
-* strobes of bits 5, 4 and 3 with en at 1.05 us: two synchroniser edges, the first slot from 3.5 us
+* STROBES OF BITS 5, 4 AND 3
+* en at 1.05 us: two synchroniser edges, the first slot from 3.5 us
 meas tran e5 find e at = 13.5u
 meas tran e4 find e at = 24.5u
 meas tran e3 find e at = 35.5u
 
-* start-up circuit's current from vdd once settled
+* START-UP CIRCUIT'S CURRENT FROM VDD ONCE SETTLED
 let iboost = abs(@n.xb.xsd.nsg13_lv_pmos[ids]) + abs(@n.xb.xst.nsg13_lv_pmos[ids]) + abs(@n.xb.xsip1.nsg13_lv_pmos[ids]) + abs(@n.xb.xsip2.nsg13_lv_pmos[ids]) + abs(@n.xb.xsip3.nsg13_lv_pmos[ids]) + abs(@n.xb.xsrn.nsg13_lv_pmos[ids])
 meas tran iboost_end avg iboost from = 110u to = 120u
 
@@ -60,6 +62,7 @@ print unit_error_bit4_pct
 print unit_error_bit3_pct
 .endc
 
-* operating point at the end of the run (make saves, -at-end)
+* OPERATING POINT AT THE END OF THE RUN
+* make saves, -at-end
 .include $ROOT/build/saves/biasstart.inc
 .end

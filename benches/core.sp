@@ -5,16 +5,16 @@ Vdd vdd 0 {vdd}
 Vref vref 0 {vref}
 Iref vdd iref {iref}
 
-* bias and load
+* BIAS AND LOAD, RANGE 0 PATH
 xb vdd 0 iref vbp vbd bias
-xf out inn 0 feedback
+xf vdd 0 out inn 0 feedback
 
-* sense source at the inverting input
+* SENSE SOURCE AT THE INVERTING INPUT
 Isense inn vref dc 0 ac 1
 Rs inn vref 10Meg
 Cs inn vref 2p
 
-* closed loop, mid code
+* CLOSED LOOP, MID CODE
 Vcal cal 0 0
 Vt5 t5 0 {vdd}
 Vt4 t4 0 0

@@ -2,14 +2,15 @@
 Vdd vdd 0 {vdd}
 Vref vref 0 {vref}
 
-* out 0.4 V above the summing node, which a 0 V source holds at vref
+* OUT 0.4 V ABOVE THE SUMMING NODE
+* A 0 V source holds the summing node at vref.
 Vout out 0 dc {vref + 0.4}
 
-* range 0
+* RANGE 0
 Vsum0 iin0 vref 0
 xfb0 vdd 0 out iin0 0 feedback
 
-* range 1
+* RANGE 1
 Vsum1 iin1 vref 0
 xfb1 vdd 0 out iin1 vdd feedback
 

@@ -4,12 +4,19 @@ Vdd vdd 0 {vdd}
 Vref vref 0 {vref}
 Iref vdd iref {iref}
 
-* sense source
+* RANGE
+* rng = 1 selects 400 kohm: the input span is 1 uA there, 5 uA in range 0.
+.param rng=0
+.param ifs={rng == 1 ? 1u : 5u}
+.csparam ifs={ifs}
+Vrng rng 0 {rng * vdd}
+
+* SENSE SOURCE
 Isense iin vref dc 0 ac 1
 Rs iin vref 10Meg
 Cs iin vref 2p
 
-* closed loop, mid code
+* CLOSED LOOP, MID CODE
 Vcal cal 0 0
 Vfol fol 0 0
 Vrst rst 0 0
@@ -21,26 +28,30 @@ Vt2 t2 0 0
 Vt1 t1 0 0
 Vt0 t0 0 0
 
-xa vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q astartrim_analog
+* CHANNEL
+xa vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q rng astartrim_analog
 .include $ROOT/build/saves/gain.inc
 .control
 set num_threads=1
 * State lives in the const plot and in control variables, since each pass ends with
 * destroy all. The last point is the current that takes out to 0.75 V where Rf is low.
 setplot const
+let span = ifs
+set span_s = "$&span"
 
 set g_worst = 1e30
 set vo0 = 0
-set vo5 = 0
+set vofs = 0
 set iextra = 0
 
+* TEN STEPS OF A TENTH OF THE SPAN, THEN THE POINT AT 0.75 V
 let k = 0
 while k < 12
   if k < 11
-    let is = k * 0.5e-6
+    let is = k * $span_s / 10
   else
-    let is = 5e-6 * (0.75 - $vo0) / ($vo5 - $vo0)
-    if is le 5e-6
+    let is = $span_s * (0.75 - $vo0) / ($vofs - $vo0)
+    if is le $span_s
       break
     end
     set iextra = "$&is"
@@ -54,7 +65,7 @@ while k < 12
     set vo0 = "$vo_s"
   end
   if k = 10
-    set vo5 = "$vo_s"
+    set vofs = "$vo_s"
   end
   ac lin 1 1 1
   let gdb = db(mag(v(out) / (v(vref) - v(xa.amp_n))))
@@ -66,7 +77,7 @@ while k < 12
   destroy all
   let k = k + 1
 end
-echo "the last point is at $iextra A (0: 5 uA already takes out to 0.75 V)"
+echo "the last point is at $iextra A (0: the span already takes out to 0.75 V)"
 echo "dc_gain_db = $g_worst"
 .endc
 .end

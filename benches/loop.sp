@@ -1,14 +1,14 @@
 * loop: loop gain and phase margin of the closed channel and of the follower preset
 .include $ROOT/spice/feedback.spice
 
-* channel broken at the OTA output
+* CHANNEL BROKEN AT THE OTA OUTPUT
 * Vinj sits between the OTA output (ota_o) and out, the one wire of the loop.
-.subckt loop_top vdd vss iref vref iin out cal fol rst t5 t4 t3 t2 t1 t0 vinj=0
+.subckt loop_top vdd vss iref vref iin out cal fol rst t5 t4 t3 t2 t1 t0 rng vinj=0
 xbias vdd vss iref vbp vbd bias
 xota vdd vss vref amp_n ota_o vbp vbd cal t5 t4 t3 t2 t1 t0 ota_core
 Vinj ota_o out dc 0 ac {vinj}
 xsw vdd vss iin amp_n vref out cal fol rst calsw
-xfb out iin vss feedback
+xfb vdd vss out iin rng feedback
 xlat vdd vss out vref 0 q latch
 .ends loop_top
 
@@ -16,30 +16,38 @@ Vdd vdd 0 {vdd}
 Vref vref 0 {vref}
 Vhi hi 0 {vdd}
 
-* copy 1, voltage injection, closed, code 100000
+* RANGE
+* rng = 1 selects 400 kohm: full scale is 1 uA there, 5 uA in range 0.
+.param rng=0
+.param ifs={rng == 1 ? 1u : 5u}
+.csparam ifs={ifs}
+Vrng rng 0 {rng * vdd}
+
+* COPY 1, VOLTAGE INJECTION, CLOSED, CODE 100000
 Iref1 vdd iref1 {iref}
 Isense1 iin1 vref dc 0
 Rs1 iin1 vref 10Meg
 Cs1 iin1 vref 2p
-xa1 vdd 0 iref1 vref iin1 out1 0 0 0 hi 0 0 0 0 0 loop_top vinj=1
+xa1 vdd 0 iref1 vref iin1 out1 0 0 0 hi 0 0 0 0 0 rng loop_top vinj=1
 
-* copy 2, current injection, closed, code 100000
+* COPY 2, CURRENT INJECTION, CLOSED, CODE 100000
 Iref2 vdd iref2 {iref}
 Isense2 iin2 vref dc 0
 Rs2 iin2 vref 10Meg
 Cs2 iin2 vref 2p
-xa2 vdd 0 iref2 vref iin2 out2 0 0 0 hi 0 0 0 0 0 loop_top
+xa2 vdd 0 iref2 vref iin2 out2 0 0 0 hi 0 0 0 0 0 rng loop_top
 Iinj2 0 out2 dc 0 ac 1
 
-* copies 3 and 4, follower preset (cal = fol = 1), zero input
+* COPIES 3 AND 4, FOLLOWER PRESET (CAL = FOL = 1), ZERO INPUT
+* The selected range's path loads out.
 Iref3 vdd iref3 {iref}
 Rs3 iin3 vref 10Meg
 Cs3 iin3 vref 2p
-xa3 vdd 0 iref3 vref iin3 out3 hi hi 0 hi 0 0 0 0 0 loop_top vinj=1
+xa3 vdd 0 iref3 vref iin3 out3 hi hi 0 hi 0 0 0 0 0 rng loop_top vinj=1
 Iref4 vdd iref4 {iref}
 Rs4 iin4 vref 10Meg
 Cs4 iin4 vref 2p
-xa4 vdd 0 iref4 vref iin4 out4 hi hi 0 hi 0 0 0 0 0 loop_top
+xa4 vdd 0 iref4 vref iin4 out4 hi hi 0 hi 0 0 0 0 0 rng loop_top
 Iinj4 0 out4 dc 0 ac 1
 
 * The latches' NOR pairs are bistable at DC: a nodeset picks one state.
@@ -53,9 +61,13 @@ set num_threads=1
 * T = (Tv Ti - 1)/(Tv + Ti + 2).
 * State lives in the const plot, since each pass ends with destroy all.
 setplot const
+let span = ifs
+set span_s = "$&span"
+
+* ZERO AND FULL-SCALE INPUT
 let k = 0
 while k < 2
-  let is = k * 5e-6
+  let is = k * $span_s
   set is_s = "$&is"
   alter isense1 dc = $is_s
   alter isense2 dc = $is_s
@@ -73,6 +85,7 @@ while k < 2
   echo "loop at $is_s A: loop gain at 1 kHz $&a0 dB, crossover $&fc_mhz MHz"
   print pm_deg
 
+  * FOLLOWER PRESET, ZERO INPUT ONLY
   if k = 0
     let tv = -v(xa3.ota_o) / v(out3)
     let ti = -i(v.xa4.vinj) / (1 + i(v.xa4.vinj))

@@ -3,7 +3,7 @@
 
 package require Tcl 8.6
 
-# saturated set, by schematic names
+# SATURATED SET, BY SCHEMATIC NAMES
 # Left out: the DAC's switches and drivers, the PMOS of Rz (triode), the bias's start-up devices,
 # and the cal unit, which is in triode while cal = 0 opens its switch.
 set saturated {*.xota.* *.xbias.*}
@@ -31,15 +31,17 @@ puts $fh "* margins: operating point of the closed channel at $corner
 .include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
 .include $top
-xdut vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q astartrim_analog
+xdut vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q rng astartrim_analog
 vdd vdd 0 {vdd}
 vref vref 0 {vref}
 iref vdd iref {iref}
-* sense source
+* RANGE 0
+vrng rng 0 0
+* SENSE SOURCE
 iin iin vref 0
 rs iin vref 10meg
 cs iin vref 2p
-* closed loop, mid code
+* CLOSED LOOP, MID CODE
 vcal cal 0 0
 vfol fol 0 0
 vrst rst 0 0
@@ -58,14 +60,14 @@ echo margins deck done
 .end"
 close $fh
 
-# op prints of every device
+# OP PRINTS OF EVERY DEVICE
 # An extracted core is named by its schematic devices.
 set schematic [file join $root spice ota_core.spice]
 if {[catch {exec [info nameofexecutable] $margin saves -schematic $schematic -o $inc $deck 2>@ stderr} msg]} {
     die "margin.tcl saves failed: $msg"
 }
 
-# start-up file with the kit's OSDI, when signoff gives none
+# START-UP FILE WITH THE KIT'S OSDI, WHEN SIGNOFF GIVES NONE
 if {![info exists env(SPICE_USERINIT_DIR)]} {
     if {![info exists env(PDK_ROOT)]} { die "neither SPICE_USERINIT_DIR nor PDK_ROOT is set" }
     set fh [open [file join $dir .spiceinit] w]
@@ -84,7 +86,7 @@ set fh [open $log]; set text [read $fh]; close $fh
 set bad [regexp -all -inline -line {^\s*(?:(?:Error|ERROR|Fatal|FATAL)\M|error:).*$|^.*(?:simulation\(s\) aborted|Timestep too small|no such command|Unable to open input file|Too (?:few|many) parameters for subcircuit).*$|^Undefined parameter.*$} $text]
 if {[llength $bad]} { die "ngspice reported: [join [lrange $bad 0 2] { | }]; see $log" }
 
-# report
+# REPORT
 set args [list report $log]
 if {[llength $saturated]} { lappend args -saturated {*}$saturated }
 if {[llength $except]} { lappend args -except {*}$except }

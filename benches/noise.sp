@@ -1,15 +1,22 @@
-* noise: input-referred current noise at 10 kHz, at 0 and 5 uA
+* noise: input-referred current noise at 10 kHz, at zero and full-scale input
 .include $ROOT/spice/astartrim_analog.spice
 Vdd vdd 0 {vdd}
 Vref vref 0 {vref}
 Iref vdd iref {iref}
 
-* sense source
+* RANGE
+* rng = 1 selects 400 kohm: full scale is 1 uA there, 5 uA in range 0.
+.param rng=0
+.param ifs={rng == 1 ? 1u : 5u}
+.csparam ifs={ifs}
+Vrng rng 0 {rng * vdd}
+
+* SENSE SOURCE
 Isense iin vref dc 0 ac 1
 Rs iin vref 10Meg
 Cs iin vref 2p
 
-* closed loop, mid code
+* CLOSED LOOP, MID CODE
 Vcal cal 0 0
 Vfol fol 0 0
 Vrst rst 0 0
@@ -21,15 +28,20 @@ Vt2 t2 0 0
 Vt1 t1 0 0
 Vt0 t0 0 0
 
-xa vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q astartrim_analog
+* CHANNEL
+xa vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q rng astartrim_analog
 .include $ROOT/build/saves/noise.inc
 .control
 set num_threads=1
 * State lives in the const plot, since each pass ends with destroy all.
 setplot const
+let span = ifs
+set span_s = "$&span"
+
+* ZERO AND FULL-SCALE INPUT
 let k = 0
 while k < 2
-  let is = k * 5e-6
+  let is = k * $span_s
   set is_s = "$&is"
   alter isense dc = $is_s
   noise v(out) isense lin 1 10k 10k

@@ -1,10 +1,14 @@
 * rnoise: thermal and 1/f noise of the rhigh feedback resistor, 5 uA through it
+Vdd vdd 0 {vdd}
 Vref vref 0 {vref}
+
+* RANGE 0 PATH, 0.4 V ACROSS IT
 Vout out 0 dc {vref + 0.4} ac 1
-xfb out iin 0 feedback
+xfb vdd 0 out iin 0 feedback
 Vm iin vref 0
 Hm no 0 Vm 1
-* absolute temperature of the run, for 4kT/R
+
+* ABSOLUTE TEMPERATURE OF THE RUN, FOR 4KT/R
 Btk tk 0 v = temper + 273.15
 Rtk tk 0 1meg
 .control

@@ -22,7 +22,7 @@ JOBS=${TRIMSWEEP_JOBS:-4}
 mkdir -p "$dir"
 test -f build/rtl/astartrim_sar.vvp || { echo "trimsweep: build/rtl/astartrim_sar.vvp missing (make rtl)" >&2; exit 1; }
 
-# boundaries
+# BOUNDARIES
 {
   echo "* trimsweep: offset of the core against code, cal = 1"
   echo ".include $SIGNOFF_HEADER"
@@ -33,7 +33,7 @@ Vref vref 0 {vref}
 Iref vdd iref {iref}
 xbias vdd 0 iref vbp vbd bias
 xota vdd 0 vref out out vbp vbd cal t5 t4 t3 t2 t1 t0 ota_core
-xfb out fbn 0 feedback
+xfb vdd 0 out fbn 0 feedback
 Vfbn fbn vref 0
 Vcal cal 0 {vdd}
 Vt5 t5 0 0
@@ -69,7 +69,8 @@ lsb=$(awk -v a="$v0" -v b="$v63" 'BEGIN{printf "%.6f", (a-b)/63}')
 lim=$(awk -v l="$lsb" 'BEGIN{printf "%.6f", l/2 + 0.15}')
 echo "trimsweep: Vos(0) $v0 mV, Vos(63) $v63 mV, limit +-$lim mV"
 
-# sweep top: the analog top with a forced offset on the core's inp
+# SWEEP TOP
+# The analog top with a forced offset on the core's inp.
 awk '
   $1 == ".subckt" && $2 == "astartrim_analog" { $2 = "trimsweep_top"; n_sub++ }
   $1 == ".ends" { $2 = "trimsweep_top" }
@@ -81,7 +82,7 @@ awk '
   END { if (n_sub != 1 || n_ota != 1) { print "trimsweep: the analog top has " n_sub + 0 " subckt and " n_ota + 0 " core lines, not one each" > "/dev/stderr"; exit 1 } }
 ' spice/astartrim_analog.spice > "$dir/trimsweep_top.spice"
 
-# whole channel around it
+# WHOLE CHANNEL AROUND IT
 # ngspice lower-cases the netlist, d_cosim's sim_args too: the search's vvp is copied into the
 # run folder and named by a relative, lower-case path (the runs start in the run folder).
 cp build/rtl/astartrim_sar.vvp "$dir/astartrim_sar.vvp"
@@ -90,7 +91,8 @@ sed -e 's#\$ROOT/build/rtl/astartrim_sar.vvp#./astartrim_sar.vvp#' -e "s#\\\$ROO
 grep -q 'sim_args=\["./astartrim_sar.vvp"\]' "$dir/whole_channel.cir" || { echo "trimsweep: the vvp path was not rewritten" >&2; exit 1; }
 grep -q ' trimsweep_top$' "$dir/whole_channel.cir" || { echo "trimsweep: the channel was not moved onto the sweep top" >&2; exit 1; }
 
-# cases: name, forced offset in mV, what it is
+# CASES
+# name, forced offset in mV, what it is
 cases=()
 for c in $CODES; do
   vc=$(vos_of "$c"); [ -n "$vc" ] || { echo "trimsweep: no offset for code $c" >&2; exit 1; }
@@ -113,10 +115,14 @@ run_case() {
     echo ".include $dir/whole_channel.cir"
     cat <<'DECK'
 Ven en 0 pwl(0 0 1.05u 0 1.052u {vdd})
+Vrng rng 0 0
 Isense iin vref dc 0
+.save v(vdd) v(vref) v(ready) v(out) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 .control
 set num_threads=1
-tran 10n 102u 0 50n
+* XSPICE cuts trtol to 1 for the whole circuit: back to the default of 7, as the channel bench
+set xtrtol=7
+tran 10n 99u 0 50n
 let vh = v(vdd)[length(v(vdd)) - 1] / 2
 meas tran t_ready when v(ready) = $&vh rise = 1
 let ta = t_ready + 10u
@@ -139,7 +145,7 @@ DECK
   ( cd "$dir" && ngspice -b "$name.sp" > "$name.log" 2>&1 ) || { echo "trimsweep: $name failed" > "$dir/$name.failed"; }
 }
 
-# runs, JOBS at once
+# RUNS, JOBS AT ONCE
 for entry in "${cases[@]}"; do
   read -r name vf _ <<< "$entry"
   while [ "$(jobs -rp | wc -l)" -ge "$JOBS" ]; do wait -n || true; done
@@ -147,7 +153,7 @@ for entry in "${cases[@]}"; do
 done
 wait
 
-# results
+# RESULTS
 fails=0; worst=0; n=0
 num='^-?[0-9]+([.][0-9]*)?([eE][-+]?[0-9]+)?$'
 for entry in "${cases[@]}"; do

@@ -1,15 +1,22 @@
-* tz: transimpedance bandwidth at 0, 2.5 and 5 uA
+* tz: transimpedance bandwidth at zero, half and full-scale input
 .include $ROOT/spice/astartrim_analog.spice
 Vdd vdd 0 {vdd}
 Vref vref 0 {vref}
 Iref vdd iref {iref}
 
-* sense source
+* RANGE
+* rng = 1 selects 400 kohm: full scale is 1 uA there, 5 uA in range 0.
+.param rng=0
+.param ifs={rng == 1 ? 1u : 5u}
+.csparam ifs={ifs}
+Vrng rng 0 {rng * vdd}
+
+* SENSE SOURCE
 Isense iin vref dc 0 ac 1
 Rs iin vref 10Meg
 Cs iin vref 2p
 
-* closed loop, mid code
+* CLOSED LOOP, MID CODE
 Vcal cal 0 0
 Vfol fol 0 0
 Vrst rst 0 0
@@ -21,15 +28,20 @@ Vt2 t2 0 0
 Vt1 t1 0 0
 Vt0 t0 0 0
 
-xa vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q astartrim_analog
+* CHANNEL
+xa vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q rng astartrim_analog
 .include $ROOT/build/saves/tz.inc
 .control
 set num_threads=1
 * State lives in the const plot, since each pass ends with destroy all.
 setplot const
+let span = ifs
+set span_s = "$&span"
+
+* ZERO, HALF AND FULL-SCALE INPUT
 let k = 0
 while k < 3
-  let is = k * 2.5e-6
+  let is = k * $span_s / 2
   set is_s = "$&is"
   alter isense dc = $is_s
   ac dec 100 10 100meg
@@ -38,8 +50,11 @@ while k < 3
   let z10_kohm = mag(v(out)[0]) / 1e3
   meas ac f3db when zdb = zref fall = 1
   let bw_khz = f3db / 1e3
+  * peaking: the highest point of the response above its 10 Hz value
+  let peaking_db = vecmax(zdb) - zdb[0]
   echo "tz at $is_s A: $&z10_kohm kohm at 10 Hz"
   print bw_khz
+  print peaking_db
   destroy all
   let k = k + 1
 end

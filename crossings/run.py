@@ -45,6 +45,9 @@ def limits():
     rows = {}
     for path in LIMIT_FILES:
         for row in tomllib.loads(pathlib.Path(path).read_text()).get("spec", []):
+            # the benches run at their defaults (rng = 0): a row with its own `at` is not theirs
+            if "at" in row:
+                continue
             rows.setdefault(row["figure"], []).append(row)
     return rows
 

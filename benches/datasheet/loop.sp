@@ -1,14 +1,14 @@
 * loop: loop gain and phase of the closed channel at 0 and 5 uA
 .include $ROOT/spice/feedback.spice
 
-* channel broken at the OTA output
+* CHANNEL BROKEN AT THE OTA OUTPUT
 * Vinj sits between the OTA output (ota_o) and out, the one wire of the loop.
 .subckt loop_top vdd vss iref vref iin out cal fol rst t5 t4 t3 t2 t1 t0 vinj=0
 xbias vdd vss iref vbp vbd bias
 xota vdd vss vref amp_n ota_o vbp vbd cal t5 t4 t3 t2 t1 t0 ota_core
 Vinj ota_o out dc 0 ac {vinj}
 xsw vdd vss iin amp_n vref out cal fol rst calsw
-xfb out iin vss feedback
+xfb vdd vss out iin vss feedback
 xlat vdd vss out vref 0 q latch
 .ends loop_top
 
@@ -16,14 +16,14 @@ Vdd vdd 0 {vdd}
 Vref vref 0 {vref}
 Vhi hi 0 {vdd}
 
-* copy 1, voltage injection, closed, code 100000
+* COPY 1, VOLTAGE INJECTION, CLOSED, CODE 100000
 Iref1 vdd iref1 {iref}
 Isense1 iin1 vref dc 0
 Rs1 iin1 vref 10Meg
 Cs1 iin1 vref 2p
 xa1 vdd 0 iref1 vref iin1 out1 0 0 0 hi 0 0 0 0 0 loop_top vinj=1
 
-* copy 2, current injection, closed, code 100000
+* COPY 2, CURRENT INJECTION, CLOSED, CODE 100000
 Iref2 vdd iref2 {iref}
 Isense2 iin2 vref dc 0
 Rs2 iin2 vref 10Meg

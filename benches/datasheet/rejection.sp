@@ -7,13 +7,13 @@ Vcp inp vref dc 0 ac {acm}
 Vcn inn amp_n dc 0 ac {acm}
 xota vdd vss inp inn out vbp vbd vss vdd vss vss vss vss vss ota_core
 xsw vdd vss iin amp_n vref out vss vss vss calsw
-xfb out iin vss feedback
+xfb vdd vss out iin vss feedback
 xlat vdd vss out vref vss q latch
 .ends rejection_top
 
 Vref vref 0 {vref}
 
-* copy 1, differential: the sense current
+* COPY 1, DIFFERENTIAL, THE SENSE CURRENT
 Vdd1 vdd1 0 {vdd}
 Iref1 vdd1 iref1 {iref}
 Isense1 iin1 vref dc 0 ac 1
@@ -21,7 +21,7 @@ Rs1 iin1 vref 10Meg
 Cs1 iin1 vref 2p
 xa1 vdd1 0 iref1 vref iin1 out1 rejection_top
 
-* copy 2, common mode: both OTA inputs together
+* COPY 2, COMMON MODE, BOTH OTA INPUTS TOGETHER
 Vdd2 vdd2 0 {vdd}
 Iref2 vdd2 iref2 {iref}
 Isense2 iin2 vref dc 0
@@ -29,7 +29,7 @@ Rs2 iin2 vref 10Meg
 Cs2 iin2 vref 2p
 xa2 vdd2 0 iref2 vref iin2 out2 rejection_top acm=1
 
-* copy 3, vdd
+* COPY 3, VDD
 Vdd3 vdd3 0 dc {vdd} ac 1
 Iref3 vdd3 iref3 {iref}
 Isense3 iin3 vref dc 0
@@ -37,7 +37,7 @@ Rs3 iin3 vref 10Meg
 Cs3 iin3 vref 2p
 xa3 vdd3 0 iref3 vref iin3 out3 rejection_top
 
-* copy 4, vss, the sources and vref held to ground
+* COPY 4, VSS, THE SOURCES AND VREF HELD TO GROUND
 Vdd4 vdd4 0 {vdd}
 Vss4 vss4 0 dc 0 ac 1
 Iref4 vdd4 iref4 {iref}

@@ -1,22 +1,22 @@
 * s3: current from vref into the calibration switches through the trim search, ready and idle supply
 .include $ROOT/spice/astartrim_analog.spice
 
-* the analog top's wiring, with the switches' vref pin behind an ammeter
+* ANALOG TOP WITH AN AMMETER ON THE SWITCHES' VREF PIN
 .subckt s3_top vdd vss iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q
 xbias vdd vss iref vbp vbd bias
 xota vdd vss vref amp_n out vbp vbd cal t5 t4 t3 t2 t1 t0 ota_core
 Vs3 vref vref_sw 0
 xsw vdd vss iin amp_n vref_sw out cal fol rst calsw
-xfb out iin vss feedback
+xfb vdd vss out iin vss feedback
 xlat vdd vss out vref lclk q latch
 .ends s3_top
 
-* supplies and reference, ramped from 0 in 50 ns
+* SUPPLIES AND REFERENCE, RAMPED FROM 0 IN 50 NS
 Vdd vdd 0 pwl(0 0 50n {vdd})
 Vref vref 0 pwl(0 0 50n {vref})
 Iref vdd iref pwl(0 0 50n {iref})
 
-* sense source impedance, zero input
+* SENSE SOURCE IMPEDANCE, ZERO INPUT
 Rs iin vref 10Meg
 Cs iin vref 2p
 Isense iin vref dc 0
@@ -25,10 +25,11 @@ Isense iin vref dc 0
 Vclk clk 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 Ven en 0 pwl(0 0 1.05u 0 1.052u {vdd})
 
-* channel
+* CHANNEL
 xa vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q s3_top
 
-* trim search, RTL in Icarus behind one input and one output vector
+* TRIM SEARCH
+* RTL in Icarus behind one input and one output vector.
 aadc [clk en q] [dclk den dq] sar_in
 .model sar_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 asar [dclk den dq] [dcal dfol drst dlclk dt5 dt4 dt3 dt2 dt1 dt0 drdy] sar_rtl
@@ -58,7 +59,8 @@ meas tran all_max max iall from = $&t_en to = $&t_ready
 meas tran all_min min iall from = $&t_en to = $&t_ready
 meas tran all_mean avg iall from = $&t_en to = $&t_ready
 
-* mean while rst is high, the reset cycles of the search
+* MEAN WHILE RST IS HIGH
+* the reset cycles of the search
 let inrst = (v(rst) gt vh) * (time ge t_en) * (time le t_ready)
 let qrst = integ(isw * inrst)
 let trst = integ(inrst)
@@ -76,7 +78,8 @@ let vref_mean_ua = all_mean * 1e6
 let cal_us = (t_ready - t_en) * 1e6
 echo "cal_us = $&cal_us"
 
-* mean supply current over 10 us from 10 us after ready, iref included, as the startup bench
+* SUPPLY CURRENT
+* Mean over 10 us from 10 us after ready, iref included, as the startup bench.
 let ta = t_ready + 10u
 let tb = t_ready + 20u
 meas tran idd avg i(vdd) from = $&ta to = $&tb
@@ -97,6 +100,7 @@ let vrst = v(rst)
 wrdata s3.dat isw_ua vrst
 .endc
 
-* operating point at the end of the run (make saves, -at-end)
+* OPERATING POINT AT THE END OF THE RUN
+* make saves, -at-end
 .include $ROOT/build/saves/datasheet/s3.inc
 .end

@@ -4,12 +4,12 @@ Vdd vdd 0 {vdd}
 Vref vref 0 {vref}
 Iref vdd iref {iref}
 
-* sense source, 10 ns edges
+* SENSE SOURCE, 10 NS EDGES
 Isense iin vref pwl(0 0 20u 0 20.01u 5u 60u 5u 60.01u 0)
 Rs iin vref 10Meg
 Cs iin vref 2p
 
-* closed loop, mid code
+* CLOSED LOOP, MID CODE
 Vcal cal 0 0
 Vfol fol 0 0
 Vrst rst 0 0
@@ -21,21 +21,23 @@ Vt2 t2 0 0
 Vt1 t1 0 0
 Vt0 t0 0 0
 
-xa vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q astartrim_analog
+xa vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q 0 astartrim_analog
 .save v(out)
 .include $ROOT/build/saves/datasheet/step.inc
 .control
 set num_threads=1
 tran 5n 100u 0 5n
 
-* final values: the means over the last 2 us of each window
+* FINAL VALUES
+* The means over the last 2 us of each window.
 meas tran vlo0 avg v(out) from = 18u to = 20u
 meas tran vhi avg v(out) from = 58u to = 60u
 meas tran vlo avg v(out) from = 98u to = 100u
 let dv = vhi - vlo0
 let tol = 1e-3 * abs(dv)
 
-* slew: the steepest slope of out on each edge, and the 10 to 90 % time
+* SLEW
+* The steepest slope of out on each edge, and the 10 to 90 % time.
 let dvdt = deriv(v(out)) / 1e6
 meas tran slew_rise max dvdt from = 20u to = 30u
 meas tran slew_fall min dvdt from = 60u to = 70u
@@ -46,11 +48,12 @@ meas tran tr90 when v(out) = $&v90 rise = 1 from = 20u
 meas tran tf90 when v(out) = $&v90 fall = 1 from = 60u
 meas tran tf10 when v(out) = $&v10 fall = 1 from = 60u
 
-* overshoot past the final value, in % of the step
+* OVERSHOOT PAST THE FINAL VALUE, IN % OF THE STEP
 meas tran vpk max v(out) from = 20u to = 58u
 meas tran vmn min v(out) from = 60u to = 98u
 
-* settling: the last time v(out) lies outside 0.1 % of the step around its final value
+* SETTLING
+* The last time v(out) lies outside 0.1 % of the step around its final value.
 let outr = (abs(v(out) - vhi) gt tol) * (time gt 20u) * (time lt 58u)
 let outf = (abs(v(out) - vlo) gt tol) * (time gt 60u) * (time lt 98u)
 let settle_rise_us = (vecmax(time * outr) - 20u) * 1e6

@@ -4,12 +4,12 @@ Vdd vdd 0 {vdd}
 Vref vref 0 {vref}
 Iref vdd iref {iref}
 
-* sense source, swept past both ends of the output
+* SENSE SOURCE, SWEPT PAST BOTH ENDS OF THE OUTPUT
 Isense iin vref dc 0
 Rs iin vref 10Meg
 Cs iin vref 2p
 
-* closed loop, mid code
+* CLOSED LOOP, MID CODE
 Vcal cal 0 0
 Vfol fol 0 0
 Vrst rst 0 0
@@ -21,7 +21,7 @@ Vt2 t2 0 0
 Vt1 t1 0 0
 Vt0 t0 0 0
 
-xa vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q astartrim_analog
+xa vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q 0 astartrim_analog
 
 * 1 Tohm from every node: the bias cell's timer node has no DC path but a 30 nA source, and
 * without a shunt the sweep stops at ff_cold
@@ -63,7 +63,8 @@ end
 let branch = vector(n) le top
 wrdata swing.dat vo gdb branch
 
-* peak gain and the output range where the gain stays above half of it
+* PEAK GAIN AND SWING
+* The output range where the gain stays above half its peak.
 let gpk = vecmax(abs(g) * branch)
 let above = abs(g) ge (gpk / 2)
 let olo = 10
@@ -81,7 +82,7 @@ while k < top
   let k = k + 1
 end
 
-* least gain over the specified output range 0.35 to 0.75 V
+* LEAST GAIN OVER 0.35 TO 0.75 V
 let gmin = 1e30
 let k = 1
 while k < top
