@@ -46,5 +46,7 @@ Isense iin vref pwl(0 0 {t_step0 * 1u} 0 {(t_step0 + t_edge) * 1u} 5u
 
 .control
 set num_threads=1
+* XSPICE cuts trtol to 1 for the whole circuit: 7 is the default it replaces.
+set xtrtol=7
 .endc
 .end

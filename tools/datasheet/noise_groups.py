@@ -61,7 +61,12 @@ def group(path, roles):
             fail(f"noise source {path} is no ota_core device")
         return roles[parts[2]]
     if parts[:2] == ["xa", "xfb"]:
-        return "rf" if parts[2:3] == ["xrf"] else "other"
+        # Rf0 and Rf1's segments, the range switches and their driver
+        if len(parts) > 2 and parts[2].startswith("xrf"):
+            return "rf"
+        if len(parts) > 2 and parts[2].startswith(("xsr", "xir", "xib")):
+            return "switches"
+        return "other"
     if parts[:2] == ["xa", "xbias"]:
         return "bias"
     if parts[:2] == ["xa", "xsw"]:

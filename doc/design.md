@@ -179,10 +179,64 @@ against a 5 mV budget.
 
 ## Feedback network
 
-Rf is rhigh 2 µm wide, l 112.8 µm: 80.0 kΩ at tt with its heads. At 0.5 µm wide its 1/f noise
-would be about 0.7 pA/√Hz at 10 kHz and 5 µA. At 2 µm it is about 0.18. Cf is two 4.0 pF cmim
-plates, 51.6 µm square, top plate on iin so that the bottom plate's substrate capacitance loads
-out, which the OTA drives.
+The block holds two R‖C paths from out, each switched at its summing-node end:
+
+| path | resistor | capacitor | switch | selected by |
+|---|---|---|---|---|
+| range 0 | Rf0, rhigh 2 × 112.8 µm, 80.0 kΩ at tt with its heads | Cf0, two 4.0 pF cmim plates, 51.6 µm square | SR0, NMOS 10/0.13 µm | rng = 0 |
+| range 1 | Rf1, five copies of Rf0 in series, 400 kΩ | Cf1, one cmim plate 32.6 µm square, 1.58 pF | SR1, NMOS 4/0.13 µm | rng = 1 |
+
+- Rf is 2 µm wide for its 1/f noise. At 0.5 µm it would be about 0.7 pA/√Hz at 10 kHz and 5 µA,
+  at 2 µm about 0.18. Rf1 is built from Rf0's own segment, so the two ranges track to 5.000 over
+  sheet resistance and temperature (582.4 against 116.6 kΩ at ss_cold, feedback bench).
+- The plates' top is on the summing side, so the bottom plate's substrate capacitance loads out,
+  which the OTA drives.
+- Both terminals of an on switch sit at vref, so a lone NMOS gets Vgs of 0.73 V at 1.08 V. SR0
+  adds about 60 Ω at ss_cold, 0.3 mV at 5 µA. The off path's far end follows out through its
+  resistor, so its switch sees up to 0.4 V and its leakage flows through the other path. At zero
+  input every switch terminal sits at vref.
+- The driver is two minimum inverters from rng. rng is a static CMOS level. The search runs once
+  after en in whichever range is set, since the trim nulls the OTA's offset, and rng may change
+  at any time after ready.
+
+Each range's resistance from out to the summing node, switch included, is the feedback bench's
+figure (row range_resistance at tt: 80.05 and 400.5 kΩ, 0.062 and 0.133 %). A planted fault
+swaps the switches' gates between the driver's two lines, and the row fails at 400 %.
+
+### Range 1
+
+Figures from `signoff sim signoff/astartrim.toml BENCH --corner C --at rng=1` (the core from its
+extraction, the other blocks from their schematics), worst of each bench's points:
+
+| figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| gain.dc_gain_db | ≥ 54 | 70.80 | 71.63 | 63.77 | 72.87 | 68.73 |
+| loop.pm_deg, 0 and 1 µA | ≥ 55 | 86.4 | 96.7 | 85.0 | 85.5 | 69.0 |
+| loop.pm_follower_deg | ≥ 45 | 85.6 | 82.0 | 86.1 | 78.7 | 71.0 |
+| tz.bw_khz, 0, 0.5 and 1 µA | ≥ 150 | 288.0 | 170.1 | 238.6 | 371.7 | 531.9 |
+| noise.in_pa, 10 kHz | ≤ 0.4 | 0.240 | 0.170 | 0.253 | 0.225 | 0.343 |
+| step.settle_us (stretch) | ≤ 20 | 3.29 | 6.33 | 4.01 | 2.55 | 2.19 |
+| startup.mid_error_mv, 0.5 µA | ≤ 2 | 0.204 | 0.264 | 0.052 | 0.178 | 0.457 |
+| startup.fs_out_v, 1 µA | 0.746 to 0.754 at tt | 0.74997 | 0.9320 | 0.7872 | 0.6990 | 0.6117 |
+| startup.idd_ua | ≤ 19 at tt | 17.775 | 17.590 | 17.671 | 17.941 | 18.103 |
+
+- The summing node carries Cs, the OTA's input and the switches' drains, about 4.5 pF, so the
+  loop's feedback factor at high frequency falls from about 0.64 to 0.26. The crossover drops to
+  0.75 to 1.23 MHz and the margin rises. The transimpedance shows no peaking at any corner (tz's
+  peaking_db is 0).
+- The search in range 1 ends in the same code as in range 0 at tt and ss_cold. At ff_hot it ends
+  one code higher (33 against 32) in range 1, 0.549 mV against 0.167 mV at zero input (channelcases 6 and
+  7 at ff_hot). An operating point at ff_hot gives 0.092 mV for code 32 in range 1, so bit 0's
+  decision moves with the load on out during calibration, where S5 ties iin to vref and Rf1
+  rather than Rf0 loads out. It stays inside the 1 mV rows.
+- Range changes after ready with 0.5 µA in settle to 0.1 % of the final output in 3.08, 5.63 and
+  2.01 µs (tt, ss_cold, ff_hot), with the code unchanged (channelcases 6).
+- Overload in range 1. Once out clips, Rf1 carries at most (Vout,clip − 0.1 V)/Rf1, so a 5 µA
+  sink drives iin below ground until the off switches and the drain junctions conduct. The
+  lowest v(iin) is −0.241, −0.376 and +0.002 V (tt, ss_cold, ff_hot), the peak current from
+  vref 0.30, 0.29 and 0.32 µA, and out is back within 0.1 % of its final value 4.18, 8.58 and
+  3.58 µs after the input returns to 0.5 µA, code unchanged (channelcases 7). We added no clamp
+  and no automatic return to range 0, since recovery holds the 20 µs with margin.
 
 ## Wire loads
 
