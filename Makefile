@@ -15,6 +15,7 @@
 #   make datasheet   the datasheet's benches at the five corners, outside CI: doc/datasheet.md's tables and plots
 #   make flow        the trim search through the kit's OpenROAD flow (build/flow); make gates types its routed netlist into SPICE
 #   make gates-startup  the startup bench with the search as the kit's cells at transistor level, outside CI
+#   make gates-idle  the search alone as the kit's cells, its supply current after ready (row logic_idle_current)
 #   make model-records  the channel model trimmed over offsets and seeds, and its transfer: doc/model.md's records
 
 SHELL := /bin/bash
@@ -138,8 +139,14 @@ gates: flow
 	  $(FLOW_RESULTS)/6_final.spef flow/astartrim_sar_gates.spice
 
 # the startup bench with the routed search as the kit's cells at transistor level, outside CI
-# (about an hour a run; ngspice stopped every run at a clock edge, see signoff/pending)
+# (about 25 minutes a run at tt; runs and ngspice's stops in doc/gate_level.md)
 GATES_CORNER ?= tt
 .PHONY: gates-startup
 gates-startup: layout
 	signoff sim benches/gates/astartrim_gates.toml startup_gates --corner $(GATES_CORNER) --out build/gates-startup
+
+# the routed search alone at transistor level, its supply current after ready (row
+# logic_idle_current), from the gate-level configuration: about 13 minutes at tt
+.PHONY: gates-idle
+gates-idle:
+	signoff sim benches/gates/astartrim_gates.toml idle_gates --corner tt --out build/gates-idle

@@ -1,7 +1,8 @@
 Design review findings
 ======================
 
-The design review of the plan raised R1 to R8, and the review of the first cut R9 to R12. Each
+The design review of the plan raised R1 to R8, the review of the first cut R9 to R12, and the
+review of the standby range, the clock gate and the drawn leaves R13 and R14. Each
 row gives the failing case, its severity, the fix or the reason for none, and the test or run
 that covers it. Bench names are those of the sign-off configuration; a row name is a row of
 signoff/astartrim.toml or of its locked limits. ``signoff sim signoff/astartrim.toml BENCH
@@ -99,3 +100,24 @@ signoff/astartrim.toml or of its locked limits. ``signoff sim signoff/astartrim.
      - Estimated wire capacitance on each undrawn block's nets; ota_core is drawn and
        extracted instead.
      - Every row on the extracted core and the blocks' wire-loaded schematics.
+   * - R13
+     - The search's clock ran on after ready: the routed search at transistor level drew 1.04 µA
+       after ready at tt, so with the analog part's 17.77 µA the supply stood at 18.81 µA against
+       19, and the supply row counted none of it.
+     - serious
+     - The search stops its own clock through the kit's clock-gate cell, closed only in the done
+       state with ready high and the switches off, so any odd power-up state keeps its clock
+       and returns to idle. en low opens it.
+     - ``rtl`` (row rtl_failures: no gated edge after ready, odd power-up states); ``logic``
+       (row logic_bench); ``flow`` (rows flow_*, gates_logic, gates_current); ``gates_idle``
+       (row logic_idle_current at tt, the routed search at transistor level); the whole startup
+       deck with the gates outside CI (``make gates-startup``, doc/gate_level.md).
+   * - R14
+     - Overload in range 1 (5 µA) clips out and pulls the summing node below ground, −0.36 V at
+       ss_cold in the review's run.
+     - moderate
+     - No clamp: the case is judged on recovery, within 20 µs of the return to 0.5 µA with the
+       trim code unchanged. The datasheet gives the input at which iin leaves 0.1 V, the
+       lowest iin and the current drawn from vref.
+     - ``channelcases`` case 7 at tt, ss_cold and ff_hot (rows overload_recovery_r1 and
+       overload_code_r1; iin_min_v, vref_peak_ua and vref_mean_ua printed).

@@ -309,34 +309,40 @@ time, and takes the routing DRC count from the detailed router's last iteration.
 
 | figure | value |
 |---|---|
-| cells | 178: 25 flops, 29 buffers (ports and clock tree), 2 delay cells for hold, the rest logic |
-| cell area | 2,634.5 µm² |
-| die | 14,035 µm² (most of it the platform's margin for the power rings) |
-| setup slack, worse corner | 198.8 ns (slow) |
-| hold slack, worse corner | 0.139 ns (fast) |
+| cells | 181: 25 flops, one clock gate (sg13g2_lgcp_1), the clock tree behind it, the rest logic |
+| cell area | 2,701.6 µm² |
+| die | 14,262.3 µm² (most of it the platform's margin for the power rings) |
+| setup slack, worse corner | 199.004 ns (slow, the en path's 200 ns bound) |
+| setup slack of the clocked paths | 498.644 ns (slow, the half-cycle path into the strobe flop) |
+| hold slack, worse corner | 0.108 ns (fast) |
 | routing DRC | 0 |
-| flow wall time | 70 s on two threads |
+| flow wall time | 65 to 75 s on two threads |
 
-Figures from `signoff sim signoff/astartrim.toml flow --corner tt`. The strobe's half-cycle path
-sets the setup slack. lclk (`clk & strobe`, an and2 after synthesis) gets no gating check from
-OpenSTA, so the SDC leaves it without an output budget and the RTL changes the strobe on the
-falling edge only.
+Figures from `SIGNOFF_DIR=build/clockgate bash flow/run.sh` (the flow bench's script). The en
+path's bound sets the setup slack. The RTL instantiates the kit's clock gate under SYNTHESIS,
+which the platform lists as dont_use: that only keeps the tools from adding one, and the instance
+stays. OpenSTA times the gate's enable (setup slack 998.2 ns, hold 1.03 ns at slow). lclk (the
+gated clock and the strobe, an and2 after synthesis) gets no gating check from OpenSTA, and
+neither `set_clock_gating_check` nor its gated-clock checks made it check one. The SDC leaves
+lclk without an output budget and the RTL changes the strobe on the falling edge only. From
+OpenSTA's unconstrained arrivals the strobe changes 0.41 ns (slow) and 0.18 ns (fast) after the
+AND's clock falls. The clocked paths alone would meet a 2.71 ns period at slow.
 
 flow/gates_to_spice.py types the routed netlist into a SPICE subcircuit of the kit's cells,
 each routed net with its extracted capacitance to vss. The flow bench types it again and
 compares it with the committed file (row gates_current). It also runs the routed netlist beside
 the RTL, both around the channel model in Icarus under the kit's cell models, and compares every
-output each half cycle at nine offsets and through an en drop mid-search (row gates_logic, 3,627
+output each half cycle at nine offsets and through an en drop mid-search (row gates_logic, 3,645
 checks, no mismatch).
 
-At transistor level the cells stop ngspice 45 at a clock or en edge in every run we made, so the
-startup bench still runs the RTL in co-simulation. The record is in doc/failures.md and
-signoff/pending (gate_level_logic). The logic's supply current is about 1.1 µA during
-calibration, averaged over 2 to 11 µs at tt in a partial gear run of the cells alone with a
-comparator stand-in (a hand deck that benches/gates/ replaced, stopped at 11 µs). That is more
-than the 0.3 µA the architecture budgets. If the logic drew as much after ready, the supply row
-(17.77 µA for the analog blocks, startup at tt) would keep about 0.1 µA of margin. The first change once a transistor run completes would be a clock gate that
-stops the registers after ready.
+At transistor level the routed search runs whole with gear, reltol 1e-3, trtol 1, cshunt 1e-15
+and KLU (doc/gate_level.md, which also records every stop met on the way). Alone, clocked at
+10 MHz through the search and 1 MHz after ready, it draws 0.049 µA after ready with its clock
+gated, against 0.995 µA with the clock running before the gate (idle_gates at tt, row
+logic_idle_current). In the whole startup deck with the search as cells (`make gates-startup`,
+outside CI, about 25 minutes at tt) ready comes 77.451 µs after en and the supply at tt is
+17.824 µA with the logic on transistors, 0.05 µA over the RTL run. Only tt was run: in CI the
+startup bench keeps the RTL in co-simulation at every corner.
 
 ## Channel model
 

@@ -238,4 +238,44 @@ Each entry: what failed, the cause found, the fix made. Newest last.
   (`signoff sim benches/gates/astartrim_gates.toml startup_gates --corner tt`). At the speed seen
   one whole run would take about an hour. Under the kit's Verilog models the routed netlist
   matches the RTL output for output (row gates_logic), so the netlist is right and the stop is the
-  simulator's. Open, in signoff/pending (gate_level_logic).
+  simulator's. Later closed for tt, see the last entries of this section.
+- **Flow with a relative SIGNOFF_DIR ran in the wrong folder.** ORFS ran from $FLOW_HOME, wrote the
+  run there, and the script then found no 6_final.odb. Cause: `make -C $FLOW_HOME` with a
+  relative work folder. Fix: flow/run.sh makes the folder absolute.
+- **RTL bench: the odd-state test set its values with en low.** en was still low from the previous
+  search, so the values went in with en low and the en pulse had no falling edge (37 failures).
+  Fix: the task raises en before it sets the values.
+- **RTL bench: the odd-state test stopped waiting at once.** The set values included ready high, so
+  the wait for ready ended at once. Fix: the bench waits for ready to fall in idle first.
+- **Gate-level logic bench printed wrong times.** tb_gates printed mismatch times as
+  `$time/1000` under `%t`, labelled ns but in µs and cut to whole numbers. Fix: `$timeformat`
+  and a plain `%t`.
+- **The gate-level idle deck's first figures were void.** v(vdd) was not saved, so every measure
+  taken against half the supply failed, and a `>` inside a `let` was taken as an output
+  redirect. Fix: save vdd, and compare with `gt`.
+- **Looser steps stopped the search alone at transistor level.** trtol 2, trtol 7, chgtol 1e-13
+  and breakpoints every 0.5 ns over the supply ramp stopped it at 11 to 17 ns in the ramp. A
+  20 MHz search clock and 50 ps edges stopped it at a clock edge. Cause not found. Fix: none.
+  The gate-level decks keep trtol 1, the plain ramp and a 10 MHz search clock
+  (doc/gate_level.md).
+- **The gate-level startup deck stopped in its first three runs at tt**: at 34.5 µs (reltol 1e-4,
+  50 ns step limit), 39.0 µs (KLU, 10 ns step limit) and 10.5 µs (reltol 1e-3, 5 ns clock
+  edges). Cause not found: the step shrinks through rejected points to delmin, and itl4 = 100
+  changed nothing. Fix: gear, reltol 1e-3, trtol 1, cshunt 1e-15, KLU, a 10 ns step limit and
+  2 ns clock edges run it whole at tt in about 25 minutes, within 0.7 mV of the RTL run
+  (doc/gate_level.md). Other corners were not run.
+
+## Range 1 and CI time
+
+- **KLU: singular matrix in a whole-channel run.** A startup run at tt with `.options klu` and the
+  channel's vref pin behind a 0 V ammeter stopped at 13.5 µs ("singular matrix" at an internal
+  node of Rf1's rhigh, then "timestep too small"). Cause: KLU's pivoting on that node, upset by
+  the added branch. Fix: the whole-channel decks keep the default solver. KLU saved only 6 %
+  there.
+- **Startup transfer windows too early.** Moving the transfer windows to 5 to 8 µs after each step
+  raised mid_error at ss_cold from 0.321 to 0.359 mV, since the summing node still settles by
+  about 40 µV then. Fix: the windows stay 10 to 15 µs after each step.
+- **The model's channel deck ran its transient twice.** With a `.tran` line and `run` in the
+  control section, ngspice's batch mode ran the analysis once more after the control section,
+  with the co-simulated search no longer restarting (no ready, every measure void). Fix: the
+  deck keeps its `.tran` line and the control section only sets options.
