@@ -109,7 +109,7 @@ signoff/astartrim.toml or of its locked limits. ``signoff sim signoff/astartrim.
        state with ready high and the switches off, so any odd power-up state keeps its clock
        and returns to idle. en low opens it.
      - ``rtl`` (row rtl_failures: no gated edge after ready, odd power-up states); ``logic``
-       (row logic_bench); ``flow`` (rows flow_*, gates_logic, gates_current); ``gates_idle``
+       (row logic_bench); ``flow`` (rows flow_*, gates_logic, gates_current); ``idle_gates``
        (row logic_idle_current at tt, the routed search at transistor level); the whole startup
        deck with the gates outside CI (``make gates-startup``, doc/gate_level.md).
    * - R14
