@@ -17,13 +17,14 @@ run_deck() {
   fi
 }
 
-# values printed as "block NAME VALUE", one numeric value a name
+# One numeric value printed once in a deck's log, as "block NAME VALUE" by a block run's echo
+# or as "NAME = VALUE ..." by a .meas.
 num='^-?[0-9]+([.][0-9]*)?([eE][-+]?[0-9]+)?$'
 block() {
   local v n
-  n=$(awk -v k="$2" '$1 == "block" && $2 == k' "$dir/$1.log" | wc -l)
+  n=$(awk -v k="$2" '($1 == "block" && $2 == k) || ($1 == k && $2 == "=")' "$dir/$1.log" | wc -l)
   [ "$n" = 1 ] || { echo "model: $1 printed $2 $n times, not once" >&2; exit 1; }
-  v=$(awk -v k="$2" '$1 == "block" && $2 == k {print $3}' "$dir/$1.log")
+  v=$(awk -v k="$2" '($1 == "block" && $2 == k) || ($1 == k && $2 == "=") {print $3}' "$dir/$1.log")
   [[ "$v" =~ $num ]] || { echo "model: $1 gave no number for $2 ($v)" >&2; exit 1; }
   echo "$v"
 }
@@ -111,14 +112,8 @@ sed -i "s#^\.include $root/benches/whole_channel.cir\$#.include $dir/whole_chann
 grep -q "^\.include $dir/whole_channel.cir\$" "$dir/channel.sp" || { echo "model: the channel deck does not include the run's copy" >&2; exit 1; }
 run_deck channel
 
-# a measure printed as "name = value ...", once
 measure() {
-  local v n
-  n=$(awk -v k="$1" '$1 == k && $2 == "="' "$dir/channel.log" | wc -l)
-  [ "$n" = 1 ] || { echo "model: channel printed $1 $n times, not once" >&2; exit 1; }
-  v=$(awk -v k="$1" '$1 == k && $2 == "=" {print $3}' "$dir/channel.log")
-  [[ "$v" =~ $num ]] || { echo "model: channel gave no number for $1 ($v)" >&2; exit 1; }
-  echo "$v"
+  block channel "$1"
 }
 code_at() {
   local code=0 bit v

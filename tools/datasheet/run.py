@@ -182,6 +182,99 @@ def trim_codes():
     return result
 
 
+def range1_figures():
+    """Range 1's figures of the last whole sign-off run: the benches at rng = 1, the overload case,
+    and the model bench's output limit and Rf1 for the overload's onset."""
+    result = whole_run("channelcases")
+    if result is None:
+        return None
+    wanted = {"startup": ["fs_out_v", "mid_error_mv", "idd_ua", "ready_us"], "tz": ["bw_khz", "peaking_db"],
+              "noise": ["in_pa"], "loop": ["pm_deg", "pm_follower_deg"], "gain": ["dc_gain_db"],
+              "step": ["settle_us"]}
+    result["corners"] = {}
+    for corner in CORNERS:
+        entry = {}
+        for bench, names in wanted.items():
+            folder = CHANNEL_RUN / "spec" / bench / f"{corner}_rng_1"
+            found = read_figures([folder / "run.log"])
+            for name in names:
+                if not found.get(name):
+                    error(f"{bench} at {corner}, range 1: {name} not printed in {folder}")
+                else:
+                    entry[bench, name] = found[name]
+        model = read_figures([CHANNEL_RUN / "spec" / "model" / corner / "command.log"])
+        for name in ("vout_max_v", "rf1_kohm"):
+            if len(model.get(name, [])) != 1:
+                error(f"model at {corner}: {name} not printed once")
+            else:
+                entry["model", name] = model[name]
+        result["corners"][corner] = entry
+    result["overload"] = {}
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        folder = CHANNEL_RUN / "spec" / "channelcases" / f"{corner}_chcase_7"
+        found = read_figures([folder / "run.log"])
+        entry = {}
+        for name in ("settle_us", "code_changed", "iin_min_v", "vref_peak_ua", "vref_mean_ua", "error_mv"):
+            if len(found.get(name, [])) != 1:
+                error(f"channelcases 7 at {corner}: {name} not printed once in {folder}")
+            else:
+                entry[name] = found[name][0]
+        result["overload"][corner] = entry
+    return result
+
+
+def range1_table(r1):
+    lines = [f"Range 1 (`rng` = 1, 400 kΩ, 0 to 1 µA) in the whole sign-off run (`make`, that is `signoff run "
+             f"{SIGNOFF}`, of {r1['when']}; {stale(r1)}): each bench at `rng` = 1 (`signoff sim {SIGNOFF} BENCH "
+             "--corner C --at rng=1`). Where a bench prints a figure at several inputs, the worst is given.", "",
+             "| figure | unit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+
+    def row(label, unit, key, pick, digits):
+        cells = []
+        for corner in CORNERS:
+            values = r1["corners"][corner].get(key)
+            cells.append("error" if not values else f"{pick(values):.{digits}f}")
+        lines.append(f"| {label} | {unit} | " + " | ".join(cells) + " |")
+
+    row("output at 1 µA (startup)", "V", ("startup", "fs_out_v"), max, 4)
+    row("summing-node error at 0.5 µA (startup)", "mV", ("startup", "mid_error_mv"), max, 3)
+    row("DC gain, least over 0 to 1 µA (gain)", "dB", ("gain", "dc_gain_db"), min, 2)
+    row("−3 dB bandwidth, least of 0, 0.5 and 1 µA (tz)", "kHz", ("tz", "bw_khz"), min, 1)
+    row("peaking above the 10 Hz value, most (tz)", "dB", ("tz", "peaking_db"), max, 3)
+    row("phase margin, least of 0 and 1 µA (loop)", "°", ("loop", "pm_deg"), min, 1)
+    row("follower preset's phase margin (loop)", "°", ("loop", "pm_follower_deg"), min, 1)
+    row("input noise at 10 kHz, most of 0 and 1 µA (noise)", "pA/√Hz", ("noise", "in_pa"), max, 3)
+    row("settling to 0.1 % of a 1 µA step, slower edge (step)", "µs", ("step", "settle_us"), max, 2)
+    row("supply current after ready, iref included (startup)", "µA", ("startup", "idd_ua"), max, 2)
+    cells = []
+    for corner in CORNERS:
+        entry = r1["corners"][corner]
+        if ("model", "vout_max_v") in entry and ("model", "rf1_kohm") in entry:
+            onset = (entry["model", "vout_max_v"][0] - 0.1) / entry["model", "rf1_kohm"][0] * 1e3
+            cells.append(f"{onset:.2f}")
+        else:
+            cells.append("error")
+    lines.append("| input above which the summing node leaves 0.1 V, estimated as (out's upper limit − 0.1 V)/Rf1 "
+                 "from the model bench's vout_max_v and rf1_kohm | µA | " + " | ".join(cells) + " |")
+    lines.append("")
+
+    lines += ["**Overload in range 1**: 0.5 µA, 5 µA from 107 µs, 0.5 µA again from 115 µs, after a search run in "
+              f"range 1 with 1 µA held through calibration (channelcases case 7, `signoff sim {SIGNOFF} channelcases "
+              "--corner C --at chcase=7`, same whole run)", "",
+              "| figure | unit | tt | ss_cold | ff_hot |", "|---|---|---|---|---|"]
+    for label, name, unit, digits in (("lowest v(iin)", "iin_min_v", "V", 3),
+                                      ("peak current drawn from vref", "vref_peak_ua", "µA", 2),
+                                      ("mean current drawn from vref over the overload", "vref_mean_ua", "µA", 3),
+                                      ("settling to 0.1 % after the return to 0.5 µA", "settle_us", "µs", 2),
+                                      ("trim code changed (1) or not (0)", "code_changed", "", 0),
+                                      ("error at zero input after ready", "error_mv", "mV", 3)):
+        cells = [f"{r1['overload'][c][name]:.{digits}f}" if name in r1["overload"][c] else "error"
+                 for c in ("tt", "ss_cold", "ff_hot")]
+        lines.append(f"| {label} | {unit} | " + " | ".join(cells) + " |")
+    lines.append("")
+    return lines
+
+
 def columns(data, bench, name, digits):
     cells = []
     for corner in CORNERS:
@@ -208,7 +301,7 @@ def stale(run):
     return "**since changed in this tree: " + ", ".join(run["changed"]) + "**; rerun make to refresh"
 
 
-def write_tables(data, offset, startup, codes):
+def write_tables(data, offset, startup, codes, r1):
     out = [BEGIN, "",
            "Every run here: the drawn core from its extraction, the other blocks from their schematics, "
            "one run a corner, no mismatch unless a table says so. Columns are the specification's five corners.", ""]
@@ -298,6 +391,10 @@ def write_tables(data, offset, startup, codes):
             out.append(f"| {label} | {unit} | " + " | ".join(cells) + " |")
         out.append("")
 
+    if r1 is not None:
+        out += ["### Range 1", ""]
+        out += range1_table(r1)
+
     out += ["### Start-up and calibration", ""]
     out += ["**Offset before trim**, OTA input offset at the mid code with the cal unit, as the search sees it, "
             f"{OFFSET_SAMPLES} mismatch samples (seeds 1 to {OFFSET_SAMPLES}) at each corner (the sign-off's bench "
@@ -374,6 +471,7 @@ def main():
                 data[bench, corner] = figures(bench, corner)
     startup = startup_figures()
     codes = trim_codes()
+    r1 = range1_figures()
     if only:
         print(f"datasheet: DATASHEET_BENCHES set, {len(errors)} errors; {DOC} and the plots left as they were")
         sys.exit(1 if errors else 0)
@@ -381,7 +479,7 @@ def main():
         print(f"datasheet: {len(errors)} errors; {DOC} and the plots left as they were")
         sys.exit(1)
 
-    write_tables(data, offset, startup, codes)
+    write_tables(data, offset, startup, codes, r1)
     plot = subprocess.run([os.environ.get("DATASHEET_PYTHON", sys.executable), "tools/datasheet/plots.py",
                            str(OUT)] + CORNERS)
     if plot.returncode != 0:

@@ -12,8 +12,9 @@ run: the bench, the corners and the command. `make datasheet` runs them all and 
 tables between the generated markers and the plots. Its benches are in `benches/datasheet/` with
 their own configuration, outside the sign-off: they print figures and gate nothing. The offset
 before trim comes from the sign-off's offset bench, which `make datasheet` runs with 30 mismatch
-samples a corner. The trim codes and the sign-off's startup figures come from the last whole
-sign-off run (`make`), whose date the tables give, with the files that changed since. Supply
+samples a corner. The trim codes, the sign-off's startup figures and range 1's figures come from
+the last whole sign-off run (`make`), whose date the tables give, with the files that changed
+since. Supply
 current and ready time with the present search come also from the datasheet's own whole-channel
 run. The design's reasoning is in the design notes.
 
