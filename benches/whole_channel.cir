@@ -1,7 +1,10 @@
 * whole_channel
 
 * SUPPLIES AND REFERENCE, RAMPED FROM 0 IN 50 NS
-Vdd vdd 0 pwl(0 0 50n {vdd})
+* vdd's ramp carries a breakpoint every 5 ns: at trtol 7 a step grown across the whole ramp
+* stopped two of 109 channel runs in it ("timestep too small" at 26 and 35 ns).
+Vdd vdd 0 pwl(0 0 5n {0.1 * vdd} 10n {0.2 * vdd} 15n {0.3 * vdd} 20n {0.4 * vdd} 25n {0.5 * vdd}
++ 30n {0.6 * vdd} 35n {0.7 * vdd} 40n {0.8 * vdd} 45n {0.9 * vdd} 50n {vdd})
 Vref vref 0 pwl(0 0 50n {vref})
 Iref vdd iref pwl(0 0 50n {iref})
 

@@ -279,3 +279,10 @@ Each entry: what failed, the cause found, the fix made. Newest last.
   control section, ngspice's batch mode ran the analysis once more after the control section,
   with the co-simulated search no longer restarting (no ready, every measure void). Fix: the
   deck keeps its `.tran` line and the control section only sets options.
+- **Two channel runs stopped in the supply ramp at trtol 7.** In the first whole sign-off run
+  after the whole-channel decks moved to `xtrtol=7`, ss_hot sample 3 and ff_cold sample 1 stopped
+  with "timestep too small" at 35 and 26 ns, inside the 50 ns vdd ramp (trimmed_error voided). The
+  20 tt samples tried beforehand had all run. Cause: with the looser truncation-error bound a step
+  grows across the plain ramp and then collapses. Fix: vdd's ramp in whole_channel.cir has a
+  breakpoint every 5 ns. Both runs then completed at trtol 7 in 58 and 63 s, with xtrtol 3 and 5
+  also tried by hand on the same two runs (all six completed).
