@@ -4,24 +4,27 @@ astartrim is a transimpedance channel on IHP SG13G2 for the light-load current m
 power-management chip. A sense mirror sinks 0 to 5 µA from the summing node `iin`, and `out`
 rises from 0.35 V to 0.75 V through an 80 kΩ feedback resistor (80 mV/µA at the typical corner).
 At enable the channel opens its loop, nulls its own input offset with a 6-bit trim DAC found by a
-successive-approximation search, closes the loop and raises `ready` 77 µs later. It runs from
-1.2 V and draws under 19 µA.
+successive-approximation search, closes the loop and raises `ready` 77 µs later, then stops
+the search's clock. It runs from 1.2 V and draws under 19 µA. A second range for the
+power-management chip's standby current, selected by the static input `rng`, puts 400 kΩ in the
+feedback path: 0 to 1 µA into the same 0.35 to 0.75 V.
 
 The amplifier is a two-stage Miller OTA: PMOS pair, low-voltage cascode NMOS mirror load, NMOS
 common-source second stage, Miller Cc with a nulling resistor (rhigh with a PMOS in parallel).
 The trim DAC steers 63 unit currents between the cascode sources. The analog blocks are
 hand-written SPICE on sg13_lv devices, rhigh and cap_cmim. The OTA and its DAC are drawn as one
 core in KLayout from the kit's PCells, and every channel bench simulates the core's extraction.
-The trim search is synthesisable SystemVerilog, routed through the kit's OpenROAD flow. A
+The trim search is synthesisable SystemVerilog with the kit's clock gate, routed through the
+kit's OpenROAD flow, and its routed netlist runs at transistor level as the kit's cells. A
 real-number SystemVerilog model of the channel, whose parameters come from block runs at each
 corner, runs the search in Icarus.
 
 ## Block diagram
 
 ```
-                  Rf 80 kOhm rhigh (2 um wide), Cf 8 pF cmim (top plate on iin)
-        +-------------------------------/\/\/\ || ------------------------------+
-        |                                                                      |
+        +--SR0-- Rf0 80 kOhm rhigh || Cf0 8 pF cmim ----------------------------+   rng = 0
+        +--SR1-- Rf1 400 kOhm (5 x Rf0) || Cf1 1.6 pF --------------------------+   rng = 1
+        |  (range switches at the summing node, top plates on that side)        |
  iin ---+---S1---+--- amp_n ---+                                               |
  (sense |        |             |   +---------------------+                    |
   sinks S5       S2            +---| inn                 |                    |
@@ -39,81 +42,119 @@ corner, runs the search in Icarus.
 | bias mirror with start-up boost | spice/bias.spice | `bias vdd vss iref vbp vbd` |
 | calibration switches S1 to S5 | spice/calsw.spice | `calsw vdd vss iin amp_n vref out cal fol rst` |
 | StrongARM latch, NOR set-reset latch | spice/latch.spice | `latch vdd vss inp inn clk q` |
-| feedback network | spice/feedback.spice | `feedback out iin vss` |
-| analog top, no source | spice/astartrim_analog.spice | `astartrim_analog vdd vss iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q` |
-| trim search | rtl/astartrim_sar.sv | `clk en cmp` in, `cal fol rst lclk t[5:0] ready` out |
+| feedback network, two ranges and their switches | spice/feedback.spice | `feedback vdd vss out iin rng` |
+| analog top, no source | spice/astartrim_analog.spice | `astartrim_analog vdd vss iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q rng` |
+| trim search, with its clock gate | rtl/astartrim_sar.sv | `clk en cmp` in, `cal fol rst lclk t[5:0] ready` out |
 | trim search, routed | flow/ (ORFS script), flow/astartrim_sar_gates.spice (generated) | as the RTL, plus `vdd vss` in SPICE |
-| channel model | model/astartrim_model.sv | `clk en` and `iin` (real) in, `out` (real), `ready`, `code[5:0]` out |
+| channel model | model/astartrim_model.sv | `clk en rng` and `iin` (real) in, `out` (real), `ready`, `code[5:0]` out |
 | margin tool | tools/margin/margin.tcl | `saves`, `report` |
 | own rule script (LU.b, wide-line spacing) | layout/rules.py | GDS and cell in, verdict out |
 
 The design notes are in doc/design.md, the layout in doc/layout.md, the design review's
 findings and their tests in doc/design_review.rst, the failures met in doc/failures.md, the
 attempts at unmet rows in doc/attempts/, the trim sweep in doc/trimsweep.md and the crossings of
-the corner ranges in doc/crossings.md, the channel model in doc/model.md and the datasheet in
-doc/datasheet.md.
+the corner ranges in doc/crossings.md, the channel model in doc/model.md, the routed search at
+transistor level in doc/gate_level.md and the datasheet in doc/datasheet.md.
 
 ## Results
 
-Every figure below comes from one whole sign-off run: CI on a clean clone (`bash .ci/run`, that
-is `make test`, then `make`, which runs `signoff run signoff/ota_core.toml` and `signoff run
-signoff/astartrim.toml`), at the corner named. The "source" column says what was simulated.
-"extracted" means the drawn OTA and DAC from their extraction (Magic, capacitance only) with
-bias, calsw, latch and feedback from their schematics and estimated wire loads, which signoff
-labels "on the schematic". The search runs as RTL in co-simulation in every channel bench: its
-routed netlist at transistor level stops ngspice (signoff/pending, gate_level_logic). The
-channel's verdict is SIGNOFF OPEN, not a sign-off: all that fails is in signoff/pending.
+Every figure below comes from one whole sign-off run: CI on a clean clone of 74512ca (`bash
+.ci/run`, that is `make test`, then `make`, which runs `signoff run signoff/ota_core.toml` and
+`signoff run signoff/astartrim.toml`), at the corner named. The "source" column says what was
+simulated. "extracted" means the drawn OTA and DAC from their extraction (Magic, capacitance only)
+with bias, calsw, latch and feedback from their schematics and estimated wire loads, which signoff
+labels "on the schematic". The search runs as RTL in co-simulation in every channel bench. Its
+routed netlist runs at transistor level alone in CI (idle_gates) and in the whole startup deck
+outside CI (doc/gate_level.md). The channel's verdict is SIGNOFF OPEN, not a sign-off: all that
+fails is in signoff/pending.
 
-The core's own configuration: DRC of the kit's deck clean, LVS 219 devices and 14 ports match,
-125,100 µm² (209.3 × 597.6 µm), 4,017 fF of wiring, core_dc_gain 57.37 dB worst (ff_hot, row
-54 dB), SIGNOFF PASS.
+The core's own configuration: DRC of the kit's deck clean, LVS match, 125,100 µm² (209.3 ×
+597.6 µm), 4,017 fF of wiring, core_dc_gain 57.42 dB worst (ff_hot, row 54 dB), SIGNOFF PASS.
+
+Rows of the specification, range 0 (`rng` = 0, 80 kΩ, 0 to 5 µA) unless named:
 
 | row (specification) | limit | worst | where | bench | source | status |
 |---|---|---|---|---|---|---|
-| dc_gain, over out 0.35 to 0.75 V and input 0 to 5 µA | ≥ 54 dB | 57.37 dB | ff_hot | gain | extracted | met |
-| phase_margin, at 0 and 5 µA | ≥ 55° | 67.3° | ff_hot, 5 µA | loop | extracted | met |
+| dc_gain, over out 0.35 to 0.75 V and input 0 to 5 µA | ≥ 54 dB | 57.42 dB | ff_hot | gain | extracted | met |
+| phase_margin, at 0 and 5 µA | ≥ 55° | 66.2° | ff_hot, 5 µA | loop | extracted | met |
 | bandwidth, at 0, 2.5 and 5 µA | ≥ 150 kHz | 158.2 kHz | ss_cold | tz | extracted | met |
-| trimmed_error, 20 mismatch seeds a corner | ≤ 1 mV | 0.367 mV | ss_hot, sample 19 | channel | extracted, RTL search | met |
+| trimmed_error, 20 mismatch seeds a corner | ≤ 1 mV | 0.415 mV | ff_hot, sample 19 | channel | extracted, RTL search | met |
 | ready_time, from a ramped start | ≤ 80 µs | 77.45 µs | every corner | startup | extracted, RTL search | met |
 | input_noise at 10 kHz, 0 and 5 µA | ≤ 2 pA/√Hz | 1.169 pA/√Hz | ff_hot, 5 µA | noise | extracted | met |
-| supply_current, tt, zero input after ready, iref included | ≤ 19 µA | 17.77 µA | tt | startup | extracted, RTL search (the logic draws nothing here) | met |
-| transfer_tt, out at 5 µA | 0.746 to 0.754 V | 0.7495 V | tt | startup | extracted, RTL search | met |
+| supply_current, tt, zero input after ready, iref included | ≤ 19 µA | 17.77 µA | tt | startup | extracted, RTL search (the logic draws nothing here, see below) | met |
+| transfer_tt, out at 5 µA | 0.746 to 0.754 V | 0.7502 V | tt | startup | extracted, RTL search | met |
 | transfer_error, at 2.5 µA | ≤ 2 mV | 0.321 mV | ss_cold | startup | extracted, RTL search | met |
-| follower_phase_margin | ≥ 45° | 55.7° | ff_hot | loop | extracted | met |
-| model_agreement, settled outputs after a 5 µA step | ≤ 5 mV | 0.356 mV | ss_cold | model | model against extracted, RTL search | met |
-| logic_bench, failures | 0 | 0 of 3,532 checks | 22 offsets | logic | model, RTL search (Icarus) | met |
-| flow_setup_slack, slow and fast, 5 % derate | ≥ 0 ns | 198.78 ns | slow | flow | routed netlist (OpenSTA) | met |
-| flow_hold_slack | ≥ 0 ns | 0.139 ns | fast | flow | routed netlist (OpenSTA) | met |
+| follower_phase_margin | ≥ 45° | 55.5° | ff_hot | loop | extracted | met |
+| model_agreement, settled outputs after a full-scale step, each range | ≤ 5 mV | 0.357 mV (range 0), 0.410 mV (range 1) | ss_cold | model | model against extracted, RTL search | met |
+| logic_bench, failures | 0 | 0 of 4,038 checks | 22 offsets | logic | model, RTL search (Icarus) | met |
+| flow_setup_slack, slow and fast, 5 % derate | ≥ 0 ns | 199.004 ns | slow | flow | routed netlist (OpenSTA) | met |
+| flow_hold_slack | ≥ 0 ns | 0.108 ns | fast | flow | routed netlist (OpenSTA) | met |
 | flow_violations, routing DRC | 0 | 0 | | flow | routed layout | met |
-| dc_gain_stretch (stretch) | ≥ 62 dB | 57.37 dB | ff_hot | gain | extracted | missed, gates nothing |
-| settling to 0.1 % of a 5 µA step (stretch) | ≤ 20 µs | 7.01 µs | ss_cold | step | extracted | met |
+| transfer_r1_tt, range 1, out at 1 µA | 0.746 to 0.754 V | 0.7500 V | tt | startup at rng = 1 | extracted, RTL search | met |
+| transfer_r1_error, range 1, at 0.5 µA | ≤ 2 mV | 0.457 mV | ff_hot | startup at rng = 1 | extracted, RTL search | met |
+| phase_margin_r1, range 1, at 0 and 1 µA | ≥ 55° | 69.0° | ff_hot, 0 µA | loop at rng = 1 | extracted | met |
+| follower_phase_margin_r1, range 1 | ≥ 45° | 71.0° | ff_hot | loop at rng = 1 | extracted | met |
+| dc_gain_stretch (stretch) | ≥ 62 dB | 57.42 dB | ff_hot | gain | extracted | missed, gates nothing |
+| settling to 0.1 % of a 5 µA step (stretch) | ≤ 20 µs | 6.99 µs | ss_cold | step | extracted | met |
 
-The routed search (flow bench, ORFS on ihp-sg13g2): 178 cells (25 flops), 2,634.5 µm² of cells
-on a 14,035 µm² die, 0 routing violations, the flow 106 s in CI. Under the kit's cell models in
-Icarus it matches the RTL output for output (row gates_logic, 3,627 checks).
+The routed search (flow bench, ORFS on ihp-sg13g2): 181 cells (25 flops and the kit's clock gate
+sg13g2_lgcp_1), 2,701.6 µm² of cells on a 14,262.3 µm² die, 0 routing violations, the flow 71 s in
+CI. Under the kit's cell models in Icarus it matches the RTL output for output (row gates_logic,
+3,645 checks). At transistor level alone (idle_gates at tt) it draws 0.049 µA after ready with
+its clock gated (row logic_idle_current, ≤ 0.1 µA, met) and 12.9 µA while searching at 10 MHz.
 
-Per corner, same run:
+Supply with the logic on transistors: the whole startup deck with the routed search as kit cells
+ran once, at tt, outside CI (`make gates-startup`, 25 minutes): ready 77.451 µs, 17.824 µA after
+ready, 0.264 mV at 2.5 µA, 0.7502 V at 5 µA (doc/gate_level.md). In CI the supply_current row
+runs the RTL, which draws nothing, and row logic_idle_current holds the logic's share.
+
+Per corner, same run, range 0 / range 1 where the bench runs in both:
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| gain.dc_gain_db, least | 64.53 | 66.49 | 57.80 | 65.69 | 57.37 |
-| loop.pm_deg, least of 0 and 5 µA | 89.6 | 88.3 | 88.7 | 85.6 | 67.3 |
-| loop.pm_follower_deg | 67.9 | 75.1 | 68.3 | 64.4 | 55.7 |
-| tz.bw_khz, least | 258.9 | 158.2 | 216.0 | 330.5 | 481.9 |
-| noise.in_pa, worst | 0.754 | 0.507 | 0.797 | 0.709 | 1.169 |
-| channel.error_mv, worst of 20 | 0.322 | 0.251 | 0.367 | 0.300 | 0.353 |
-| startup.ready_us | 77.45 | 77.45 | 77.45 | 77.45 | 77.45 |
-| step.settle_us, worst edge | 4.33 | 7.01 | 5.21 | 3.39 | 2.47 |
-| startup.mid_error_mv | 0.264 | 0.321 | 0.152 | 0.224 | 0.099 |
-| model.step_error_mv | 0.032 | 0.356 | 0.017 | 0.024 | 0.029 |
+| gain.dc_gain_db, least | 64.54 / 70.80 | 66.46 / 71.63 | 57.81 / 63.77 | 65.70 / 72.87 | 57.42 / 68.73 |
+| loop.pm_deg, least of 0 and full scale | 88.3 / 86.4 | 89.2 / 96.7 | 87.4 / 85.0 | 84.3 / 85.5 | 66.2 / 69.0 |
+| loop.pm_follower_deg | 68.0 / 85.6 | 75.9 / 82.0 | 68.6 / 86.1 | 64.5 / 78.7 | 55.5 / 71.0 |
+| tz.bw_khz, least | 259.2 / 288.0 | 158.2 / 170.1 | 216.2 / 238.6 | 330.9 / 371.7 | 483.5 / 531.9 |
+| noise.in_pa at 10 kHz, worst (limit 2 / 0.4) | 0.754 / 0.240 | 0.509 / 0.170 | 0.798 / 0.253 | 0.709 / 0.225 | 1.169 / 0.343 |
+| channel.error_mv, worst of 20 / of 3 | 0.326 / 0.176 | 0.269 / 0.273 | 0.367 / | 0.319 / | 0.415 / 0.454 |
+| startup.ready_us | 77.45 / 77.45 | 77.45 / 77.45 | 77.45 / 77.45 | 77.45 / 77.45 | 77.45 / 77.45 |
+| startup.mid_error_mv, half scale | 0.264 / 0.204 | 0.321 / 0.264 | 0.152 / 0.052 | 0.224 / 0.178 | 0.099 / 0.457 |
+| startup.fs_out_v, full scale | 0.7502 / 0.7500 | 0.9325 / 0.9320 | 0.7876 / 0.7872 | 0.6992 / 0.6990 | 0.6125 / 0.6117 |
+| startup.idd_ua | 17.77 / 17.77 | 17.59 / 17.59 | 17.67 / 17.67 | 17.94 / 17.94 | 18.10 / 18.10 |
+| step.settle_us, worst edge (stretch) | 4.33 / 3.29 | 6.99 / 6.33 | 5.19 / 4.01 | 3.39 / 2.55 | 2.47 / 2.19 |
+| model.step_error_mv | 0.027 / 0.008 | 0.357 / 0.410 | 0.020 / 0.025 | 0.006 / 0.060 | 0.000 / 0.093 |
 | margins.sat_margin_mv | −15.2 | 23.1 | −57.6 | 27.9 | −113.0 |
 
-The project's own rows, same run:
+Range 1's own rows and cases, same run:
 
 | row | limit | figure | corners | bench |
 |---|---|---|---|---|
-| rtl_failures | 0 | 0 | tt | rtl |
+| dc_gain_r1, out 0.35 to 0.75 V, input 0 to 1 µA | ≥ 54 dB | 63.77 dB (ss_hot) | every corner | gain at rng = 1 |
+| bandwidth_r1, at 0, 0.5 and 1 µA | ≥ 150 kHz | 170.1 kHz (ss_cold), no peaking at any corner | every corner | tz at rng = 1 |
+| input_noise_r1, 10 kHz, 0 and 1 µA | ≤ 0.4 pA/√Hz | 0.343 pA/√Hz (ff_hot) | every corner | noise at rng = 1 |
+| trimmed_error_r1, 3 mismatch seeds | ≤ 1 mV | 0.454 mV (ff_hot, sample 2) | tt, ss_cold, ff_hot | channel at rng = 1 |
+| supply_current_r1 | ≤ 19 µA | 17.77 µA | tt | startup at rng = 1 |
+| settling_r1, 1 µA step (stretch) | ≤ 20 µs | 6.33 µs (ss_cold) | every corner | step at rng = 1 |
+| range_change_settle, rng 1 to 0 and 0 to 1 after ready at 0.5 µA | ≤ 20 µs | 5.63 µs (ss_cold) | tt, ss_cold, ff_hot | channelcases 6 |
+| range_change_code | 0 | 0 | tt, ss_cold, ff_hot | channelcases 6 |
+| range_change_during_cal, rng 0 to 1 in bit 0's integration | ≤ 1 mV | 0.549 mV (ff_hot) | tt, ss_cold, ff_hot | channelcases 6 |
+| input_during_cal_r1, search in range 1 with 1 µA held | ≤ 1 mV | 0.549 mV (ff_hot) | tt, ss_cold, ff_hot | channelcases 7 |
+| overload_recovery_r1, 0.5, 5, 0.5 µA in range 1 | ≤ 20 µs | 8.58 µs (ss_cold) | tt, ss_cold, ff_hot | channelcases 7 |
+| overload_code_r1 | 0 | 0 | tt, ss_cold, ff_hot | channelcases 7 |
+
+In the overload the summing node falls to −0.241, −0.376 and +0.002 V (tt, ss_cold, ff_hot) and
+vref supplies at most 0.30, 0.29 and 0.32 µA (channelcases 7). There is no clamp: recovery holds
+the 20 µs with margin.
+
+The project's other rows, same run:
+
+| row | limit | figure | corners | bench |
+|---|---|---|---|---|
+| rtl_failures (clock gate: no edge after ready, odd power-up states) | 0 | 0 of 1,352 checks | tt | rtl |
 | gates_current, gates_logic | 0, 0 | 0, 0 | tt | flow |
+| logic_idle_current | ≤ 0.1 µA | 0.049 µA | tt | idle_gates (routed search as kit cells) |
+| range_resistance, each range with its switch | ≤ 1 % | 0.062 % (80.05 kΩ), 0.133 % (400.5 kΩ) | tt | feedback |
 | dac_lsb, dac_span, dac_dnl, dac_monotonic, dac_cal_shift | 0.45 to 0.55 mV, ≥ 31 mV, ≤ 0.25 LSB, 0, 0.45 to 0.55 LSB | 0.520 mV, 32.76 mV, 0.055 LSB, 0, 0.491 LSB | tt | dac |
 | dac_monotonic_mismatch, dac_dnl_mismatch, 20 seeds | 0, ≤ 0.25 LSB | 0, 0.204 LSB | tt, ss_cold, ff_hot | dac |
 | offset_sigma, 30 seeds | σ ≤ 2.4 mV | 0.639 mV | tt, ss_cold, ff_hot | offset |
@@ -123,25 +164,33 @@ The project's own rows, same run:
 | bias_start_bit4, bias_start_bit3 | ≤ 2 %, ≤ 1 % | 0.43 %, 0.11 % | tt, ss_cold, ff_hot | biasstart |
 | bias_start_idle | ≤ 20 nA | 13.0 nA | tt, ss_cold, ff_hot | biasstart |
 | input_during_cal (5, 10, −2 µA through calibration) | ≤ 1 mV | 0.204 mV | tt, ss_cold, ff_hot | channelcases |
-| enable_cases_error, enable_cases_ready (en with vdd, en glitch) | ≤ 1 mV, 76 to 80 µs | 0.203 mV, 77.0 to 77.5 µs | tt, ss_cold, ff_hot | channelcases |
-| trim_sweep, 10 cases a corner | 0 outside | 0 (worst residual 0.305 mV against ±0.466 at ff_hot) | tt, ss_cold, ff_hot | trimsweep |
+| enable_cases_error, enable_cases_ready (en with vdd, en glitch) | ≤ 1 mV, 76 to 80 µs | 0.204 mV, 77.0 to 77.5 µs | tt, ss_cold, ff_hot | channelcases |
+| trim_sweep, 10 cases a corner | 0 outside | 0 (worst residual 0.334 mV against ±0.466 at ff_hot) | tt, ss_cold, ff_hot | trimsweep |
 | saturation_margin | ≥ 0 mV | −113.0 mV (xota.xm4t) | every corner | margins: **unmet, pending** |
-| rhigh_thermal_noise, rhigh_flicker_noise | 0.95 to 1.05, ≥ 2 | 1.001, 9.05 | tt | rnoise |
+| rhigh_thermal_noise, rhigh_flicker_noise | 0.95 to 1.05, ≥ 2 | 1.014, 9.03 | tt | rnoise |
 | s1_on_resistance, s3_reset_hold | ≤ 5 kΩ, ≤ 5 mV | 2.09 kΩ, 2.92 mV | ss_cold | calsw |
 | break_before_make, fol falling and rising | ≥ 1 ns | 2.55, 2.43 ns | ff_cold | calsw |
 
-Planted faults, each caught in the same run: S3 drawn 1 µm wide (s3_reset_hold fails), Cf's
-second plate typed 151.6 µm long (Cf, a parameter of the model, doubles and bandwidth fails),
-ready left out of the search's clear (logic_bench fails), and for the core the Miller
-capacitor's top plate joined to the out track (LVS fails).
+Planted faults, each caught in the same run: S3 drawn 1 µm wide (s3_reset_hold fails), Cf0's
+second plate typed 151.6 µm long (Cf, a parameter of the model, doubles and bandwidth fails), the
+range switches' gates on each other's driver line (range_resistance fails at 400 %), ready left
+out of the search's clear (logic_bench fails), and for the core the Miller capacitor's top plate
+joined to the out track (LVS fails).
 
 The trim sweep needed a second cycle of follower preset in each bit slot on the extracted core
 (doc/attempts/trim_sweep_extracted.md), so ready comes at 77.45 µs, where the first cut gave
 71.46 µs.
 
 Run times on this machine's 8 cores, from that CI run (green, the channel SIGNOFF OPEN and the
-core SIGNOFF PASS): 2,447 s in all (40.8 minutes, against an aim of 30), of which the channel's
-spec check 2,343 s.
+core SIGNOFF PASS): 2,995 s in all (49.9 minutes, against an aim of 30), of which the channel's
+spec check 2,879 s. It holds 17,480 s of runs: channel 6,117 s (109 runs, 56 s each), dac 2,780
+s (61 runs), channelcases 1,244 s (21 runs), offset 1,186 s, trimsweep 1,025 s, gain 835 s,
+idle_gates 827 s (one run), model 811 s (5 runs), loop 741 s, startup 604 s (10 runs), the rest
+under 520 s each. The landed design's channel run took 89 s: `set xtrtol=7` (XSPICE sets trtol
+to 1 for the whole circuit), saving only the measured nodes and windows cut to what the rows need
+brought it to 49 s alone. idle_gates, whose row came last, started 34 minutes into the run and
+set its end. Its row now comes first among the project's rows, which should bring the whole run
+to about 38 minutes (not yet measured).
 
 ## Set-up and use
 
@@ -156,8 +205,9 @@ corner while working: `make saves`, then `signoff sim signoff/astartrim.toml BEN
 Outside CI: `make crossings` runs the block benches at the crossing corners, `make datasheet`
 the datasheet's benches at the five corners (it writes doc/datasheet.md's tables and plots),
 `make model-records` the model's long records into doc/model.md, `make flow` and `make gates` the
-search through the kit's OpenROAD flow and its SPICE, and `make gates-startup` the startup bench
-with the routed search at transistor level (ngspice stops it, see signoff/pending).
+search through the kit's OpenROAD flow and its SPICE, `make gates-startup` the startup bench with
+the routed search at transistor level (about 25 minutes at tt) and `make gates-idle` the routed
+search alone, as CI's idle_gates bench.
 
 ## Tools
 
@@ -176,12 +226,13 @@ with the routed search at transistor level (ngspice stops it, see signoff/pendin
 - spice/: one block a file, the reason for each size beside the device.
 - layout/: the core's KLayout script, the own rule script, the layout picture's script.
 - rtl/: the trim search. benches/rtl/: its RTL bench (Icarus), run by benches/rtl_sar.sh.
-- model/: the channel model. benches/model.sh and benches/model/: its command bench and records.
+- model/: the channel model. benches/model.sh and benches/model/: its command bench, the bench's
+  decks, and the records.
 - benches/logic/: the logic bench around the model, and the routed search against its RTL.
 - flow/: the search through the kit's OpenROAD flow (run.sh, config.mk, constraint.sdc), the
   script that types its routed netlist into SPICE and the generated astartrim_sar_gates.spice.
-- benches/gates/: the startup bench with the routed search as kit cells, and its configuration
-  (outside CI).
+- benches/gates/: the routed search as kit cells at transistor level: idle_gates (alone, in CI),
+  the startup bench with it (outside CI) and their configuration for hand runs.
 - benches/datasheet/ and tools/datasheet/: the datasheet's benches, configuration, runner and
   plots (outside CI).
 - benches/: plain ngspice decks, one a figure family, and the command benches trimsweep.sh and
@@ -190,7 +241,9 @@ with the routed search at transistor level (ngspice stops it, see signoff/pendin
   operating-point prints are written by `make saves` into build/saves/ from the extracted core.
 - tools/margin/: the margin tool and its tests. tests/cases/: the tests' inputs.
   tests/faults/: planted bugs, each a patch that a fault check applies to a copy.
-- signoff/: astartrim.limits.toml and ota_core.limits.toml (byte copies of the locked files),
+- signoff/: astartrim.limits.toml, ota_core.limits.toml and the four leaves' bias, calsw, latch and
+  feedback.limits.toml (byte copies of the locked files; the leaves' configurations come with
+  their layouts),
   astartrim.toml and ota_core.toml (cells, benches, the project's rows and faults), pending.
 - crossings/: the configuration of the crossing corners and its runner, outside CI.
 - doc/: design notes, the review table, failures, attempts, layout, trim sweep, crossings, the

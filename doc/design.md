@@ -255,9 +255,13 @@ would fail LVS.
 | second stage | 11.55 |
 | cascode bias | 0.13 |
 | DAC, 63 units (one more while cal = 1) | 0.90 |
-| total | 17.8 |
+| total, the analog blocks | 17.8 |
+| trim search after ready, its clock gated (idle_gates) | 0.05 |
 
-The second stage runs 1.5 µA over the 10 µA budget line to keep gain at ff_hot.
+The second stage runs 1.5 µA over the 10 µA budget line to keep gain at ff_hot. The search at
+transistor level in the whole startup deck at tt gives 17.824 µA in all (`make gates-startup`,
+doc/gate_level.md). Range 1 draws the same (startup at rng = 1, 17.77 µA at tt), since at zero
+input no current flows in either path.
 
 ## Trim search
 
@@ -348,16 +352,17 @@ startup bench keeps the RTL in co-simulation at every corner.
 
 model/astartrim_model.sv holds the search's RTL and a real-number analog part that reads like
 its equations (doc/model.md). The command bench `model` measures the parameters from block runs
-at each corner, then puts the model and the transistor channel through the same 5 µA step. The
-settled outputs agree within 0.36 mV at every corner (row model_agreement, 5 mV, worst at
-ss_cold, model bench in CI's whole run, `bash .ci/run`). Records too
-long for CI, such as 484 trims over offsets and noise seeds and the transfer's linearity, run on
-the model with `make model-records`.
+at each corner, then puts the model and the transistor channel through the same steps, 5 µA in
+range 0 and 1 µA in range 1. The settled outputs agree within 0.41 mV at every corner in both
+ranges (row model_agreement, 5 mV, worst at ss_cold in range 1, model bench in CI's whole run,
+`bash .ci/run`). Records too long for CI, such as 483 trims over offsets and noise seeds and the
+transfer's linearity in each range, run on the model with `make model-records`.
 
 The logic bench (benches/logic/) runs the search around the model at 22 offsets over the DAC's
 range and beyond both ends. It checks every edge of the sequence, the final code, out after ready
-and a reset test that compares every output with === against 0 and 1 (3,532 checks, no failure,
-logic bench in CI's whole run).
+and a reset test that compares every output with === against 0 and 1, that no clock edge reaches
+a flop after ready, and one odd power-up state a run (4,038 checks, no failure, logic bench in
+CI's whole run).
 
 ## Mismatch runs
 

@@ -121,18 +121,19 @@ It exits non-zero when a deck, a measure or the model fails. A run takes about 3
 most of it the channel's transient (`signoff sim signoff/astartrim.toml model --corner tt`: 213 s
 on one thread).
 
-Results, `signoff sim signoff/astartrim.toml model --corner C` (core extracted, the other
-blocks from their schematics):
+Results of the model bench in CI's whole run (`bash .ci/run` on a clean clone of 74512ca; the
+core extracted, the other blocks from their schematics). Each pair is range 0 / range 1:
 
-| corner | step_error_mv | zero_error_mv | code, transistors / model | a0_db | ft (MHz) | fc measured / model (MHz) | pm_deg | rf_kohm | cf_pf | vos_mv | lsb_mv | in_pa |
+| corner | step_error_mv | zero_error_mv | code, transistors / model | a0_db, range 0 / 1 | ft (MHz) | fc measured / model (MHz) | pm_deg | rf_kohm, range 0 / 1 | cf_pf, range 0 / 1 | vos_mv | lsb_mv | in_pa, range 0 / 1 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.032 | 0.021 | 32 / 32 | 65.18 | 2.72 | 2.26 / 2.19 | 93.0 | 79.98 | 8.00 | −0.153 | 0.520 | 0.73 |
-| ss_cold | 0.356 | 0.431 | 33 / 32 | 66.49 | 3.02 | 3.30 / 2.46 | 98.4 | 116.30 | 8.80 | +0.215 | 0.419 | 0.48 |
-| ss_hot | 0.017 | 0.018 | 32 / 32 | 62.98 | 2.05 | 1.66 / 1.68 | 91.4 | 87.33 | 8.80 | +0.054 | 0.569 | 0.78 |
-| ff_cold | 0.024 | 0.025 | 32 / 32 | 66.04 | 3.83 | 3.12 / 3.00 | 89.9 | 69.82 | 7.20 | −0.142 | 0.484 | 0.69 |
-| ff_hot | 0.029 | 0.035 | 32 / 32 | 61.20 | 2.61 | 1.75 / 1.99 | 74.0 | 52.42 | 7.21 | +0.208 | 0.632 | 1.16 |
+| tt | 0.027 / 0.008 | 0.024 / 0.069 | 32 / 32 | 65.19 / 73.93 | 2.72 | 2.23 / 2.18 | 91.7 | 80.11 / 400.26 | 7.98 / 1.58 | −0.153 | 0.520 | 0.73 / 0.24 |
+| ss_cold | 0.357 / 0.410 | 0.431 / 0.499 | 33 / 32 | 66.46 / 72.70 | 3.02 | 3.19 / 2.46 | 97.0 | 116.59 / 582.40 | 8.76 / 1.73 | +0.215 | 0.419 | 0.47 / 0.17 |
+| ss_hot | 0.020 / 0.025 | 0.018 / 0.063 | 32 / 32 | 63.00 / 70.12 | 2.05 | 1.64 / 1.68 | 90.1 | 87.58 / 437.38 | 8.75 / 1.73 | +0.054 | 0.569 | 0.78 / 0.25 |
+| ff_cold | 0.006 / 0.060 | 0.044 / 0.113 | 32 / 32 | 66.05 / 75.31 | 3.83 | 3.06 / 3.00 | 88.6 | 69.90 / 349.31 | 7.19 / 1.42 | −0.142 | 0.484 | 0.69 / 0.22 |
+| ff_hot | 0.000 / 0.093 | 0.063 / 0.154 | 32 / 32 | 61.22 / 71.37 | 2.61 | 1.73 / 1.98 | 73.0 | 52.52 / 262.37 | 7.18 / 1.42 | +0.208 | 0.632 | 1.15 / 0.34 |
 
-Row model_agreement (≤ 5 mV) holds at every corner, worst 0.356 mV at ss_cold.
+Row model_agreement (≤ 5 mV) holds at every corner in both ranges, worst 0.410 mV at ss_cold in
+range 1.
 
 The settled output at 5 µA is vref + Vres + 5 µA·Rf less the loop's error, and each term comes
 from a block run at the same corner, so the two agree to a few tens of µV when both trims end on
