@@ -139,6 +139,18 @@ def whole_run(bench):
     return {"when": when.strftime("%Y-%m-%d %H:%M UTC"), "changed": changed}
 
 
+def printed_once(folder, names, what):
+    """The figures of a run's log that must each be printed exactly once."""
+    found = read_figures([folder / "run.log"])
+    entry = {}
+    for name in names:
+        if len(found.get(name, [])) != 1:
+            error(f"{what}: {name} not printed once in {folder}")
+        else:
+            entry[name] = found[name][0]
+    return entry
+
+
 def startup_figures():
     """Ready time, supply current and transfer of the last whole sign-off run's startup bench."""
     result = whole_run("startup")
@@ -147,14 +159,7 @@ def startup_figures():
     result["corners"] = {}
     for corner in CORNERS:
         folder = CHANNEL_RUN / "spec" / "startup" / corner
-        found = read_figures([folder / "run.log"])
-        entry = {}
-        for name in STARTUP:
-            if len(found.get(name, [])) != 1:
-                error(f"startup at {corner}: {name} not printed once in {folder}")
-            else:
-                entry[name] = found[name][0]
-        result["corners"][corner] = entry
+        result["corners"][corner] = printed_once(folder, STARTUP, f"startup at {corner}")
     return result
 
 
@@ -212,14 +217,8 @@ def range1_figures():
     result["overload"] = {}
     for corner in ("tt", "ss_cold", "ff_hot"):
         folder = CHANNEL_RUN / "spec" / "channelcases" / f"{corner}_chcase_7"
-        found = read_figures([folder / "run.log"])
-        entry = {}
-        for name in ("settle_us", "code_changed", "iin_min_v", "vref_peak_ua", "vref_mean_ua", "error_mv"):
-            if len(found.get(name, [])) != 1:
-                error(f"channelcases 7 at {corner}: {name} not printed once in {folder}")
-            else:
-                entry[name] = found[name][0]
-        result["overload"][corner] = entry
+        names = ("settle_us", "code_changed", "iin_min_v", "vref_peak_ua", "vref_mean_ua", "error_mv")
+        result["overload"][corner] = printed_once(folder, names, f"channelcases 7 at {corner}")
     return result
 
 
