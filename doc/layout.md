@@ -67,7 +67,7 @@ the counts and the symmetry when it runs.
 | own rule script on the core | `make rules` |
 | rule script's tests | `make test-rules` (part of `make test`) |
 | DRC, LVS, extraction, core gain, the layout fault | `signoff run signoff/ota_core.toml` (1 min) |
-| extracted netlist | `signoff extract signoff/ota_core.toml ota_core`, then `python3 layout/wiring.py build/extracted/ota_core.spice x d mx md` for the wiring on each net |
+| extracted netlist | `signoff extract signoff/ota_core.toml ota_core`, then `python3 layout/capacitance.py build/extracted/ota_core.spice x d mx md` for the wiring on each net |
 
 `make layout` must run before either signoff command. The fault
 (tests/faults/layout_cz_on_out_track.patch, a copy slip that takes the capacitor's top plate to
@@ -88,7 +88,7 @@ From `signoff run signoff/ota_core.toml` (SIGNOFF PASS):
 | core.dc_gain_db, extracted, ff_hot | 57.37 dB (row: at least 54) |
 | layout fault | caught by LVS |
 
-Wiring on the nets that set the loop, from `layout/wiring.py` on the extraction above:
+Wiring on the nets that set the loop, from `layout/capacitance.py` on the extraction above:
 
 | net | fF | largest part |
 |---|---|---|
