@@ -1,16 +1,16 @@
 # astartrim: build, tests and sign-off.
-#   make             the main job: the search for co-simulation, the drawn core and its extraction,
-#                    the benches' save lines, then both sign-off runs (the channel's last line is
-#                    the verdict)
+#   make             the main job: the search for co-simulation, the five drawn blocks and their
+#                    extractions, the benches' save lines, then the blocks' sign-off runs side by side
+#                    and the channel's (its last line is the verdict)
 #   make test        the project's own tests: margin tool, rule script, RTL bench and lint
 #   make test-margin the margin tool's tests alone
 #   make test-rules  the rule script's tests on the small layouts of tests/cases/rules
 #   make rtl         build/rtl/astartrim_sar.vvp, the search for d_cosim (Icarus)
-#   make layout      build/gds/ota_core.gds from layout/ota_core.py (KLayout, the kit's PCells)
-#   make extract     build/extracted/ota_core.spice, the core as signoff extracts it
-#   make saves       build/saves/BENCH.inc for every deck bench, from the extracted core
-#   make png         doc/ota_core_layout.png from the GDS (generated, committed)
-#   make rules       the own rule script (LU.b, wide-line spacing) on the core's GDS
+#   make layout      build/gds/BLOCK.gds from layout/BLOCK.py for the five blocks (KLayout, the kit's PCells)
+#   make extract     build/extracted/BLOCK.spice, each block as signoff extracts it
+#   make saves       build/saves/BENCH.inc for every deck bench, from the extracted blocks
+#   make png         doc/BLOCK_layout.png from each GDS (generated, committed)
+#   make rules       the own rule script (LU.b, wide-line spacing) on each block's GDS
 #   make crossings   the block benches at the crossing corners, outside CI (build/crossings/table.md)
 #   make datasheet   the datasheet's benches at the five corners, outside CI: doc/datasheet.md's tables and plots
 #   make flow        the trim search through the kit's OpenROAD flow (build/flow); make gates types its routed netlist into SPICE
@@ -22,26 +22,30 @@ SHELL := /bin/bash
 DECKS := gain loop tz noise step channel startup dac latch calsw offset latch_offset biasstart channelcases
 # decks with the search in co-simulation (one analysis only) or a sweep: their prints come at the end
 AT_END := channel startup biasstart channelcases offset
-# the cells as the benches see them: the core from its extraction, the rest from their schematics
-CELLS := build/extracted/ota_core.spice spice/bias.spice spice/calsw.spice spice/latch.spice spice/feedback.spice
+# the drawn blocks, each with its own configuration signoff/BLOCK.toml; the benches see their extractions
+BLOCKS := ota_core bias calsw latch feedback
+CELLS := $(BLOCKS:%=build/extracted/%.spice)
+SCHEMATICS := $(BLOCKS:%=-schematic spice/%.spice)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 PYTHON_EXE ?= python3
 export ROOT := $(CURDIR)
 
-.PHONY: all deps signoff signoff-core signoff-channel test test-margin test-rtl test-rules rtl layout extract saves png rules crossings clean
+.PHONY: all deps signoff signoff-blocks signoff-channel test test-margin test-rtl test-rules rtl layout extract saves png rules crossings clean
 
 all: deps signoff
 
 deps:
 	bash tools/deps.sh
 
-# the core's own configuration first (DRC, LVS, extraction, its gain), then the channel
-signoff: signoff-core signoff-channel
+# the own rule script on each block, each block's own configuration (DRC, LVS, extraction, its row),
+# all five at once, then the channel
+signoff: signoff-blocks signoff-channel
 
-signoff-core: layout
+signoff-blocks: rules
 	@mkdir -p build
-	signoff run signoff/ota_core.toml 2>&1 | tee build/signoff-core.log
-	@tail -1 build/signoff-core.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "make: the core's sign-off run ended in neither PASS nor OPEN"; exit 1; }
+	@for b in $(BLOCKS); do signoff run signoff/$$b.toml > build/signoff-$$b.log 2>&1 & done; wait
+	@for b in $(BLOCKS); do echo "== $$b: $$(tail -1 build/signoff-$$b.log)"; done
+	@for b in $(BLOCKS); do tail -1 build/signoff-$$b.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { cat build/signoff-$$b.log; echo "make: $$b's sign-off run ended in neither PASS nor OPEN"; exit 1; }; done
 
 signoff-channel: rtl saves
 	signoff run signoff/astartrim.toml
@@ -54,26 +58,26 @@ build/rtl/astartrim_sar.vvp: rtl/astartrim_sar.sv
 
 # always redrawn (3 s), so that a planted layout fault is never left unbuilt
 layout:
-	$(KLAYOUT) -r layout/ota_core.py
+	@for b in $(BLOCKS); do $(KLAYOUT) -r layout/$$b.py || exit 1; done
 
 extract: layout
-	signoff extract signoff/ota_core.toml ota_core
+	@for b in $(BLOCKS); do signoff extract signoff/$$b.toml $$b || exit 1; done
 
 saves: extract
 	@mkdir -p build/saves
 	@for b in $(DECKS); do \
 	  test -f build/saves/$$b.inc || : > build/saves/$$b.inc; \
 	  tclsh tools/margin/margin.tcl saves $$(case " $(AT_END) " in *" $$b "*) echo -at-end;; esac) \
-	    -schematic spice/ota_core.spice -o build/saves/$$b.inc.new benches/$$b.sp spice/astartrim_analog.spice $(CELLS) || exit 1; \
+	    $(SCHEMATICS) -o build/saves/$$b.inc.new benches/$$b.sp spice/astartrim_analog.spice $(CELLS) || exit 1; \
 	  { echo "* Generated by make saves (tools/margin/margin.tcl saves) from benches/$$b.sp: do not edit."; cat build/saves/$$b.inc.new; } > build/saves/$$b.inc; \
 	  rm -f build/saves/$$b.inc.new; \
 	done
 
 png: layout
-	$(KLAYOUT) -r layout/png.py
+	@for b in $(BLOCKS); do $(KLAYOUT) -rd cell=$$b -r layout/png.py || exit 1; done
 
 rules: layout
-	$(PYTHON_EXE) layout/rules.py build/gds/ota_core.gds ota_core
+	@for b in $(BLOCKS); do $(PYTHON_EXE) layout/rules.py build/gds/$$b.gds $$b || exit 1; done
 
 test: deps test-margin test-rules test-rtl
 
@@ -109,7 +113,7 @@ datasheet: rtl saves $(DATASHEET_VENV)/installed
 	@for b in $(DATASHEET_DECKS); do \
 	  test -f build/saves/datasheet/$$b.inc || : > build/saves/datasheet/$$b.inc; \
 	  tclsh tools/margin/margin.tcl saves $$(test $$b = s3 && echo -at-end) \
-	    -schematic spice/ota_core.spice -o build/saves/datasheet/$$b.inc.new benches/datasheet/$$b.sp spice/astartrim_analog.spice $(CELLS) || exit 1; \
+	    $(SCHEMATICS) -o build/saves/datasheet/$$b.inc.new benches/datasheet/$$b.sp spice/astartrim_analog.spice $(CELLS) || exit 1; \
 	  { echo "* Generated by make datasheet (tools/margin/margin.tcl saves) from benches/datasheet/$$b.sp: do not edit."; cat build/saves/datasheet/$$b.inc.new; } > build/saves/datasheet/$$b.inc; \
 	  rm -f build/saves/datasheet/$$b.inc.new; \
 	done

@@ -10,6 +10,14 @@ Vinj ota_o out dc 0 ac {vinj}
 xsw vdd vss iin amp_n vref out cal fol rst calsw
 xfb vdd vss out iin vss feedback
 xlat vdd vss out vref 0 q latch
+* wire loads between blocks, as in the analog top
+CWOUT out vss 20f
+CWIIN iin vss 10f
+CWAMP_N amp_n vss 10f
+CWVREF vref vss 20f
+CWVBP vbp vss 10f
+CWVBD vbd vss 10f
+CWIREF iref vss 5f
 .ends loop_top
 
 Vdd vdd 0 {vdd}
