@@ -3,16 +3,20 @@
 .subckt bias vdd vss iref vbp vbd
 
 * INPUT MIRROR, SELF-CASCODED
-XNB0 n0 iref vss vss sg13_lv_nmos w=2u l=8u ng=1 $ strong inversion, matching of the copies
+XNB0A n0 iref vss vss sg13_lv_nmos w=1u l=8u ng=1 $ strong inversion, matching of the copies
+XNB0B n0 iref vss vss sg13_lv_nmos w=1u l=8u ng=1 $ halves, drawn interdigitated with XNB1
 XNT0 iref iref n0 vss sg13_lv_nmos w=64u l=1u ng=4 $ deep weak inversion, n0 just above Vdsat
 
 * VBP BRANCH, 0.5 UA
-XNB1 n1 iref vss vss sg13_lv_nmos w=2u l=8u ng=1
+XNB1A n1 iref vss vss sg13_lv_nmos w=1u l=8u ng=1
+XNB1B n1 iref vss vss sg13_lv_nmos w=1u l=8u ng=1
 XNT1 vbp iref n1 vss sg13_lv_nmos w=64u l=1u ng=4
 XPVP vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 $ density of the tail and second-stage load
 
 * VBD BRANCH, 0.14 UA
-XNB2 n2 iref vss vss sg13_lv_nmos w=1u l=16u ng=1 $ l 16, half the input bottom's current
+XNB2 n2 iref vss vss sg13_lv_nmos w=1u l=17.1u ng=1 $ l 17.1, about half a bottom half's current
+* XNB2 was l 16 beside whole w 2 bottoms. Halved to 1 um, the bottoms need more Vgs for their
+* current (narrow width), which raised the unit by 5 %: l 17.1 brings it back to 14.2 nA.
 XNT2 vbd iref n2 vss sg13_lv_nmos w=48u l=1u ng=6 $ bottom at Vdsat + 28 mV at ss_cold
 XPVD vbd vbd vdd vdd sg13_lv_pmos w=6.3u l=40u ng=1 $ 12.6 DAC units, a unit carries 14.2 nA
 
@@ -38,18 +42,5 @@ XSIP2 tp ta vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ sharp edges for both swit
 XSIN2 tp ta vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XSIP3 tn tp vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XSIN3 tn tp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-
-* WIRE LOADS, 0.1 FF/UM
-CWVBD vbd vss 30f $ 300 um to and across the DAC array
-CWVBP vbp vss 15f $ 150 um to the tail, load and cascode bias
-CWIREF iref vss 10f $ 100 um from the pin to the mirror gates
-CWN0 n0 vss 1f
-CWN1 n1 vss 1f
-CWN2 n2 vss 1f
-CWSB sb vss 1f
-CWSP sp vss 1f
-CWTA ta vss 1f
-CWTN tn vss 2f $ 20 um
-CWTP tp vss 2f $ 20 um
 
 .ends bias

@@ -71,18 +71,4 @@ XS4P out e4b amp_n vdd sg13_lv_pmos w=1u l=0.13u
 XS5N iin calp vref vss sg13_lv_nmos w=2u l=0.13u $ keeps iin within 15 mV of vref at 10 uA
 XS5P iin calb vref vdd sg13_lv_pmos w=1u l=0.13u
 
-* WIRE LOADS
-CWIIN iin vss 10f $ S1, S5 and the feedback network
-CWAMP_N amp_n vss 5f $ S1, S2, S4 and the OTA input
-CWOUT out vss 8f $ S3, S4 and the OTA output
-CWVREF vref vss 8f $ S2, S3, S5
-CWE4 e4 vss 1f $ gate lines
-CWE4B e4b vss 1f
-CWE2 e2 vss 1f
-CWE2B e2b vss 1f
-CWCALB calb vss 2f
-CWCALP calp vss 2f
-CWRSTP rstp vss 2f
-CWRSTB rstb vss 2f
-
 .ends calsw

@@ -58,15 +58,4 @@ XQN q qbi vss vss sg13_lv_nmos w=0.5u l=0.13u
 XDP qd qi vdd vdd sg13_lv_pmos w=1u l=0.13u $ loads qi as q loads qbi
 XDN qd qi vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* WIRE LOADS
-CWXA xa vss 2f $ equal on both sides
-CWXB xb vss 2f
-CWOM om vss 2f
-CWOP op vss 2f
-CWTAIL tail vss 2f
-CWCLKB clkb vss 2f
-CWQ q vss 2f
-CWQI qi vss 1f
-CWQBI qbi vss 1f
-
 .ends latch
