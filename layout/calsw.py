@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from wiring import GAP, Device, Plan, Tap, pcell, rect, start, via, write  # noqa: E402
+from wiring import GAP, Device, Narrow, Plan, Tap, start, write  # noqa: E402
 
 # device sizes (um), as in the schematic
 S1_N = dict(w=2, l=0.13, ng=1)      # XS1N, XS5N
@@ -31,36 +31,6 @@ TRUNKS = ["vdd", "vss", "iin", "amp_n", "vref", "out", "calb", "calp", "e2", "e2
 # leftmost terminal: through the trunks on the left they carried 50 fF, and the delay lines
 # slowed tenfold
 LOCAL = ["folb", "e2d", "e4d", "d41", "d42", "d21", "d22"]
-
-
-class Narrow(Device):
-    """A single-finger MOS under 0.3 um wide. The PCell widens the active to 0.3 um at the contacts
-    and sets the gate 0.03 um further right, so the pads and the gate bar sit as for a 0.3 um
-    finger, the bar joined to the gate by a strip of poly."""
-
-    def __init__(self, name, kind, size, d, g, s):
-        super().__init__(name, kind, dict(size, w=0.3), d, g, s)
-        self.w = size["w"]
-        self.pitch = self.l + 0.44
-        self.width = self.extent = 0.3 + self.pitch
-
-    def drawn(self, x, y, turned):
-        f, terms = 0.3, []
-        pcell("nmos" if self.kind == "n" else "pmos", x, y, w=self.w, l=self.l, ng=1)
-        gx = x + 0.37 + self.l / 2
-        rect("GatPoly", gx - self.l / 2, y + f, gx + self.l / 2, y + f + 0.54)
-        rect("Cont", gx - 0.08, y + f + 0.28, gx + 0.08, y + f + 0.44)
-        rect("Metal1", gx - 0.25, y + f + 0.215, gx + 0.25, y + f + 0.505)
-        via(1, gx, y + f + 0.36)
-        rect("Metal2", gx - 0.145, y + f + 0.1, gx + 0.145, y + f + 0.62)
-        terms.append((self.g, gx, y + f + 0.36))
-        for sx, net in ((x + 0.15, self.s), (x + 0.15 + self.pitch, self.d)):
-            ym = y + f / 2
-            rect("Metal1", sx - 0.145, ym - 0.18, sx + 0.145, ym + 0.18)
-            via(1, sx, ym)
-            rect("Metal2", sx - 0.145, ym - 0.26, sx + 0.145, ym + 0.26)
-            terms.append((net, sx, ym))
-        return terms
 
 
 class LocalPlan(Plan):

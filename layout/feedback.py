@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from wiring import Device, Plan, Tap, label, pcell, rect, start, via, write  # noqa: E402
+from wiring import Device, Plan, Tap, label, pcell, rect, stack, start, top_via, via, write  # noqa: E402
 
 # device sizes (um), as in the schematic
 SEGMENT = dict(w=2, l=22.44)             # XRF0A to XRF0E, XRF1A to XRF1Y, rhigh
@@ -21,22 +21,6 @@ CAP_GAP = 4.0        # between MIM plates
 PORTS = ["vdd", "vss", "iin", "rng"]
 # trunk order, leftwards from the switch rows: the summing side first
 TRUNKS = ["iin", "f0", "f1", "vss", "rngb", "rngp", "vdd", "rng"]
-
-
-def stack(x, y, low, high, half=0.2):
-    """Vias from Metal{low} up to Metal{high} at one point, each metal a pad of min area."""
-    names = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4", 5: "Metal5"}
-    for level in range(low, high + 1):
-        rect(names[level], x - half, y - half, x + half, y + half)
-    for level in range(low, high):
-        via(level, x, y)
-
-
-def top_via(x, y):
-    """Metal5 up to TopMetal1 at one point."""
-    rect("Metal5", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
-    rect("TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-    rect("TopMetal1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
 
 
 start("feedback")

@@ -6,7 +6,7 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import wiring  # noqa: E402
-from wiring import GAP, PITCH, ROW_GAP, TRUNK_PITCH, Device, Tap, WellDevice, dummy, label, rect, start, via, write  # noqa: E402
+from wiring import GAP, PITCH, ROW_GAP, TRUNK_PITCH, Device, Tap, WellDevice, WellTie, dummy, label, rect, start, via, write  # noqa: E402
 
 # device sizes (um), as in the schematic
 PAIR = dict(w=4, l=1, ng=1)         # XM1, XM2, each as two halves
@@ -30,17 +30,6 @@ LEVELS = ["vss", "vdd", "tail", "clkb", "clk", "xa", "inp", "om", "omb", "rs", "
 TRUNKS = ["vss", "vdd", "tail", "clkb", "clk", "xa", "om", "omb", "rs", "qi", "qd", "inp"]
 AXIS = 1.0   # from the axis to the first device on each side
 EDGE = 0.9   # where a side's tracks end at the axis
-
-
-class WellTie:
-    """An n-well tie (ntap1) on a net other than vdd."""
-
-    def __init__(self, net):
-        self.net, self.extent, self.height = net, 1.0, 1.0
-
-    def draw(self, x, y):
-        _, tx, ty = Tap("p").draw(x, y)[0]
-        return [(self.net, tx, ty)]
 
 
 def key(net):

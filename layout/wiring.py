@@ -173,6 +173,63 @@ class WellDevice:
         return terms + [(self.bulk, x + 0.5, y + 0.5)]
 
 
+class Narrow(Device):
+    """A single-finger MOS under 0.3 um wide. The PCell widens the active to 0.3 um at the contacts
+    and sets the gate 0.03 um further right, so the pads and the gate bar sit as for a 0.3 um
+    finger, the bar joined to the gate by a strip of poly."""
+
+    def __init__(self, name, kind, size, d, g, s):
+        super().__init__(name, kind, dict(size, w=0.3), d, g, s)
+        self.w = size["w"]
+        self.pitch = self.l + 0.44
+        self.width = self.extent = 0.3 + self.pitch
+
+    def drawn(self, x, y, turned):
+        f, terms = 0.3, []
+        pcell("nmos" if self.kind == "n" else "pmos", x, y, w=self.w, l=self.l, ng=1)
+        gx = x + 0.37 + self.l / 2
+        rect("GatPoly", gx - self.l / 2, y + f, gx + self.l / 2, y + f + 0.54)
+        rect("Cont", gx - 0.08, y + f + 0.28, gx + 0.08, y + f + 0.44)
+        rect("Metal1", gx - 0.25, y + f + 0.215, gx + 0.25, y + f + 0.505)
+        via(1, gx, y + f + 0.36)
+        rect("Metal2", gx - 0.145, y + f + 0.1, gx + 0.145, y + f + 0.62)
+        terms.append((self.g, gx, y + f + 0.36))
+        for sx, net in ((x + 0.15, self.s), (x + 0.15 + self.pitch, self.d)):
+            ym = y + f / 2
+            rect("Metal1", sx - 0.145, ym - 0.18, sx + 0.145, ym + 0.18)
+            via(1, sx, ym)
+            rect("Metal2", sx - 0.145, ym - 0.26, sx + 0.145, ym + 0.26)
+            terms.append((net, sx, ym))
+        return terms
+
+
+class WellTie:
+    """An n-well tie (ntap1) on a net other than vdd."""
+
+    def __init__(self, net):
+        self.net, self.extent, self.height = net, 1.0, 1.0
+
+    def draw(self, x, y):
+        _, tx, ty = Tap("p").draw(x, y)[0]
+        return [(self.net, tx, ty)]
+
+
+def stack(x, y, low, high, half=0.2):
+    """Vias from Metal{low} up to Metal{high} at one point, each metal a pad of min area."""
+    names = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4", 5: "Metal5"}
+    for level in range(low, high + 1):
+        rect(names[level], x - half, y - half, x + half, y + half)
+    for level in range(low, high):
+        via(level, x, y)
+
+
+def top_via(x, y):
+    """Metal5 up to TopMetal1 at one point."""
+    rect("Metal5", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+    rect("TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    rect("TopMetal1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
+
+
 def dummy(kind, size):
     rail = "vdd" if kind == "p" else "vss"
     return Device("dummy", kind, size, rail, rail, rail)
