@@ -41,7 +41,7 @@ deps:
 # all five at once, then the channel
 signoff: signoff-blocks signoff-channel
 
-signoff-blocks: rules
+signoff-blocks: rules saves
 	@mkdir -p build
 	@for b in $(BLOCKS); do signoff run signoff/$$b.toml > build/signoff-$$b.log 2>&1 & done; wait
 	@for b in $(BLOCKS); do echo "== $$b: $$(tail -1 build/signoff-$$b.log)"; done

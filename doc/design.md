@@ -16,13 +16,16 @@ offset with a 6-bit current DAC, closes the loop and raises `ready` 77 µs after
 
 | block | file | what it holds |
 |---|---|---|
-| OTA core and trim DAC | spice/ota_core.spice | Miller OTA, 63 DAC units and the cal unit, switch drivers. The drawn core. |
+| OTA core and trim DAC | spice/ota_core.spice | Miller OTA, 63 DAC units and the cal unit, switch drivers |
 | bias | spice/bias.spice | self-cascoded NMOS mirror from iref, vbp and vbd diodes, vbd start-up boost |
 | calibration switches | spice/calsw.spice | S1 to S5 and their gate logic |
 | latch | spice/latch.spice | PMOS StrongARM and NOR set-reset latch |
 | feedback | spice/feedback.spice | Rf (rhigh) and Cf (cmim) |
-| analog top | spice/astartrim_analog.spice | the blocks and their wiring, no source |
+| analog top | spice/astartrim_analog.spice | the blocks and estimated wire loads between them, no source |
 | trim search | rtl/astartrim_sar.sv | synthesisable SystemVerilog |
+
+All five analog blocks are drawn (the layout notes), and every bench of the channel simulates
+their extractions.
 
 ## OTA core
 
@@ -116,9 +119,16 @@ above Vdsat with no separate cascode bias branch. iref forces the only operating
 
 | branch | devices | why |
 |---|---|---|
-| input | XNB0 w 2 / l 8, XNT0 w 64 / l 1 | strong inversion for matching of the copies; the top in deep weak inversion |
-| vbp, 0.5 µA | XNB1, XNT1, diode XPVP w 4 / l 2 | the tail and the second-stage load run at the same density (w 2 ran the tail 11 % low at ss_hot) |
-| vbd, 0.14 µA | XNB2 w 1 / l 16, XNT2 w 48 / l 1, diode XPVD w 6.3 / l 40 | 12.6 units wide, so a unit carries 14.2 nA |
+| input | XNB0 as two halves w 1 / l 8, XNT0 w 64 / l 1 | strong inversion for matching of the copies; the top in deep weak inversion |
+| vbp, 0.5 µA | XNB1 as two halves w 1 / l 8, XNT1, diode XPVP w 4 / l 2 | the tail and the second-stage load run at the same density (w 2 ran the tail 11 % low at ss_hot) |
+| vbd, 0.14 µA | XNB2 w 1 / l 17.1, XNT2 w 48 / l 1, diode XPVD w 6.3 / l 40 | 12.6 units wide, so a unit carries 14.2 nA |
+
+The input and vbp bottoms were w 2 / l 8 until the block was drawn. To interdigitate them with
+XNB2 we split each into two w 1 halves, and a 1 µm finger needs more Vgs for its current, which
+raised the unit by 5 %. XNB2 went from l 16 to l 17.1, which brings the unit back to 14.2 nA at
+tt. The unit now moves less over corners: 15.12 / 14.22 / 14.20 nA at ss_cold / tt / ff_hot,
+where it was 13.85 / 14.23 / 15.10 nA (the block's own bias bench, extracted). The DAC step
+follows it, 6 % larger at ss_cold and 6 % smaller at ff_hot than before.
 
 ### Start-up boost
 
@@ -160,6 +170,12 @@ S4 and S2 break before make both ways. Each enable is a NOR that waits for the o
 delayed by three l 2 inverters (about 1 ns a stage) taken after the PMOS gate driver. Off-state
 leakage into amp_n is pA class, against 12.5 nA for 1 mV.
 
+Drawn, the gate lines carry 50 to 70 fF and the gaps grow from about 4 ns to 7 to 14 ns
+(the calsw bench in `signoff run signoff/calsw.toml`, tt to ss_cold). The bench counts a switch as
+conducting only where its conductance stays above 10 µS from the start of its window or through to
+its end. On the extraction, the fol edge's displacement current through the wiring crossed that
+level for a moment and read as S2 turning on before S4 was off (−1.83 ns).
+
 ## Latch
 
 A PMOS StrongARM (inputs at 0.35 V) rests its outputs low while clk = 0, so a NOR set-reset latch
@@ -177,22 +193,35 @@ holds q between strobes. q = 1 when out > vref. Decision in about 11 ns at tt fo
 No static current in either phase. Offset σ 1.8 mV at tt in the first cut's mismatch run,
 against a 5 mV budget.
 
+The latch is sensitive to its wiring. On the extracted latch its offset moves by 2 to 4.5 mV for
+each fF of imbalance between om and op (3.5 mV per fF on xa at ff_hot). At ff_hot xa and xb reach
+the tail early and om and op wait near 0.47 V for about 10 ns before they regenerate, when the
+pair has little gain left. So the two sides are drawn as mirror images (the layout notes), equal
+within 0.05 fF on every twin net.
+
 ## Feedback network
 
 The block holds two R‖C paths from out, each switched at its summing-node end:
 
 | path | resistor | capacitor | switch | selected by |
 |---|---|---|---|---|
-| range 0 | Rf0, rhigh 2 × 112.8 µm, 80.0 kΩ at tt with its heads | Cf0, two 4.0 pF cmim plates, 51.6 µm square | SR0, NMOS 10/0.13 µm | rng = 0 |
-| range 1 | Rf1, five copies of Rf0 in series, 400 kΩ | Cf1, one cmim plate 32.6 µm square, 1.58 pF | SR1, NMOS 4/0.13 µm | rng = 1 |
+| range 0 | Rf0, five rhigh segments 2 × 22.44 µm in series, 80.0 kΩ at tt with their heads | Cf0, two 4.0 pF cmim plates, 51.6 µm square | SR0, NMOS 10/0.13 µm | rng = 0 |
+| range 1 | Rf1, 25 of the same segments in series, 400 kΩ | Cf1, one cmim plate 32.6 µm square, 1.58 pF | SR1, NMOS 4/0.13 µm | rng = 1 |
 
 - Rf is 2 µm wide for its 1/f noise. At 0.5 µm it would be about 0.7 pA/√Hz at 10 kHz and 5 µA,
   at 2 µm about 0.18. Rf1 is built from Rf0's own segment, so the two ranges track to 5.000 over
-  sheet resistance and temperature (582.4 against 116.6 kΩ at ss_cold, feedback bench).
+  sheet resistance and temperature (582.4 against 116.6 kΩ at ss_cold, feedback bench, before
+  the block was drawn).
+- One segment is 708.3 Ω/µm × l plus 80 Ω of heads at w 2. Drawn as serpentines of 22.44 µm
+  segments, each range lands within 0.1 % of its value at tt with its switch. The kit's LVS
+  merges series segments and compares the summed length (112.2 and 561 µm), so the schematic
+  lists the segments as drawn and simulates each one's heads.
 - The plates' top is on the summing side, so the bottom plate's substrate capacitance loads out,
   which the OTA drives.
 - Both terminals of an on switch sit at vref, so a lone NMOS gets Vgs of 0.73 V at 1.08 V. SR0
-  adds about 60 Ω at ss_cold, 0.3 mV at 5 µA. The off path's far end follows out through its
+  adds 151, 398 and 104 Ω at tt, ss_cold and ff_hot (about 2 mV at 5 µA at ss_cold), SR1 390,
+  1,047 and 266 Ω (an ngspice operating point at 0.35 V). Both sit inside the range resistance
+  and the transfer rows, which hold with them. The off path's far end follows out through its
   resistor, so its switch sees up to 0.4 V and its leakage flows through the other path. At zero
   input every switch terminal sits at vref.
 - The driver is two minimum inverters from rng. rng is a static CMOS level. The search runs once
@@ -200,8 +229,23 @@ The block holds two R‖C paths from out, each switched at its summing-node end:
   at any time after ready.
 
 Each range's resistance from out to the summing node, switch included, is the feedback bench's
-figure (row range_resistance at tt: 80.05 and 400.5 kΩ, 0.062 and 0.133 %). A planted fault
-swaps the switches' gates between the driver's two lines, and the row fails at 400 %.
+figure (row range_resistance at tt: 80.05 and 400.5 kΩ, 0.062 and 0.133 %, before the block was
+drawn; the drawn block alone gives 80.026 and 399.759 kΩ, 0.032 and 0.060 %, in `signoff run
+signoff/feedback.toml`). A planted fault swaps the switches' gates between the driver's two lines,
+in the schematic and the layout alike, and the row fails at 400 %.
+
+### Stray across Rf
+
+The layout keeps out away from the summing side: out enters each serpentine at its top, f0 and
+f1 leave at the bottom, and the plates' top plates face the summing side. From the block's
+extraction (the layout notes give each pair), the stray across Rf0 in range 0 is 14.9 fF and
+across Rf1 in range 1 8.5 fF, against the 50 fF that the block allows. Against Cf0 (8 pF) and
+Cf1 (1.6 pF) that is 0.2 % and 0.5 % of the transimpedance pole.
+
+The bandwidth moved by less than that. tz at tt gave 259.3 kHz in range 0 and 287.9 kHz in range 1
+on the five extractions (`signoff sim signoff/astartrim.toml tz --corner tt`), against 259.2 and
+288.0 kHz with only the core extracted. The OTA sets the bandwidth at ss_cold, where the channel's
+whole run gives its figure (the README's results).
 
 ### Range 1
 
@@ -240,10 +284,14 @@ extraction, the other blocks from their schematics), worst of each bench's point
 
 ## Wire loads
 
-Blocks not yet drawn carry estimated wire capacitance to vss on the nets that run between
-devices, as plain capacitors with the estimate beside each. ota_core carries none in its
-netlist, since its layout key replaces the schematic with the extraction and an ideal capacitor
-would fail LVS.
+Each block's own wiring comes from its extraction, so no block's schematic carries a wire load
+(an ideal capacitor would also fail LVS). The nets between blocks are not drawn yet. The analog
+top carries estimated wire loads on them at 0.1 fF/µm, with the length beside each: out 20 fF,
+vref 20 fF, iin, amp_n, vbp and vbd 10 fF each, iref 5 fF and each of the search's lines 10 fF.
+The decks that build their own top to break the loop (loop, and the model's and the datasheet's
+loop runs) carry the same loads on the analog nets. The other decks that build their own top
+(dac, offset, biasstart, the trim sweep) carry none of them, about 10 to 30 fF less on a net
+than the channel sees.
 
 ## Supply at tt
 

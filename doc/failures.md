@@ -286,3 +286,33 @@ Each entry: what failed, the cause found, the fix made. Newest last.
   grows across the plain ramp and then collapses. Fix: vdd's ramp in whole_channel.cir has a
   breakpoint every 5 ns. Both runs then completed at trtol 7 in 58 and 63 s, with xtrtol 3 and 5
   also tried by hand on the same two runs (all six completed).
+
+## Drawn blocks
+
+- **Latch decisions wrong on its first layout.** With every trunk on the left, as the core's
+  plan draws them, the latch gave five wrong decisions at tt (every +1 mV came out 0). Cause: xb
+  carried 44.5 fF against 35.8 on xa, mostly 15 fF of coupling to om from the next trunk. Mirrored
+  trunks and tracks of equal length fixed tt and ss_cold, and ff_hot still gave five wrong, with
+  op 2.3 fF above om. Fix: the two sides drawn as mirror images with alternating crossings at the
+  axis, every twin net equal within 0.05 fF.
+- **Calsw's delay lines ten times slow.** With every logic net on the trunks at the left, each
+  carried 50 to 60 fF. Fix: the nets that stay inside the logic run on short trunks just left of
+  their leftmost terminal, 7 to 12 fF each.
+- **Calsw's break before make read negative on the extraction.** The fol edge's displacement
+  current through the wiring read as S2 conducting (gap −1.83 ns). Fix: the bench counts a switch
+  as conducting only where it stays on from the start of its window or through to its end.
+- **DAC unit 5 % high after the bias mirror was drawn.** Splitting the 2 µm bottoms into 1 µm
+  halves to interdigitate them needed more Vgs for the same current. Fix: XNB2 l 16 to 17.1.
+- **Bias DRC NBL.b.** The well tie under the long vbd diode sat 1.36 µm from the row's nBuLay.
+  Fix: the tie 0.4 µm lower.
+- **Bias LVS, timer capacitor open.** The Metal5 strip missed its Via4 when the track lay above
+  the tab. Fix: the strip spans from the lower point to the higher one.
+- **Bias bench operating point.** gmin and source stepping failed at zero supply. Fix: the
+  transient starts from zero (uic), as the ramp does anyway.
+- **A KLayout probe took 23 GB.** A bare number given to a PCell as a size is read in metres, so
+  a ptap1 of w=1 was a one-metre tap. Fix: sizes go to PCells as strings with their unit, as
+  layout/wiring.py's pcell does.
+- **Range switch resistance written too low.** The comments gave 60 and 150 Ω at ss_cold for SR0
+  and SR1, estimates never simulated. An operating point gives 398 and 1,047 Ω. Fix: the comments
+  and the design notes corrected. The rows that include the switches held with them.
+
