@@ -5,8 +5,11 @@ The design review of the plan raised R1 to R8, the review of the first cut R9 to
 review of the standby range, the clock gate and the drawn leaves R13 and R14. Each
 row gives the failing case, its severity, the fix or the reason for none, and the test or run
 that covers it. Bench names are those of the sign-off configuration; a row name is a row of
-signoff/astartrim.toml or of its locked limits. ``signoff sim signoff/astartrim.toml BENCH
---corner tt`` runs one bench at one corner. Figures are in the README's results.
+signoff/astartrim.toml or of its locked limits. Every run named here is part of CI's whole run
+(``bash .ci/run``), where each channel bench simulates the five drawn blocks' extractions and each
+block's own configuration (``signoff run signoff/BLOCK.toml``) runs its block alone.
+``signoff sim signoff/astartrim.toml BENCH --corner tt`` runs one bench at one corner. Figures are
+in the README's results.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +27,7 @@ signoff/astartrim.toml or of its locked limits. ``signoff sim signoff/astartrim.
        reset.
      - ``trimsweep``: forced offsets 0.2 mV either side of the boundaries of codes 48, 16, 24
        and 37, each after a large opposite residual, and 7 mV either way, from the ramped
-       start. Row trim_sweep at tt, ss_cold and ff_hot, on the extracted core: every case
+       start. Row trim_sweep at tt, ss_cold and ff_hot, on the extracted blocks: every case
        inside in CI's whole run (``bash .ci/run``), after a second preset cycle
        (doc/attempts/trim_sweep_extracted.md, attempt 3).
    * - R2
@@ -33,14 +36,15 @@ signoff/astartrim.toml or of its locked limits. ``signoff sim signoff/astartrim.
      - serious
      - NOR set-reset latch; strobe changed on the falling edge.
      - ``latch`` (row latch_decisions at tt); ``rtl`` (row rtl_failures); ``latch_offset``
-       mismatch rows at tt, ss_cold and ff_hot.
+       mismatch rows at tt, ss_cold and ff_hot; the drawn latch alone in
+       ``signoff run signoff/latch.toml`` (row latch_block_decisions at tt, ss_cold, ff_hot).
    * - R3
      - The DC-gain budget added up to 53 dB at ff_hot, 0.75 V.
      - serious
      - First stage of 50 dB or more at ff_hot with the DAC's conductance; DAC now behind the
        cascodes.
-     - ``gain`` at every corner (row dc_gain), on the extracted core; ``core`` in the core's own
-       configuration (row core_dc_gain).
+     - ``gain`` at every corner (row dc_gain), on the extracted blocks; ``core`` in the core's
+       own configuration (row core_dc_gain).
    * - R4
      - The half-step cal unit was a quarter step.
      - serious
@@ -88,7 +92,8 @@ signoff/astartrim.toml or of its locked limits. ``signoff sim signoff/astartrim.
      - Start-up boost on the vbd branch of the bias; every whole-channel bench starts from vdd,
        vref and iref ramped from zero.
      - ``biasstart`` (unit current error at the bit-4 and bit-3 strobes); ``startup``,
-       ``channel``, ``channelcases`` and ``trimsweep`` from the ramp.
+       ``channel``, ``channelcases`` and ``trimsweep`` from the ramp; the drawn bias alone in
+       ``signoff run signoff/bias.toml`` (row bias_block_start at tt, ss_cold, ff_hot).
    * - R11
      - The analog top held two bench sources between its blocks.
      - moderate
@@ -97,9 +102,12 @@ signoff/astartrim.toml or of its locked limits. ``signoff sim signoff/astartrim.
    * - R12
      - The schematics carried no wire loads.
      - moderate
-     - Estimated wire capacitance on each undrawn block's nets; ota_core is drawn and
-       extracted instead.
-     - Every row on the extracted core and the blocks' wire-loaded schematics.
+     - All five blocks drawn and extracted, each in its own configuration (DRC, LVS, its own
+       row). The nets between the blocks carry estimated wire loads in the analog top and in
+       the loop decks until the top is drawn.
+     - Every channel row on the five extractions (CI's whole run); ``signoff run
+       signoff/BLOCK.toml`` for each block; the stray across Rf0 and Rf1 from the feedback
+       block's extraction (doc/layout.md, feedback).
    * - R13
      - The search's clock ran on after ready: the routed search at transistor level drew 1.04 µA
        after ready at tt, so with the analog part's 17.77 µA the supply stood at 18.81 µA against

@@ -12,8 +12,9 @@ feedback path: 0 to 1 µA into the same 0.35 to 0.75 V.
 The amplifier is a two-stage Miller OTA: PMOS pair, low-voltage cascode NMOS mirror load, NMOS
 common-source second stage, Miller Cc with a nulling resistor (rhigh with a PMOS in parallel).
 The trim DAC steers 63 unit currents between the cascode sources. The analog blocks are
-hand-written SPICE on sg13_lv devices, rhigh and cap_cmim. The OTA and its DAC are drawn as one
-core in KLayout from the kit's PCells, and every channel bench simulates the core's extraction.
+hand-written SPICE on sg13_lv devices, rhigh and cap_cmim. Each of the five analog blocks is drawn
+in KLayout from the kit's PCells by its own short script and signed off in its own configuration,
+and every channel bench simulates the five extractions.
 The trim search is synthesisable SystemVerilog with the kit's clock gate, routed through the
 kit's OpenROAD flow, and its routed netlist runs at transistor level as the kit's cells. A
 real-number SystemVerilog model of the channel, whose parameters come from block runs at each
@@ -39,16 +40,17 @@ corner, runs the search in Icarus.
 | block | file | ports |
 |---|---|---|
 | OTA core and trim DAC (drawn) | spice/ota_core.spice, layout/ota_core.py | `ota_core vdd vss inp inn out vbp vbd cal t5 t4 t3 t2 t1 t0` |
-| bias mirror with start-up boost | spice/bias.spice | `bias vdd vss iref vbp vbd` |
-| calibration switches S1 to S5 | spice/calsw.spice | `calsw vdd vss iin amp_n vref out cal fol rst` |
-| StrongARM latch, NOR set-reset latch | spice/latch.spice | `latch vdd vss inp inn clk q` |
-| feedback network, two ranges and their switches | spice/feedback.spice | `feedback vdd vss out iin rng` |
-| analog top, no source | spice/astartrim_analog.spice | `astartrim_analog vdd vss iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q rng` |
+| bias mirror with start-up boost (drawn) | spice/bias.spice, layout/bias.py | `bias vdd vss iref vbp vbd` |
+| calibration switches S1 to S5 (drawn) | spice/calsw.spice, layout/calsw.py | `calsw vdd vss iin amp_n vref out cal fol rst` |
+| StrongARM latch, NOR set-reset latch (drawn) | spice/latch.spice, layout/latch.py | `latch vdd vss inp inn clk q` |
+| feedback network, two ranges and their switches (drawn) | spice/feedback.spice, layout/feedback.py | `feedback vdd vss out iin rng` |
+| analog top, no source, estimated wire loads between the blocks | spice/astartrim_analog.spice | `astartrim_analog vdd vss iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q rng` |
 | trim search, with its clock gate | rtl/astartrim_sar.sv | `clk en cmp` in, `cal fol rst lclk t[5:0] ready` out |
 | trim search, routed | flow/ (ORFS script), flow/astartrim_sar_gates.spice (generated) | as the RTL, plus `vdd vss` in SPICE |
 | channel model | model/astartrim_model.sv | `clk en rng` and `iin` (real) in, `out` (real), `ready`, `code[5:0]` out |
 | margin tool | tools/margin/margin.tcl | `saves`, `report` |
 | own rule script (LU.b, wide-line spacing) | layout/rules.py | GDS and cell in, verdict out |
+| drawing helpers shared by the five scripts | layout/wiring.py | PCells, taps, rows, tracks and trunks |
 
 The design notes are in doc/design.md, the layout in doc/layout.md, the design review's
 findings and their tests in doc/design_review.rst, the failures met in doc/failures.md, the
@@ -197,7 +199,7 @@ to about 38 minutes (not yet measured).
 Two commands do all of it on a fresh machine with the tools below (each installs what the
 project needs and the machine lacks, through tools/deps.sh):
 
-    make            # the main job: the search for co-simulation, the core drawn and extracted, the save lines, both sign-off runs
+    make            # the main job: the search for co-simulation, the five blocks drawn and extracted, the save lines, every sign-off run
     make test       # the project's tests: margin tool, rule script, RTL bench and lint
 
 `bash .ci/run` is CI: `make test`, then `make`, and it prints signoff/pending. One bench at one
@@ -224,7 +226,8 @@ search alone, as CI's idle_gates bench.
 ## Layout of the repository
 
 - spice/: one block a file, the reason for each size beside the device.
-- layout/: the core's KLayout script, the own rule script, the layout picture's script.
+- layout/: one KLayout script a drawn block, their shared helpers (wiring.py), the own rule
+  script, the layout pictures' script and the wiring summary of an extraction (capacitance.py).
 - rtl/: the trim search. benches/rtl/: its RTL bench (Icarus), run by benches/rtl_sar.sh.
 - model/: the channel model. benches/model.sh and benches/model/: its command bench, the bench's
   decks, and the records.
@@ -238,14 +241,14 @@ search alone, as CI's idle_gates bench.
 - benches/: plain ngspice decks, one a figure family, and the command benches trimsweep.sh and
   margins.tcl. benches/whole_channel.cir is the whole channel from a ramped start with the search
   in co-simulation, shared by channel, startup, channelcases and the trim sweep. The decks'
-  operating-point prints are written by `make saves` into build/saves/ from the extracted core.
+  operating-point prints are written by `make saves` into build/saves/ from the extracted blocks.
 - tools/margin/: the margin tool and its tests. tests/cases/: the tests' inputs.
   tests/faults/: planted bugs, each a patch that a fault check applies to a copy.
-- signoff/: astartrim.limits.toml, ota_core.limits.toml and the four leaves' bias, calsw, latch and
-  feedback.limits.toml (byte copies of the locked files; the leaves' configurations come with
-  their layouts),
-  astartrim.toml and ota_core.toml (cells, benches, the project's rows and faults), pending.
+- signoff/: the locked limits files (byte copies of ../shared/lock: astartrim, astartrim_analog,
+  ota_core, bias, calsw, latch and feedback), astartrim.toml (the channel: cells, benches, the
+  project's rows and faults), one configuration a drawn block (ota_core, bias, calsw, latch,
+  feedback), pending. astartrim_analog.limits.toml waits for the drawn analog top.
 - crossings/: the configuration of the crossing corners and its runner, outside CI.
 - doc/: design notes, the review table, failures, attempts, layout, trim sweep, crossings, the
-  model, the datasheet, the layout picture (generated by `make png`) and the datasheet's plots
+  model, the datasheet, the five layout pictures (generated by `make png`) and the datasheet's plots
   (generated by `make datasheet`).

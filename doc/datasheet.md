@@ -278,6 +278,28 @@ top of the swing, where the gain falls steeply, the sweep's derivative scatters 
 
 ![DC gain against output from the closed-loop sweep, five corners](datasheet_gain.png)
 
+## Layout
+
+Each analog block is drawn from the kit's PCells and signed off in its own configuration (DRC of
+the kit's deck clean, LVS match, `signoff run signoff/BLOCK.toml`). Sizes are the bounding boxes
+that LVS reports. The nets between the blocks are not drawn yet.
+
+| block | size | area |
+|---|---|---|
+| ota_core, OTA and trim DAC | 209.3 × 597.6 µm | 125,100 µm² |
+| bias | 115.1 × 68.4 µm | 7,872 µm² |
+| calsw, calibration switches | 95.6 × 75.6 µm | 7,235 µm² |
+| latch | 76.5 × 64.8 µm | 4,955 µm² |
+| feedback, both ranges | 149.4 × 85.3 µm | 12,752 µm² |
+| all five | | 157,914 µm² |
+
+The tables above were made while only ota_core was drawn. `make datasheet` reruns them on the
+five extractions. The sign-off's figures on the five extractions are in the README's results.
+
+![bias](bias_layout.png) ![calsw](calsw_layout.png) ![latch](latch_layout.png)
+
+![feedback, Rf0 and Rf1 serpentines below, Cf0 and Cf1 above](feedback_layout.png)
+
 ## Special cases
 
 - **Overload.** Above the top of the swing the output stays at its upper limit while the sense
