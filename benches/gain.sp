@@ -29,7 +29,7 @@ Vt1 t1 0 0
 Vt0 t0 0 0
 
 * CHANNEL
-xa vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q rng astartrim_analog
+xa vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q rng clear astartrim_analog
 .include $ROOT/build/saves/gain.inc
 .control
 set num_threads=1

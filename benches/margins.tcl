@@ -31,7 +31,7 @@ puts $fh "* margins: operating point of the closed channel at $corner
 .include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
 .include $top
-xdut vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q rng astartrim_analog
+xdut vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q rng clear astartrim_analog
 vdd vdd 0 {vdd}
 vref vref 0 {vref}
 iref vdd iref {iref}

@@ -19,7 +19,7 @@ Vclk clk 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 * CHANNEL
 * Vrefpin measures the current that the channel draws from the reference (i(vrefpin)).
 Vrefpin vref vref_pin 0
-xa vdd 0 iref vref_pin iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q rng astartrim_analog
+xa vdd 0 iref vref_pin iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q rng clear astartrim_analog
 
 * TRIM SEARCH
 * RTL in Icarus behind one input and one output vector.

@@ -1,6 +1,6 @@
 * astartrim_analog
 
-.subckt astartrim_analog vdd vss iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q rng
+.subckt astartrim_analog vdd vss iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q rng clear
 
 * BIAS
 xbias vdd vss iref vbp vbd bias
@@ -16,6 +16,9 @@ xfb vdd vss out iin rng feedback
 
 * OUTPUT COMPARATOR
 xlat vdd vss out vref lclk q latch
+
+* POWER-ON CLEAR OF THE SEARCH
+xpor vdd vss clear poweron
 
 * WIRE LOADS BETWEEN BLOCKS, 0.1 FF/UM
 * Each block's own wiring comes from its extraction. These stand for the nets between the blocks
@@ -39,5 +42,6 @@ CWT1 t1 vss 10f
 CWT0 t0 vss 10f
 CWQ q vss 10f
 CWRNG rng vss 10f
+CWCLEAR clear vss 10f
 
 .ends astartrim_analog

@@ -21,7 +21,7 @@ Vt2 t2 0 0
 Vt1 t1 0 0
 Vt0 t0 0 0
 
-xa vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q 0 astartrim_analog
+xa vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q 0 clear astartrim_analog
 .include $ROOT/build/saves/datasheet/noise.inc
 .control
 set num_threads=1

@@ -21,7 +21,7 @@ Ren en_source en 1k
 
 * CHANNEL
 * range 0 (rng grounded)
-xa vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q 0 astartrim_analog
+xa vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q 0 clear astartrim_analog
 
 * TRIM SEARCH
 * the routed netlist as the kit's standard cells

@@ -12,14 +12,14 @@ Iref0 vdd iref0 {iref}
 Isense0 iin0 vref dc 0 ac 1
 Rs0 iin0 vref 10Meg
 Cs0 iin0 vref 2p
-xa0 vdd 0 iref0 vref iin0 out0 lo lo lo lo hi lo lo lo lo lo q0 lo astartrim_analog
+xa0 vdd 0 iref0 vref iin0 out0 lo lo lo lo hi lo lo lo lo lo q0 lo clear0 astartrim_analog
 
 * CLOSED CHANNEL, RANGE 1, MID CODE
 Iref1 vdd iref1 {iref}
 Isense1 iin1 vref dc 0 ac 1
 Rs1 iin1 vref 10Meg
 Cs1 iin1 vref 2p
-xa1 vdd 0 iref1 vref iin1 out1 lo lo lo lo hi lo lo lo lo lo q1 hi astartrim_analog
+xa1 vdd 0 iref1 vref iin1 out1 lo lo lo lo hi lo lo lo lo lo q1 hi clear1 astartrim_analog
 
 * FEEDBACK CELL ALONE
 * Each far end is held at vref through a 0 V source, whose current leaves out the plates'
