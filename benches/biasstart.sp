@@ -24,8 +24,6 @@ XUR ur vbd vdd vdd sg13_lv_pmos w=0.5u l=40u ng=1
 Vur ur 0 0.2
 
 .save v(vbd) v(vdd) i(vur)
-.save @n.xb.xsd.nsg13_lv_pmos[ids] @n.xb.xst.nsg13_lv_pmos[ids] @n.xb.xsip1.nsg13_lv_pmos[ids]
-.save @n.xb.xsip2.nsg13_lv_pmos[ids] @n.xb.xsip3.nsg13_lv_pmos[ids] @n.xb.xsrn.nsg13_lv_pmos[ids]
 .options method=gear reltol=1e-4
 
 .control
@@ -44,19 +42,13 @@ meas tran e5 find e at = 13.5u
 meas tran e4 find e at = 24.5u
 meas tran e3 find e at = 35.5u
 
-* START-UP CIRCUIT'S CURRENT FROM VDD ONCE SETTLED
-let iboost = abs(@n.xb.xsd.nsg13_lv_pmos[ids]) + abs(@n.xb.xst.nsg13_lv_pmos[ids]) + abs(@n.xb.xsip1.nsg13_lv_pmos[ids]) + abs(@n.xb.xsip2.nsg13_lv_pmos[ids]) + abs(@n.xb.xsip3.nsg13_lv_pmos[ids]) + abs(@n.xb.xsrn.nsg13_lv_pmos[ids])
-meas tran iboost_end avg iboost from = 110u to = 120u
-
 let unit_na = iu_end * 1e9
-let boost_idle_na = iboost_end * 1e9
 let unit_drift_pct = abs(iu_late / iu_end - 1) * 100
 let unit_error_bit5_pct = e5
 let unit_error_bit4_pct = e4
 let unit_error_bit3_pct = e3
 print unit_na
 print unit_drift_pct
-print boost_idle_na
 print unit_error_bit5_pct
 print unit_error_bit4_pct
 print unit_error_bit3_pct
@@ -65,4 +57,8 @@ print unit_error_bit3_pct
 * OPERATING POINT AT THE END OF THE RUN
 * make saves, -at-end
 .include $ROOT/build/saves/biasstart.inc
+
+* START-UP CIRCUIT'S CURRENT FROM VDD ONCE SETTLED
+* make saves finds the extracted bias's start-up devices by their schematic names.
+.include $ROOT/build/saves/biasstart_boost.inc
 .end

@@ -61,9 +61,12 @@ echo margins deck done
 close $fh
 
 # OP PRINTS OF EVERY DEVICE
-# An extracted core is named by its schematic devices.
-set schematic [file join $root spice ota_core.spice]
-if {[catch {exec [info nameofexecutable] $margin saves -schematic $schematic -o $inc $deck 2>@ stderr} msg]} {
+# The extracted blocks are named by their schematic devices.
+set schematics {}
+foreach block {ota_core bias calsw latch feedback} {
+    lappend schematics -schematic [file join $root spice $block.spice]
+}
+if {[catch {exec [info nameofexecutable] $margin saves {*}$schematics -o $inc $deck 2>@ stderr} msg]} {
     die "margin.tcl saves failed: $msg"
 }
 

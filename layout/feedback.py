@@ -92,7 +92,12 @@ for k, sign, y_head in [(paths["f0"][0], 1, L), (paths["f1"][0], 1, L),
 # SUMMING SIDE, BELOW THE ARRAY
 # f1 on Metal3 at y = -4 to its trunk, f0 on Metal3 at y = -6 to its trunk and to the left edge
 y_f1, y_f0 = -4.0, -6.0
-x_f0_left = x0 - 8.0
+# the capacitor row's places, which f0's route must pass on the left
+y_cap = max(L + 4.5, y_switches + 3.0)
+x_cf1 = x_f1 - 2.0
+x_cf0b = x_cf1 - CAP_GAP - CF0_SIDE
+x_cf0a = x_cf0b - CAP_GAP - CF0_SIDE
+x_f0_left = min(x0 - 8.0, x_cf0a - 4.2)
 for net, y_line, x_from, x_trunk in (("f1", y_f1, xs[paths["f1"][-1]] + 1.0, x_f1),
                                      ("f0", y_f0, x_f0_left, x_f0)):
     xc = xs[paths[net][-1]] + 1.0
@@ -106,10 +111,6 @@ for net, y_line, x_from, x_trunk in (("f1", y_f1, xs[paths["f1"][-1]] + 1.0, x_f
 # One row above the array and the switches: Cf0A, Cf0B, Cf1. Bottom plates (Metal5, out) are
 # joined in the gaps near their lower edge; the top plates (TopMetal1) take f0 from the left
 # edge and f1 from its trunk below Cf1.
-y_cap = max(L + 4.5, y_switches + 3.0)
-x_cf1 = x_f1 - 2.0
-x_cf0b = x_cf1 - CAP_GAP - CF0_SIDE
-x_cf0a = x_cf0b - CAP_GAP - CF0_SIDE
 for x, side in ((x_cf0a, CF0_SIDE), (x_cf0b, CF0_SIDE), (x_cf1, CF1_SIDE)):
     pcell("cmim", x, y_cap, w=side, l=side)
 for x in (x_cf0b, x_cf1):
