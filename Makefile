@@ -1,12 +1,12 @@
 # astartrim: build, tests and sign-off.
-#   make             the main job: the search for co-simulation, the five drawn blocks and their
+#   make             the main job: the search for co-simulation, the drawn blocks, the top and their
 #                    extractions, the benches' save lines, then the blocks' sign-off runs side by side
 #                    and the channel's (its last line is the verdict)
 #   make test        the project's own tests: margin tool, rule script, RTL bench and lint
 #   make test-margin the margin tool's tests alone
 #   make test-rules  the rule script's tests on the small layouts of tests/cases/rules
 #   make rtl         build/rtl/astartrim_sar.vvp, the search for d_cosim (Icarus)
-#   make layout      build/gds/BLOCK.gds from layout/BLOCK.py for the five blocks (KLayout, the kit's PCells)
+#   make layout      build/gds/BLOCK.gds from layout/BLOCK.py for the six blocks and the analog top (KLayout)
 #   make extract     build/extracted/BLOCK.spice, each block as signoff extracts it
 #   make saves       build/saves/BENCH.inc for every deck bench, from the extracted blocks
 #   make png         doc/BLOCK_layout.png from each GDS (generated, committed)
@@ -22,8 +22,11 @@ SHELL := /bin/bash
 DECKS := gain loop tz noise step channel startup dac latch calsw offset latch_offset biasstart channelcases
 # decks with the search in co-simulation (one analysis only) or a sweep: their prints come at the end
 AT_END := channel startup biasstart channelcases offset
-# the drawn blocks, each with its own configuration signoff/BLOCK.toml; the benches see their extractions
-BLOCKS := ota_core bias calsw latch feedback
+# the drawn blocks, each with its own configuration signoff/BLOCK.toml; the benches see their
+# extractions. The analog top places the six blocks and has its own configuration too.
+BLOCKS := ota_core bias calsw latch feedback poweron
+TOP := astartrim_analog
+DRAWN := $(BLOCKS) $(TOP)
 CELLS := $(BLOCKS:%=build/extracted/%.spice)
 SCHEMATICS := $(BLOCKS:%=-schematic spice/%.spice)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -43,9 +46,9 @@ signoff: signoff-blocks signoff-channel
 
 signoff-blocks: rules saves
 	@mkdir -p build
-	@for b in $(BLOCKS); do signoff run signoff/$$b.toml > build/signoff-$$b.log 2>&1 & done; wait
-	@for b in $(BLOCKS); do echo "== $$b: $$(tail -1 build/signoff-$$b.log)"; done
-	@for b in $(BLOCKS); do tail -1 build/signoff-$$b.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { cat build/signoff-$$b.log; echo "make: $$b's sign-off run ended in neither PASS nor OPEN"; exit 1; }; done
+	@for b in $(DRAWN); do signoff run signoff/$$b.toml > build/signoff-$$b.log 2>&1 & done; wait
+	@for b in $(DRAWN); do echo "== $$b: $$(tail -1 build/signoff-$$b.log)"; done
+	@for b in $(DRAWN); do tail -1 build/signoff-$$b.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { cat build/signoff-$$b.log; echo "make: $$b's sign-off run ended in neither PASS nor OPEN"; exit 1; }; done
 
 signoff-channel: rtl saves
 	signoff run signoff/astartrim.toml
@@ -58,10 +61,10 @@ build/rtl/astartrim_sar.vvp: rtl/astartrim_sar.sv
 
 # always redrawn (3 s), so that a planted layout fault is never left unbuilt
 layout:
-	@for b in $(BLOCKS); do $(KLAYOUT) -r layout/$$b.py || exit 1; done
+	@for b in $(DRAWN); do $(KLAYOUT) -r layout/$$b.py || exit 1; done
 
 extract: layout
-	@for b in $(BLOCKS); do signoff extract signoff/$$b.toml $$b || exit 1; done
+	@for b in $(DRAWN); do signoff extract signoff/$$b.toml $$b || exit 1; done
 
 saves: extract
 	@mkdir -p build/saves
@@ -76,10 +79,10 @@ saves: extract
 	python3 benches/biasstart_boost.py build/saves/biasstart.inc build/saves/biasstart_boost.inc
 
 png: layout
-	@for b in $(BLOCKS); do $(KLAYOUT) -rd cell=$$b -r layout/png.py || exit 1; done
+	@for b in $(DRAWN); do $(KLAYOUT) -rd cell=$$b -r layout/png.py || exit 1; done
 
 rules: layout
-	@for b in $(BLOCKS); do $(PYTHON_EXE) layout/rules.py build/gds/$$b.gds $$b || exit 1; done
+	@for b in $(DRAWN); do $(PYTHON_EXE) layout/rules.py build/gds/$$b.gds $$b || exit 1; done
 
 test: deps test-margin test-rules test-rtl
 

@@ -31,7 +31,9 @@ Vrng rng 0 pwl(0 0 50n {rng_a * vdd} 65u {rng_a * vdd} 65.002u {rng_b * vdd}
 + 108u {rng_b * vdd} 108.002u {rng_c * vdd} 130u {rng_c * vdd} 130.002u {rng_d * vdd})
 
 * SENSE CURRENT THROUGH CALIBRATION, SWITCHED OFF BY READY (2 NS EDGE)
-Bsense iin vref i = {ical} * (1 - v(ready) / {vdd})
+* It rises with vdd. At the unpowered t = 0 point only Rs and the junctions could carry it, and
+* that op at ss_cold came from ngspice's transient fallback.
+Bsense iin vref i = {ical} * v(vdd) / {vdd} * (1 - v(ready) / {vdd})
 
 * SENSE CURRENT AFTER READY, 100 NS EDGES
 .param iafter={chcase >= 6 ? 0.5u : 0}
@@ -43,9 +45,10 @@ Iafter iin vref pwl(0 0 99u 0 99.1u {iafter} 107u {iafter} 107.1u {ioverload} 11
 
 .control
 set num_threads=1
-* XSPICE cuts trtol to 1 for the whole circuit: set it back to the default of 7, which gave the
-* same trim codes and errors within 1 uV in 40 % less time.
-set xtrtol=7
+* XSPICE cuts trtol to 1 for the whole circuit. At 7, the default, a channel run with other
+* mismatch seeds stopped at ss_hot on "timestep too small". At 3 it ran through with the same
+* code and error within 1 uV, in about 15 % more time than at 7 and less than at 1.
+set xtrtol=3
 run
 let vh = v(vdd)[length(v(vdd)) - 1] / 2
 let tend = time[length(time) - 1]

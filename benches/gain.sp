@@ -30,6 +30,13 @@ Vt0 t0 0 0
 
 * CHANNEL
 xa vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q rng clear astartrim_analog
+
+* SOLVER
+* 1 Tohm from every node to ground, and source stepping without gmin stepping first. Without
+* them the op at ss_cold failed at some inputs and fell back to a transient op, which left out
+* up to 40 uV off its settled value. The shunts move out by 12 uV and no figure.
+.options rshunt=1e12 gminsteps=0
+
 .include $ROOT/build/saves/gain.inc
 .control
 set num_threads=1

@@ -62,6 +62,12 @@ Iinj4 0 out4 dc 0 ac 1
 .nodeset v(xa1.xlat.qi)=0 v(xa1.xlat.qbi)={vdd} v(xa2.xlat.qi)=0 v(xa2.xlat.qbi)={vdd}
 .nodeset v(xa3.xlat.qi)=0 v(xa3.xlat.qbi)={vdd} v(xa4.xlat.qi)=0 v(xa4.xlat.qbi)={vdd}
 
+* SOLVER
+* 1 Tohm from every node to ground, and source stepping without gmin stepping first. Without
+* them the op at ss_cold failed at some inputs and fell back to a transient op, which left out
+* up to 40 uV off its settled value. The shunts move out by 12 uV and no figure.
+.options rshunt=1e12 gminsteps=0
+
 .include $ROOT/build/saves/loop.inc
 .control
 set num_threads=1

@@ -63,7 +63,7 @@ close $fh
 # OP PRINTS OF EVERY DEVICE
 # The extracted blocks are named by their schematic devices.
 set schematics {}
-foreach block {ota_core bias calsw latch feedback} {
+foreach block {ota_core bias calsw latch feedback poweron} {
     lappend schematics -schematic [file join $root spice $block.spice]
 }
 if {[catch {exec [info nameofexecutable] $margin saves {*}$schematics -o $inc $deck 2>@ stderr} msg]} {

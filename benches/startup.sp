@@ -19,9 +19,10 @@ Isense iin vref pwl(0 0 99u 0 99.1u {ifs / 2} 115u {ifs / 2} 115.1u {ifs})
 
 .control
 set num_threads=1
-* XSPICE cuts trtol to 1 for the whole circuit: set it back to the default of 7, which gave the
-* same trim codes and errors within 1 uV in 40 % less time.
-set xtrtol=7
+* XSPICE cuts trtol to 1 for the whole circuit. At 7, the default, a channel run with other
+* mismatch seeds stopped at ss_hot on "timestep too small". At 3 it ran through with the same
+* code and error within 1 uV, in about 15 % more time than at 7 and less than at 1.
+set xtrtol=3
 tran 10n 130u 0 50n
 let vh = v(vdd)[length(v(vdd)) - 1] / 2
 meas tran t_en when v(en) = $&vh rise = 1

@@ -22,10 +22,11 @@ Vrefpin vref vref_pin 0
 xa vdd 0 iref vref_pin iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q rng clear astartrim_analog
 
 * TRIM SEARCH
-* RTL in Icarus behind one input and one output vector.
-aadc [clk en q] [dclk den dq] sar_in
+* RTL in Icarus behind one input and one output vector. The last input is the analog top's
+* power-on clear.
+aadc [clk en q clear] [dclk den dq dclear] sar_in
 .model sar_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
-asar [dclk den dq] [dcal dfol drst dlclk dt5 dt4 dt3 dt2 dt1 dt0 drdy] sar_rtl
+asar [dclk den dq dclear] [dcal dfol drst dlclk dt5 dt4 dt3 dt2 dt1 dt0 drdy] sar_rtl
 .model sar_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/astartrim_sar.vvp"]
 adac [dcal dfol drst dlclk dt5 dt4 dt3 dt2 dt1 dt0 drdy] [cal fol rst lclk t5 t4 t3 t2 t1 t0 ready] sar_out
 .model sar_out dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n

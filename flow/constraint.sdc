@@ -24,8 +24,9 @@ set outputs [get_ports {cal fol rst ready t[*]}]
 set_output_delay -max [expr 0.2 * $period] -clock clk $outputs
 set_output_delay -min 0.0 -clock clk $outputs
 
-# en is asynchronous and passes a two-flop synchroniser; its clear keeps a bound, no hold check
-set_max_delay [expr 0.2 * $period] -ignore_clock_latency -from [get_ports en]
-set_false_path -hold -from [get_ports en]
+# en and the power-on clear are asynchronous. Each clears every flop, and on its release only the
+# synchroniser's first flop takes a new value. Their paths keep a bound, no hold check.
+set_max_delay [expr 0.2 * $period] -ignore_clock_latency -from [get_ports {en clear}]
+set_false_path -hold -from [get_ports {en clear}]
 
 # lclk is the latch's clock (the flops' gated clock and the strobe flop); no port budget on it

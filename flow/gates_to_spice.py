@@ -9,7 +9,7 @@ routed net gets its total capacitance from the flow's extraction as one capacito
 import re
 import sys
 
-PORTS = ["vdd", "vss", "clk", "en", "cmp", "cal", "fol", "rst", "lclk",
+PORTS = ["vdd", "vss", "clk", "en", "cmp", "clear", "cal", "fol", "rst", "lclk",
          "t5", "t4", "t3", "t2", "t1", "t0", "ready"]
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 

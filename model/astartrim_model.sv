@@ -207,6 +207,7 @@ endmodule
 module astartrim_model (
     input  logic       clk,
     input  logic       en,
+    input  logic       clear = 1'b0,  // the analog top's power-on clear, low if left open
     input  logic       rng,
     input  real        iin,
     output real        out,
@@ -217,7 +218,7 @@ module astartrim_model (
 
   // TRIM SEARCH
   astartrim_sar search (
-      .clk(clk), .en(en), .cmp(q), .cal(cal), .fol(fol), .rst(rst), .lclk(lclk), .t(code),
+      .clk(clk), .en(en), .cmp(q), .clear(clear), .cal(cal), .fol(fol), .rst(rst), .lclk(lclk), .t(code),
       .ready(ready)
   );
 

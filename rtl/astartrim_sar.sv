@@ -5,6 +5,7 @@ module astartrim_sar (
     input  logic       clk,
     input  logic       en,
     input  logic       cmp,
+    input  logic       clear,
     output logic       cal,
     output logic       fol,
     output logic       rst,
@@ -26,6 +27,7 @@ module astartrim_sar (
   localparam logic [3:0] RESET_CYCLE = 4'd2;
   localparam logic [3:0] STROBE_CYCLE = 4'd10;
 
+  logic       reset_n;       // en low or the power-on clear
   logic       en_s1, en_s2;  // synchroniser
   logic [2:0] state;
   logic [3:0] cyc;           // cycle inside a bit slot (0..10) or the settle (0..7)
@@ -34,11 +36,15 @@ module astartrim_sar (
   logic       clock_enable;
   logic       gated_clock;   // clock of every flop
 
+  // CLEAR
+  // en low or the analog top's power-on clear, each asynchronous, clears every flop.
+  assign reset_n = en && !clear;
+
   // CLOCK GATE
-  // Closed only on the done state's own outputs (ready high, switches off), so that any other
-  // state met at power-up keeps its clock and returns to idle. en low clears the state and so
-  // opens the gate within half a cycle.
-  assign clock_enable = !(state == S_DONE && ready && !cal && !fol && !rst);
+  // Closed on the done state's own outputs (ready high, switches off), so that any other state
+  // met at power-up keeps its clock and returns to idle, and in idle while en is low. en rising
+  // opens the gate at once, so the synchroniser sees it.
+  assign clock_enable = (en || state != S_IDLE) && !(state == S_DONE && ready && !cal && !fol && !rst);
 
 `ifdef SYNTHESIS
   // the kit's latch-and-AND gate, kept whole by the flow
@@ -54,8 +60,8 @@ module astartrim_sar (
 `endif
 
   // SYNCHRONISER
-  always_ff @(posedge gated_clock or negedge en) begin
-    if (!en) begin
+  always_ff @(posedge gated_clock or negedge reset_n) begin
+    if (!reset_n) begin
       en_s1 <= 1'b0;
       en_s2 <= 1'b0;
     end else begin
@@ -65,8 +71,8 @@ module astartrim_sar (
   end
 
   // SEARCH
-  always_ff @(posedge gated_clock or negedge en) begin
-    if (!en) begin
+  always_ff @(posedge gated_clock or negedge reset_n) begin
+    if (!reset_n) begin
       state <= S_IDLE;
       cyc   <= 4'd0;
       bit_i <= 3'd5;
@@ -143,8 +149,8 @@ module astartrim_sar (
   // STROBE
   // The strobe covers the slot's last cycle: set at the falling edge inside the cycle before,
   // cleared at the falling edge inside the last, so lclk is high for the clock's high half only.
-  always_ff @(negedge gated_clock or negedge en) begin
-    if (!en) strobe <= 1'b0;
+  always_ff @(negedge gated_clock or negedge reset_n) begin
+    if (!reset_n) strobe <= 1'b0;
     else     strobe <= (state == S_BIT) && (cyc == STROBE_CYCLE - 4'd1);
   end
 

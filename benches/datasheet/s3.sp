@@ -9,6 +9,7 @@ Vs3 vref vref_sw 0
 xsw vdd vss iin amp_n vref_sw out cal fol rst calsw
 xfb vdd vss out iin vss feedback
 xlat vdd vss out vref lclk q latch
+xpor vdd vss clear poweron
 .ends s3_top
 
 * SUPPLIES AND REFERENCE, RAMPED FROM 0 IN 50 NS
@@ -30,9 +31,9 @@ xa vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q s3_top
 
 * TRIM SEARCH
 * RTL in Icarus behind one input and one output vector.
-aadc [clk en q] [dclk den dq] sar_in
+aadc [clk en q clear] [dclk den dq dclear] sar_in
 .model sar_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
-asar [dclk den dq] [dcal dfol drst dlclk dt5 dt4 dt3 dt2 dt1 dt0 drdy] sar_rtl
+asar [dclk den dq dclear] [dcal dfol drst dlclk dt5 dt4 dt3 dt2 dt1 dt0 drdy] sar_rtl
 .model sar_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/astartrim_sar.vvp"]
 adac [dcal dfol drst dlclk dt5 dt4 dt3 dt2 dt1 dt0 drdy] [cal fol rst lclk t5 t4 t3 t2 t1 t0 ready] sar_out
 .model sar_out dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n

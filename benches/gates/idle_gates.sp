@@ -34,8 +34,14 @@ Ren en_source en 1k
 Vcmp cmp_source 0 pulse(0 {vdd} {tstart + 5.25*tfast} {tedge} {tedge} {11*tfast - tedge} {22*tfast} 3)
 Rcmp cmp_source cmp 1k
 
+* POWER-ON CLEAR
+* The block as in the analog top, on a supply of its own so that vdd#branch is the search's alone.
+Vpor vdd_por 0 pwl(0 0 50n {vdd})
+Xpor vdd_por 0 clear poweron
+Cclear clear 0 10f
+
 * SEARCH
-xsar vdd 0 clk en cmp cal fol rst lclk t5 t4 t3 t2 t1 t0 ready astartrim_sar_gates
+xsar vdd 0 clk en cmp clear cal fol rst lclk t5 t4 t3 t2 t1 t0 ready astartrim_sar_gates
 .include $ROOT/flow/astartrim_sar_gates.spice
 
 * OUTPUT LOADS
@@ -62,7 +68,7 @@ Cready ready 0 10f
 
 .control
 set num_threads=1
-save vdd vdd#branch en ready t5 t4 t3 t2 t1 t0
+save vdd vdd#branch en clear ready t5 t4 t3 t2 t1 t0
 tran 10n $&tend
 
 * READY

@@ -25,7 +25,8 @@ xa vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q 0 clear astartri
 
 * TRIM SEARCH
 * the routed netlist as the kit's standard cells
-xsar vdd 0 clk en q cal fol rst lclk t5 t4 t3 t2 t1 t0 ready astartrim_sar_gates
+* clear from the analog top
+xsar vdd 0 clk en q clear cal fol rst lclk t5 t4 t3 t2 t1 t0 ready astartrim_sar_gates
 .include $ROOT/flow/astartrim_sar_gates.spice
 
 * SOLVER

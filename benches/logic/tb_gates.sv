@@ -3,6 +3,8 @@
 
 module tb_gates;
   logic clk = 1'b0, en;   // en undefined until power-up drives it low
+  logic clear = 1'b0;     // power-on clear, rising with the supply as the analog top's
+  initial #1 clear = 1'b1;  // after time 0, so that the flops see its edge
   real iin = 0.0, out;
   logic ready;
   logic [5:0] code;
@@ -10,11 +12,11 @@ module tb_gates;
 
   // ROUTED AND RTL
   // RTL search inside the model, the routed netlist beside it on the model's latch output
-  astartrim_model dut (.clk(clk), .en(en), .rng(1'b0), .iin(iin), .out(out), .ready(ready),
+  astartrim_model dut (.clk(clk), .en(en), .clear(clear), .rng(1'b0), .iin(iin), .out(out), .ready(ready),
                        .code(code));  // range 0
   wire g_cal, g_fol, g_rst, g_lclk, g_ready;
   wire [5:0] g_t;
-  astartrim_sar_gates gates (.clk(clk), .en(en), .cmp(dut.q), .cal(g_cal), .fol(g_fol),
+  astartrim_sar_gates gates (.clk(clk), .en(en), .cmp(dut.q), .clear(clear), .cal(g_cal), .fol(g_fol),
                              .rst(g_rst), .lclk(g_lclk), .t(g_t), .ready(g_ready));
 
   always #500 clk = ~clk;  // 1 MHz
@@ -51,7 +53,9 @@ module tb_gates;
   initial begin
     $timeformat(-9, 0, " ns", 0);
     #1 en = 1'b0;
-    #99 compare("en low at power-up");
+    #99 compare("en low at power-up, power-on clear");
+    #300 clear = 1'b0;
+    #1 compare("power-on clear released");
 
     // a whole search and 20 cycles after ready
     @(negedge clk); #100 en = 1'b1;
@@ -72,6 +76,19 @@ module tb_gates;
       @(clk); #100 compare("restart");
     end
     @(negedge clk); #1 check_gate_closed("restart");
+
+    // a clear with en high clears both at once, then a whole new search from its release
+    @(negedge clk); #100 clear = 1'b1;
+    #1 compare("clear after ready");
+    repeat (2) @(posedge clk);
+    @(negedge clk); #100 clear = 1'b0;
+    repeat (40) @(posedge clk);
+    #200 clear = 1'b1; #1 compare("clear mid-search");
+    @(negedge clk); #100 clear = 1'b0;
+    for (k = 0; k < 2 * 100; k = k + 1) begin
+      @(clk); #100 compare("search after a clear");
+    end
+    @(negedge clk); #1 check_gate_closed("search after a clear");
     $display("offset %0.3f mV: code %0d, routed %0d", dut.analog.vos_mv, code, g_t);
     $display("checks = %0d", checks);
     $display("mismatches = %0d", mismatches);

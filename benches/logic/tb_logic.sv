@@ -3,13 +3,15 @@
 
 module tb_logic;
   logic clk = 1'b0, en;   // en undefined until power-up drives it low
+  logic clear = 1'b0;     // power-on clear, rising with the supply as the analog top's
+  initial #1 clear = 1'b1;  // after time 0, so that the flops see its edge
   real iin = 0.0;
   real out;
   logic ready;
   logic [5:0] code;
   integer failures = 0, checks = 0;
 
-  astartrim_model dut (.clk(clk), .en(en), .rng(1'b0), .iin(iin), .out(out), .ready(ready),
+  astartrim_model dut (.clk(clk), .en(en), .clear(clear), .rng(1'b0), .iin(iin), .out(out), .ready(ready),
                        .code(code));  // range 0
 
   always #500 clk = ~clk;  // 1 MHz
@@ -156,9 +158,12 @@ module tb_logic;
     check(odd_case >= 0 && odd_case <= 8, $sformatf("odd_case %0d: not given or outside 0 to 8", odd_case));
 
     // RUN
-    // reset: en undefined, then low, no clock edge needed
-    #100 en = 1'b0;
+    // reset: the power-on clear with en undefined, then en low, no clock edge needed
+    #50 check_reset("power-on clear, en undefined");
+    #50 en = 1'b0;
     #1 check_reset("en low at power-up");
+    #300 clear = 1'b0;
+    #1 check_reset("power-on clear released, en low");
     repeat (3) @(posedge clk);
     #1 check_reset("en held low, clock running");
 

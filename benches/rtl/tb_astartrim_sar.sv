@@ -2,7 +2,8 @@
 `timescale 1ns / 1ps
 
 module tb_astartrim_sar;
-  logic clk = 1'b0, en, cmp = 1'b0;   // en undefined until power-up drives it low
+  logic clk = 1'b0, en, cmp = 1'b0;
+  logic clear = 1'b0;        // the analog top's power-on clear
   logic cal, fol, rst, lclk, ready;
   logic [5:0] t;
   integer failures = 0, checks = 0;
@@ -10,7 +11,7 @@ module tb_astartrim_sar;
   integer lclk_pulses = 0;   // rising edges of lclk
   real lclk_rise_t, lclk_high_ns;
 
-  astartrim_sar dut (.clk(clk), .en(en), .cmp(cmp), .cal(cal), .fol(fol), .rst(rst),
+  astartrim_sar dut (.clk(clk), .en(en), .cmp(cmp), .clear(clear), .cal(cal), .fol(fol), .rst(rst),
                      .lclk(lclk), .t(t), .ready(ready));
 
   always #500 clk = ~clk;    // 1 MHz
@@ -56,6 +57,22 @@ module tb_astartrim_sar;
   always @(posedge ready) begin
     rises_at_ready = gated_rises;
     falls_at_ready = gated_falls;
+  end
+
+  // Edges while en is low and the clear released, leaving out the fall that ends a high half begun
+  // before en fell.
+  integer gated_edges_en_low = 0;
+  real en_fall_t = 0.0;
+  always @(negedge en) en_fall_t = $realtime;
+  always @(posedge dut.gated_clock) begin
+    if (en === 1'b0 && clear === 1'b0) begin
+      gated_edges_en_low = gated_edges_en_low + 1;
+      $display("gated clock rose at %0t ns with en low", $time);
+    end
+  end
+  always @(negedge dut.gated_clock) begin
+    if (en === 1'b0 && clear === 1'b0 && gated_rise_t > en_fall_t)
+      gated_edges_en_low = gated_edges_en_low + 1;
   end
 
   // After ready no rising edge, and only the falling edge that ends ready's own high half.
@@ -158,7 +175,7 @@ module tb_astartrim_sar;
     bit cleared;
     v = off;
     @(negedge clk); #100 en = 1'b1;
-    watch_width = 1'b0;
+    #1 watch_width = 1'b0;     // after en's rise has reached the gate's latch
     dut.state = s;
     dut.cyc = c;
     dut.bit_i = b;
@@ -204,9 +221,50 @@ module tb_astartrim_sar;
   integer i, k, rises0, falls0, p;
 
   initial begin
+    // POWER-UP INTO THE DONE STATE, EN TIED HIGH
+    // The flops come up as a finished search (ready high, switches off, a random code), which
+    // closes the gate: only the power-on clear brings idle, then a whole search from its release.
+    v = -12.7;
+    en = 1'b1;
+    dut.state = S_DONE; dut.cyc = 4'd7; dut.bit_i = 3'd0; dut.ready = 1'b1;
+    {dut.cal, dut.fol, dut.rst} = 3'b000; dut.t = 6'b010110;
+    dut.en_s1 = 1'b1; dut.en_s2 = 1'b1; dut.strobe = 1'b0; dut.clock_open = 1'b0;
+    rises0 = gated_rises;
+    repeat (3) @(posedge clk);
+    #1 check(gated_rises == rises0 && ready === 1'b1 && t === 6'b010110,
+             $sformatf("power-up into the done state, before the clear: %0d gated edges, code %b ready %b, expected held",
+                       gated_rises - rises0, t, ready));
+    @(negedge clk); #100 clear = 1'b1;
+    #1 check_cleared("power-up into the done state, clear high");
+    check(dut.state === S_IDLE && dut.en_s1 === 1'b0 && dut.en_s2 === 1'b0,
+          "power-up into the done state, clear high: state or synchroniser not cleared");
+    repeat (2) @(posedge clk);
+    #1 check_cleared("power-up into the done state, clear held high");
+    @(negedge clk); #100 clear = 1'b0;
+    k = 0;
+    while (ready !== 1'b1 && k < 200) begin @(posedge clk); #1 k = k + 1; end
+    check(k == 78 && t === code6(-12.7) && cal === 0 && fol === 0 && rst === 0,
+          $sformatf("power-up into the done state, after the clear: ready at edge %0d, code %0d, expected 78 and %0d",
+                    k, t, expected_code(-12.7)));
+
+    // a clear mid-search, en high: cleared at once, then a whole search from its release
+    en = 1'b0;
+    repeat (2) @(posedge clk);
+    v = 3.6;
+    @(negedge clk); #100 en = 1'b1;
+    repeat (40) @(posedge clk);
+    #200 clear = 1'b1;
+    #1 check_cleared("clear mid-search");
+    @(negedge clk); #100 clear = 1'b0;
+    k = 0;
+    while (ready !== 1'b1 && k < 200) begin @(posedge clk); #1 k = k + 1; end
+    check(k == 78 && t === code6(3.6),
+          $sformatf("after a clear mid-search: ready at edge %0d, code %0d, expected 78 and %0d", k, t, expected_code(3.6)));
+    repeat (5) @(posedge clk);
+
     // POWER-UP
     // en driven low clears every flop
-    en = 1'b0;
+    drop_en("clear mid-search");
     #1 check_cleared("en low at power-up");
     repeat (3) @(posedge clk);
     check_cleared("en held low");
@@ -231,8 +289,8 @@ module tb_astartrim_sar;
                     + gated_falls - falls0, t, ready));
     drop_en("200 cycles after ready");
     #1 check_cleared("en falls 200 cycles after ready");
-    @(posedge clk); #1;
-    check(gated_rises == rises0 + 1, "en low: the gate did not open at the next rising edge");
+    repeat (3) @(posedge clk); #1;
+    check(gated_rises == rises0 && gated_falls == falls0, "en low in idle: the gate opened");
 
     // EN CASES
     // en low mid-search: cleared at once, without a clock edge
@@ -327,6 +385,7 @@ module tb_astartrim_sar;
     check(runts == 0, $sformatf("%0d high halves of the gated clock cut short or stretched", runts));
     $display("searches = %0d", searches_closed);
     $display("gated_rises_after_ready = %0d", rises_after_ready);
+    $display("gated_edges_en_low = %0d", gated_edges_en_low);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;
