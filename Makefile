@@ -27,8 +27,8 @@ AT_END := channel startup biasstart channelcases offset
 BLOCKS := ota_core bias calsw latch feedback poweron
 TOP := astartrim_analog
 DRAWN := $(BLOCKS) $(TOP)
-CELLS := $(BLOCKS:%=build/extracted/%.spice)
-SCHEMATICS := $(BLOCKS:%=-schematic spice/%.spice)
+CELLS := $(DRAWN:%=build/extracted/%.spice)
+SCHEMATICS := $(DRAWN:%=-schematic spice/%.spice)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 PYTHON_EXE ?= python3
 export ROOT := $(CURDIR)

@@ -1,5 +1,4 @@
 * loop: loop gain and phase margin of the closed channel and of the follower preset
-.include $ROOT/spice/feedback.spice
 
 * CHANNEL BROKEN AT THE OTA OUTPUT
 * Vinj sits between the OTA output (ota_o) and out, the one wire of the loop.

@@ -19,8 +19,11 @@ foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
 }
 set dir $env(SIGNOFF_DIR)
 set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "?"}]
-set top [file join $root spice astartrim_analog.spice]
-if {![file readable $top]} { die "analog top $top cannot be read" }
+# the cells hold the drawn analog top's flat extraction
+set fh [open $env(SIGNOFF_NETLIST)]
+set cells [read $fh]
+close $fh
+if {![regexp -nocase -line {^\.subckt astartrim_analog } $cells]} { die "the cells hold no analog top" }
 file mkdir $dir
 
 set deck [file join $dir margins.sp]
@@ -30,7 +33,6 @@ set fh [open $deck w]
 puts $fh "* margins: operating point of the closed channel at $corner
 .include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
-.include $top
 xdut vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q rng clear astartrim_analog
 vdd vdd 0 {vdd}
 vref vref 0 {vref}
@@ -61,9 +63,9 @@ echo margins deck done
 close $fh
 
 # OP PRINTS OF EVERY DEVICE
-# The extracted blocks are named by their schematic devices.
+# The extracted top and blocks are named by their schematic devices.
 set schematics {}
-foreach block {ota_core bias calsw latch feedback poweron} {
+foreach block {astartrim_analog ota_core bias calsw latch feedback poweron} {
     lappend schematics -schematic [file join $root spice $block.spice]
 }
 if {[catch {exec [info nameofexecutable] $margin saves {*}$schematics -o $inc $deck 2>@ stderr} msg]} {

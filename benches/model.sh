@@ -29,14 +29,16 @@ block() {
   echo "$v"
 }
 
-# A deck file's title line, then the header and cells, then its body with $ROOT set.
+# A deck file's title line, then the header and cells, then its body with $ROOT set. The cells
+# hold the drawn analog top's extraction, so the body's include of its schematic is dropped.
+grep -qi '^\.subckt astartrim_analog ' "$SIGNOFF_NETLIST" || { echo "model: the cells hold no analog top" >&2; exit 1; }
 compose() {
   local name=$1 source=$2
   {
     head -1 "$source"
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
-    tail -n +2 "$source" | sed "s#\\\$ROOT#$root#g"
+    tail -n +2 "$source" | grep -v '^\.include \$ROOT/spice/astartrim_analog\.spice$' | sed "s#\\\$ROOT#$root#g"
   } > "$dir/$name.sp"
 }
 

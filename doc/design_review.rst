@@ -2,7 +2,8 @@ Design review findings
 ======================
 
 The design review of the plan raised R1 to R8, the review of the first cut R9 to R12, and the
-review of the standby range, the clock gate and the drawn leaves R13 and R14. Each
+review of the standby range, the clock gate and the drawn leaves R13 and R14, and the review of
+the standby range and the macro plan R15 to R19 (R19 waits for the macro). Each
 row gives the failing case, its severity, the fix or the reason for none, and the test or run
 that covers it. Bench names are those of the sign-off configuration; a row name is a row of
 signoff/astartrim.toml or of its locked limits. Every run named here is part of CI's whole run
@@ -129,3 +130,38 @@ in the README's results.
        lowest iin and the current drawn from vref.
      - ``channelcases`` case 7 at tt, ss_cold and ff_hot (rows overload_recovery_r1 and
        overload_code_r1; iin_min_v, vref_peak_ua and vref_mean_ua printed).
+   * - R15
+     - A power-up into the done state with en high (tied, or rising with vdd) locks the search:
+       ready stays high over a random code.
+     - serious
+     - The block poweron clears every flop of the search whatever en does, and releases 0.22 to
+       0.63 µs after a 50 ns supply ramp. The clock gate also closes while en is low in idle.
+     - ``rtl`` (the done state deposited at power-up with en tied high, then the clear, ends in
+       a correct search; row rtl_failures; row rtl_gated_edges_en_low counts 0 gated edges while
+       en is low); ``channelcases`` with en rising with vdd and the clear from the analog top
+       (rows enable_cases_error, enable_cases_ready); ``signoff run signoff/poweron.toml`` (rows
+       poweron_release, poweron_idle at tt, ss_cold, ff_hot); ``idle_gates`` (row
+       logic_idle_current).
+   * - R16
+     - Benches that build their own top would lose the extraction once the top is drawn.
+     - serious
+     - The channel's configuration lists the drawn top and the six drawn blocks: decks that
+       instantiate the top simulate its flat extraction, decks that build their own top simulate
+       the blocks' extractions. The loop decks keep estimated loads on the nets between blocks.
+     - CI's whole run: no analog block is simulated from its netlist in any channel bench
+       (signoff's notes); ``loop``, ``dac``, ``offset``, ``biasstart``, ``trimsweep`` and
+       ``model`` on the blocks' extractions.
+   * - R17
+     - vbd, not the summing node, is the node that a search line upsets.
+     - serious
+     - In the drawn top vbd is one straight wire between vdd and vss, and the top's wiring adds
+       0.06 fF from any search line to vbd and 0.02 fF to vbp (at most 4 fF).
+     - ``$PYTHON_EXE layout/couplings.py`` on the top's extraction (doc/layout.md, Analog top);
+       ``trimsweep`` (row trim_sweep) and the channel rows on the drawn top.
+   * - R18
+     - The margin tool could not read a flat top.
+     - serious
+     - The tool flattens the top's schematic as signoff flattens the drawn top and names each
+       extracted device by its hierarchical schematic device, with from=extracted.
+     - ``make test-margin`` (a two-level case among its tests); ``margins`` (row
+       saturation_margin) on the top's extraction in CI's whole run.

@@ -1,5 +1,4 @@
 * model block run: loop gain of the closed channel at zero input, range 0
-.include $ROOT/spice/feedback.spice
 
 * CHANNEL BROKEN AT THE OTA OUTPUT
 .subckt loop_top vdd vss iref vref iin out cal fol rst t5 t4 t3 t2 t1 t0 vinj=0

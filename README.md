@@ -12,9 +12,11 @@ feedback path: 0 to 1 µA into the same 0.35 to 0.75 V.
 The amplifier is a two-stage Miller OTA: PMOS pair, low-voltage cascode NMOS mirror load, NMOS
 common-source second stage, Miller Cc with a nulling resistor (rhigh with a PMOS in parallel).
 The trim DAC steers 63 unit currents between the cascode sources. The analog blocks are
-hand-written SPICE on sg13_lv devices, rhigh and cap_cmim. Each of the five analog blocks is drawn
-in KLayout from the kit's PCells by its own short script and signed off in its own configuration,
-and every channel bench simulates the five extractions.
+hand-written SPICE on sg13_lv devices, rhigh and cap_cmim. Each of the six analog blocks is drawn
+in KLayout from the kit's PCells by its own short script and signed off in its own configuration.
+The analog top places and joins them as one drawn cell, and every channel bench simulates its
+extraction. A power-on clear starts the search once vdd is up, so en may rise with vdd or be
+tied high.
 The trim search is synthesisable SystemVerilog with the kit's clock gate, routed through the
 kit's OpenROAD flow, and its routed netlist runs at transistor level as the kit's cells. A
 real-number SystemVerilog model of the channel, whose parameters come from block runs at each
@@ -34,7 +36,8 @@ corner, runs the search in Icarus.
                                    +---------------------+          +--S3-- vref
  S4: out to amp_n (follower preset)   ^ vbp vbd    ^ t[5:0] cal     +--> latch (out vs vref) -- q --+
  bias (iref 500 nA, start-up boost) --+            |                                                |
-                                                   +---- sar: cal fol rst lclk t[5:0] ready <-------+
+ poweron (clear at power-up) ----------------------+---- sar: cal fol rst lclk t[5:0] ready <-------+
+                                                     (clear, clk, en in)
 ```
 
 | block | file | ports |
@@ -44,13 +47,15 @@ corner, runs the search in Icarus.
 | calibration switches S1 to S5 (drawn) | spice/calsw.spice, layout/calsw.py | `calsw vdd vss iin amp_n vref out cal fol rst` |
 | StrongARM latch, NOR set-reset latch (drawn) | spice/latch.spice, layout/latch.py | `latch vdd vss inp inn clk q` |
 | feedback network, two ranges and their switches (drawn) | spice/feedback.spice, layout/feedback.py | `feedback vdd vss out iin rng` |
-| analog top, no source, estimated wire loads between the blocks | spice/astartrim_analog.spice | `astartrim_analog vdd vss iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q rng` |
-| trim search, with its clock gate | rtl/astartrim_sar.sv | `clk en cmp` in, `cal fol rst lclk t[5:0] ready` out |
+| power-on clear of the search (drawn) | spice/poweron.spice, layout/poweron.py | `poweron vdd vss clear` |
+| analog top, no source (drawn) | spice/astartrim_analog.spice, layout/astartrim_analog.py | `astartrim_analog vdd vss iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q rng clear` |
+| trim search, with its clock gate | rtl/astartrim_sar.sv | `clk en cmp clear` in, `cal fol rst lclk t[5:0] ready` out |
 | trim search, routed | flow/ (ORFS script), flow/astartrim_sar_gates.spice (generated) | as the RTL, plus `vdd vss` in SPICE |
 | channel model | model/astartrim_model.sv | `clk en rng` and `iin` (real) in, `out` (real), `ready`, `code[5:0]` out |
 | margin tool | tools/margin/margin.tcl | `saves`, `report` |
 | own rule script (LU.b, wide-line spacing) | layout/rules.py | GDS and cell in, verdict out |
-| drawing helpers shared by the five scripts | layout/wiring.py | PCells, taps, rows, tracks and trunks |
+| drawing helpers shared by the block scripts | layout/wiring.py | PCells, taps, rows, tracks and trunks |
+| the top's size, stray across Rf and couplings from the search's lines | layout/couplings.py | the top's extraction in, a report out |
 
 The design notes are in doc/design.md, the layout in doc/layout.md, the design review's
 findings and their tests in doc/design_review.rst, the failures met in doc/failures.md, the
@@ -99,7 +104,7 @@ Rows of the specification, range 0 (`rng` = 0, 80 kΩ, 0 to 5 µA) unless named:
 | dc_gain_stretch (stretch) | ≥ 62 dB | 57.42 dB | ff_hot | gain | extracted | missed, gates nothing |
 | settling to 0.1 % of a 5 µA step (stretch) | ≤ 20 µs | 6.99 µs | ss_cold | step | extracted | met |
 
-The routed search (flow bench, ORFS on ihp-sg13g2): 181 cells (25 flops and the kit's clock gate
+The routed search (flow bench, ORFS on ihp-sg13g2): 203 cells (23 flops and the kit's clock gate
 sg13g2_lgcp_1), 2,701.6 µm² of cells on a 14,262.3 µm² die, 0 routing violations, the flow 71 s in
 CI. Under the kit's cell models in Icarus it matches the RTL output for output (row gates_logic,
 3,645 checks). At transistor level alone (idle_gates at tt) it draws 0.049 µA after ready with
@@ -199,7 +204,7 @@ to about 38 minutes (not yet measured).
 Two commands do all of it on a fresh machine with the tools below (each installs what the
 project needs and the machine lacks, through tools/deps.sh):
 
-    make            # the main job: the search for co-simulation, the five blocks drawn and extracted, the save lines, every sign-off run
+    make            # the main job: the search for co-simulation, the six blocks and the top drawn and extracted, the save lines, every sign-off run
     make test       # the project's tests: margin tool, rule script, RTL bench and lint
 
 `bash .ci/run` is CI: `make test`, then `make`, and it prints signoff/pending. One bench at one
@@ -247,8 +252,8 @@ search alone, as CI's idle_gates bench.
 - signoff/: the locked limits files (byte copies of ../shared/lock: astartrim, astartrim_analog,
   ota_core, bias, calsw, latch and feedback), astartrim.toml (the channel: cells, benches, the
   project's rows and faults), one configuration a drawn block (ota_core, bias, calsw, latch,
-  feedback), pending. astartrim_analog.limits.toml waits for the drawn analog top.
+  feedback, poweron) and the analog top's (astartrim_analog), pending.
 - crossings/: the configuration of the crossing corners and its runner, outside CI.
 - doc/: design notes, the review table, failures, attempts, layout, trim sweep, crossings, the
-  model, the datasheet, the five layout pictures (generated by `make png`) and the datasheet's plots
+  model, the datasheet, the seven layout pictures (generated by `make png`) and the datasheet's plots
   (generated by `make datasheet`).

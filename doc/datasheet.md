@@ -31,12 +31,13 @@ run. The design's reasoning is in the design notes.
 | iin | input | summing node; the sense current is sunk from it |
 | out | output | vref + Rf · i(iin), 0.35 to 0.75 V over 0 to 5 µA (range 0) or 0 to 1 µA (range 1) |
 | clk | input | 1 MHz clock of the trim search |
-| en | input | high starts the search; low clears it and leaves the loop closed at the untrimmed mid code 100000 |
+| en | input | high starts the search; low clears it and leaves the loop closed at the untrimmed mid code 100000. It may rise with vdd or be tied high: the power-on clear starts the search once vdd is up |
 | ready | output | high once the trim code is kept and the loop has settled |
 | rng | input | static CMOS level: 0 selects range 0 (80 kΩ, 0 to 5 µA), 1 selects range 1 (400 kΩ, 0 to 1 µA); it may change at any time after `ready` with no new search |
 
 Between the analog top and the search, inside the IP: `cal`, `fol`, `rst`, `lclk`, `t[5:0]` from
-the search, and `q` from the latch back to it.
+the search, `q` from the latch back to it, and `clear` from the analog top's power-on clear, high
+from power-up until 0.22 to 0.63 µs after a 50 ns supply ramp (poweron's own bench, five corners).
 
 ## Operating conditions
 
@@ -281,8 +282,8 @@ top of the swing, where the gain falls steeply, the sweep's derivative scatters 
 ## Layout
 
 Each analog block is drawn from the kit's PCells and signed off in its own configuration (DRC of
-the kit's deck clean, LVS match, `signoff run signoff/BLOCK.toml`). Sizes are the bounding boxes
-that LVS reports. The nets between the blocks are not drawn yet.
+the kit's deck clean, LVS match, `signoff run signoff/BLOCK.toml`), and the analog top joins the
+six in one drawn cell with its own configuration. Sizes are the bounding boxes that LVS reports.
 
 | block | size | area |
 |---|---|---|
@@ -291,10 +292,13 @@ that LVS reports. The nets between the blocks are not drawn yet.
 | calsw, calibration switches | 95.6 × 75.6 µm | 7,235 µm² |
 | latch | 76.5 × 64.8 µm | 4,955 µm² |
 | feedback, both ranges | 149.4 × 85.3 µm | 12,752 µm² |
-| all five | | 157,914 µm² |
+| poweron, the search's power-on clear | 53.5 × 17.9 µm | 956 µm² |
+| analog top, the six placed and joined | 485.0 × 699.8 µm | 339,398 µm² |
 
 The tables above were made while only ota_core was drawn. `make datasheet` reruns them on the
-five extractions. The sign-off's figures on the five extractions are in the README's results.
+extractions. The sign-off's figures on the drawn top are in the README's results.
+
+![The analog top](astartrim_analog_layout.png)
 
 ![bias](bias_layout.png) ![calsw](calsw_layout.png) ![latch](latch_layout.png)
 

@@ -282,16 +282,25 @@ extraction, the other blocks from their schematics), worst of each bench's point
   3.58 µs after the input returns to 0.5 µA, code unchanged (channelcases 7). We added no clamp
   and no automatic return to range 0, since recovery holds the 20 µs with margin.
 
-## Wire loads
+## Wire loads and extraction coverage
 
-Each block's own wiring comes from its extraction, so no block's schematic carries a wire load
-(an ideal capacitor would also fail LVS). The nets between blocks are not drawn yet. The analog
-top carries estimated wire loads on them at 0.1 fF/µm, with the length beside each: out 20 fF,
-vref 20 fF, iin, amp_n, vbp and vbd 10 fF each, iref 5 fF and each of the search's lines 10 fF.
-The decks that build their own top to break the loop (loop, and the model's and the datasheet's
-loop runs) carry the same loads on the analog nets. The other decks that build their own top
-(dac, offset, biasstart, the trim sweep) carry none of them, about 10 to 30 fF less on a net
-than the channel sees.
+No schematic carries a wire load: each block's wiring and the top's wiring between them come from
+the extractions (an ideal capacitor would also fail LVS). The channel's configuration lists the
+drawn top and the six drawn blocks. Every deck that instantiates the analog top (gain, tz, noise,
+step, channel, startup, channelcases, margins, the model's closed and channel runs) simulates the
+top's flat extraction, 6,235 fF of wiring. The decks that build their own top from the blocks
+simulate the blocks' extractions without the top's wires between them:
+
+- loop and the model's loop run break the loop at the OTA's output. They carry estimated loads on
+  the nets between blocks at 0.1 fF/µm (out 20 fF, vref 20 fF, iin, amp_n, vbp and vbd 10 fF each,
+  iref 5 fF).
+- dac, offset, biasstart and the trim sweep carry none. The top's own wiring on those nets is
+  small against the blocks' (vbd takes 0.06 fF from any search line in the top against 3.61 fF in
+  the core), and the trim sweep's top is the top's schematic with Vos in series with the core's
+  inp.
+
+The margin tool reads the top's flat extraction and names each device by its hierarchical
+schematic device (xota.xm4t, xbias.xnt0) with from=extracted.
 
 ## Supply at tt
 
@@ -325,25 +334,59 @@ Cycles count from the first rising edge after `en` is synchronised.
 | final, 1 | 1 | 1 | 0 | final code, follower preset |
 | final, 8 | 0 | 0 | 0 | loop closed, then ready |
 
-en low clears every flop asynchronously (code 100000). A state out of sequence returns to idle.
+en low or the power-on clear clears every flop asynchronously (code 100000). A state out of
+sequence returns to idle.
 lclk = gated clock & strobe with the strobe changed on the falling edge, so lclk has no runt.
 
-The search stops its own clock once done. A latch-and-AND gate (the kit's `sg13g2_lgcp_1` in
-the routed netlist, a behavioural latch and AND in simulation) closes only when the state is done
-with ready high and cal, fol and rst low. Any other state met at power-up keeps its clock and
-returns to idle at the next edge, and a done state with ready low starts a new search, so ready
-comes 77 edges later with a proper code. en low clears the state through the asynchronous clear
-and the gate opens within half a cycle. The strobe flop sees one falling edge after ready (the
-end of ready's own cycle) and no edge after that.
+The search stops its own clock once done and while en is low. A latch-and-AND gate (the kit's
+`sg13g2_lgcp_1` in the routed netlist, a behavioural latch and AND in simulation) is enabled by
+(en or a state other than idle) and not (done with ready high and cal, fol and rst low). With en
+low the search sits in idle, so the gate closes and the logic draws leakage only, as after ready.
+en rising opens the gate at once through the latch's transparent low half, so the synchroniser
+sees the next edge and the sequence keeps its 77 cycles. Any other state met at power-up keeps its
+clock and returns to idle at the next edge, and a done state with ready low starts a new search.
+The strobe flop sees one falling edge after ready (the end of ready's own cycle) and no edge after
+that. The RTL bench counts the gated clock's edges while en is low and the clear released: 0
+(row rtl_gated_edges_en_low).
 
-- A power-up straight into a complete done state (ready high, switches off) cannot be told from a
-  finished search. The gate closes and a random code is held until en falls. en must therefore
-  stay low for two cycles at power-up, as the channel's enable sequence has it.
+### Power-on clear
+
+The flops come up at random. One state in 128 (done, ready high, switches off) closes the clock
+gate for good, and with en tied high or rising with vdd nothing would clear it. The block
+`poweron` (spice/poweron.spice, drawn) gives the search an asynchronous clear, `clear`, a port of
+the analog top.
+
+| device | size | why |
+|---|---|---|
+| XPC, PMOS, gate on vss | w 0.15 / l 40 | narrowest and long: about 0.15 µA, little gate area to leak |
+| XCT, cap_cmim | 6 × 6 µm | 54 fF with the PMOS's gate, release near 0.35 µs at tt |
+| first inverter | PMOS 0.15 / 1, NMOS 0.3 / 0.13 | weak PMOS for tm's slow ramp; the NMOS is on at rest, so a small gate |
+| second inverter | 0.3 / 0.13 each | the NMOS is off at rest, and short leaks least |
+| third inverter | PMOS 0.15 / 1, NMOS 0.3 / 0.13 | the PMOS is off at rest, and long leaks least; the NMOS makes the release edge |
+
+The PMOS charges the MIM from zero and three inverters turn the slow ramp into a falling edge of 3
+to 5 ns. From vdd ramped in 50 ns, clear falls 0.358, 0.484 and 0.280 µs after the start at tt,
+ss_cold and ff_hot (the block's own bench in `signoff run signoff/poweron.toml`), 0.631 µs at
+ss_hot and 0.220 µs at ff_cold (`signoff sim signoff/poweron.toml poweron --corner ss_cold --at
+temp=85` and `--corner ff_hot --at temp=-40`). That is inside en's 1 µs, so ready_time keeps its
+margin. Once released the block draws leakage only: 0.44 nA at tt and 2.49 nA at ff_hot (rows
+poweron_release and poweron_idle). Gate tunnelling in the devices that are on at rest is the
+largest part, so every device is sized for its leak. Its first cut drew 14.6 to 18.4 nA at ff_hot.
+
+When the clear releases, only the synchroniser's first flop takes a new value, so a release near
+a clock edge is as safe as en's. The flow bounds en and clear the same way.
+
+- A supply dip that returns within microseconds gives no clear, since nothing but the supply's
+  fall discharges tm. A ramp slower than about 1 µs releases at the top of the ramp (1.04 µs for a
+  1 µs ramp at tt), and a 5 µs ramp gives no clean clear.
+- The RTL bench deposits the done state with ready high and the switches off at power-up, en tied
+  high. It holds for three cycles, a clear pulse then brings idle, and ready comes at edge 78 with
+  the right code. A clear mid-search clears at once and a full search follows.
 - The RTL bench checks that no rising edge of the gated clock reaches a flop after ready, that
   every high half of the gated clock has its full width, and each odd power-up state (unused
   states 5 to 7, done with ready low, done with a switch on, a bit slot at cycle 14 or bit 6,
-  settle at cycle 9) with and without an en pulse (1,352 checks, 46 searches, no failure, `make
-  test-rtl`). The logic bench runs one odd state per offset around the model (4,038 checks, no
+  settle at cycle 9) with and without an en pulse, and the clear cases above (1,360 checks, no
+  failure, `make test-rtl`). The logic bench runs one odd state per offset around the model (4,038 checks, no
   failure, `SIGNOFF_DIR=build/logic bash benches/logic/run.sh`).
 
 The bit slot has eleven cycles, one more than the architecture's ten. After a trial whose
@@ -361,17 +404,17 @@ time, and takes the routing DRC count from the detailed router's last iteration.
 
 | figure | value |
 |---|---|
-| cells | 181: 25 flops, one clock gate (sg13g2_lgcp_1), the clock tree behind it, the rest logic |
-| cell area | 2,701.6 µm² |
+| cells | 203: 23 flops, one clock gate (sg13g2_lgcp_1), the clock tree behind it, the rest logic |
+| cell area | 2,852 µm² |
 | die | 14,262.3 µm² (most of it the platform's margin for the power rings) |
-| setup slack, worse corner | 199.004 ns (slow, the en path's 200 ns bound) |
-| setup slack of the clocked paths | 498.644 ns (slow, the half-cycle path into the strobe flop) |
-| hold slack, worse corner | 0.108 ns (fast) |
+| setup slack, worse corner | 198.117 ns (slow, the en and clear paths' 200 ns bound) |
+| hold slack, worse corner | 0.110 ns (fast) |
 | routing DRC | 0 |
 | flow wall time | 65 to 75 s on two threads |
 
-Figures from `SIGNOFF_DIR=build/clockgate bash flow/run.sh` (the flow bench's script). The en
-path's bound sets the setup slack. The RTL instantiates the kit's clock gate under SYNTHESIS,
+Figures from `make flow` after the power-on clear joined the search (the flow bench's script);
+the state register is now three binary flops, since the gate's enable reads it. The en and clear
+paths' bound sets the setup slack. The rest of this paragraph is from the run before the clear. The RTL instantiates the kit's clock gate under SYNTHESIS,
 which the platform lists as dont_use: that only keeps the tools from adding one, and the instance
 stays. OpenSTA times the gate's enable (setup slack 998.2 ns, hold 1.03 ns at slow). lclk (the
 gated clock and the strobe, an and2 after synthesis) gets no gating check from OpenSTA, and

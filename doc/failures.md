@@ -316,3 +316,38 @@ Each entry: what failed, the cause found, the fix made. Newest last.
   and SR1, estimates never simulated. An operating point gives 398 and 1,047 Ω. Fix: the comments
   and the design notes corrected. The rows that include the switches held with them.
 
+
+## Power-on clear and the drawn top
+
+- **poweron drew 14.6 to 18.4 nA at ff_hot once released.** Cause: gate tunnelling in the
+  devices that are on at rest (about 0.36 nA/µm² PMOS, 2.6 nA/µm² NMOS), and the kit's off NMOS
+  leaks more as it gets longer. Fix: the narrowest long timer PMOS, small on-devices, short
+  off-NMOS and long off-PMOS, 2.5 nA.
+- **poweron's layout shorted clear, vdd and vss.** Cause: the narrow-finger helper puts the
+  gate's Metal2 pad on the source pad when l is under about 0.56 µm. Fix: the short devices drawn
+  at w 0.3 with the plain MOS helper.
+- **poweron's layout shorted vdd and vss.** Cause: the well tie under the 40 µm PMOS sat where
+  its Metal3 stub landed on the gate's stub. Fix: the tie moved 5 µm.
+- **The RTL bench's odd-state cases failed with the new gate enable.** Cause: the enable follows
+  en, so en's rise overwrote the deposited closed gate latch in the same time step. Fix: the
+  deposit comes 1 ns after en rises.
+- **The logic bench's flops stayed unknown.** Cause: a clear high from time 0 is no edge in
+  Icarus, so the asynchronous clear never fired. Fix: clear rises at 1 ns, as it rises with the
+  supply.
+- **poweron's bench voided every release.** Cause: its droop window held the release edge
+  itself. Fix: the window ends 10 ns before the release.
+- **One idle_gates run stopped at 1.75 µs** ("timestep too small" at a net of the search) on an
+  intermediate 205-cell netlist. The final 203-cell netlist ran through twice. Cause not found.
+- **The top's first draw failed DRC.** V4.b1 on 4 × 4 via arrays at the ring corners, and the
+  tie ring's via stacks off the 5 nm grid. Fix: 3 × 3 arrays at 0.6 µm pitch, positions rounded.
+- **q beside vref in the top, 2.64 fF.** Cause: vref reached the latch's inn down past q's trunk.
+  Fix: the latch turned half round, so its inputs leave downward and q upward, 0.00 fF.
+- **cal beside vref in the top, 4.40 fF.** Cause: the two Metal4 lines ran 2.5 µm apart for
+  110 µm. Fix: out's line runs between them, 1.57 fF left.
+- **The feedback fault broke the block's LVS.** With Cf0 typed 151.6 µm, the capacitor row grew
+  left past f0's riser and shorted f0 to out, so the fault's build failed instead of the
+  bandwidth row. Fix: f0's route passes the capacitor row on the left whatever its size.
+- **biasstart and margins stopped on the extracted bias.** biasstart probed the start-up devices
+  by schematic name and the margins bench gave the margin tool the core's schematic alone. Fix:
+  make saves writes the start-up probe from the margin tool's names, and the margins bench gives
+  every block's schematic.
