@@ -152,6 +152,7 @@ proc margin::read_netlist {path isdeck stvar {depth 0}} {
                     puts stderr "margin: note: subckt $name defined again in $path:$lineno; the later one counts"
                 }
                 set st(sub,$name) {}
+                set st(inst,$name) {}
                 set st(mos,$name) {}
                 set st(ports,$name) {}
                 foreach t [lrange $toks 2 end] {
@@ -179,6 +180,7 @@ proc margin::read_netlist {path isdeck stvar {depth 0}} {
                 set pair [list $key $sub]
                 if {[llength $stack]} {
                     lappend st(sub,[lindex $stack end]) $pair
+                    lappend st(inst,[lindex $stack end]) [list $key $sub [instance_nets $toks]]
                     record_device st [lindex $stack end] $key $sub $toks
                 } else {
                     lappend st(top) $pair
@@ -188,6 +190,17 @@ proc margin::read_netlist {path isdeck stvar {depth 0}} {
         # .lib (kit model sections), .param, .model and other devices carry no MOS subckt.
     }
     if {[llength $stack]} { error "$path: .subckt [lindex $stack end] has no .ends" }
+}
+
+# The nets of an X line: the plain tokens before the subckt name.
+proc margin::instance_nets {toks} {
+    set plain {}
+    foreach t [lrange $toks 1 end] {
+        if {[string tolower $t] eq "params:"} break
+        if {[string first "=" $t] >= 0} continue
+        lappend plain [string tolower $t]
+    }
+    return [lrange $plain 0 end-1]
 }
 
 # A SPICE number with its scale suffix, or "" when it is not one.
@@ -219,16 +232,16 @@ proc margin::record_device {stvar parent inst sub toks} {
     lappend st(mos,$parent) [list $inst $sub {*}[lrange $nets 0 3] $l $extracted]
 }
 
-# Schematic names of each extracted device of subckt NAME, from the schematic's subckt of the
-# same name: the same model, length, gate, bulk and drain-source pair. A net that the
-# extraction names as the schematic does must be that net; an unnamed one may stand for any
-# net that the extraction does not name (the units of a bit are interchangeable, so LVS cannot
-# name their nets). Returns {inst names} pairs: names is one instance, a class of them, or
+# Schematic names of each extracted device of subckt NAME, from SCHDEVS, the schematic's subckt
+# of the same name flattened (margin::flatten): the same model, length, gate, bulk and
+# drain-source pair. A net that the extraction names as the schematic does must be that net; an
+# unnamed one may stand for any net that the extraction does not name (the units of a bit are
+# interchangeable, so LVS cannot name their nets). Returns {inst names} pairs: names is one instance, a class of them, or
 # dummy for a shorted device that the schematic lacks. Fails on a device that matches nothing.
-proc margin::map_extracted {stvar schvar name} {
+proc margin::map_extracted {stvar schvar name schdevs} {
     upvar 1 $stvar st $schvar sch
     set schnets {}
-    foreach d $sch(mos,$name) { foreach n [lrange $d 2 5] { dict set schnets $n 1 } }
+    foreach d $schdevs { foreach n [lrange $d 2 5] { dict set schnets $n 1 } }
     foreach n $sch(ports,$name) { dict set schnets $n 1 }
     set named {}
     foreach d $st(mos,$name) { foreach n [lrange $d 2 5] { if {[dict exists $schnets $n]} { dict set named $n 1 } } }
@@ -236,7 +249,7 @@ proc margin::map_extracted {stvar schvar name} {
     foreach d $st(mos,$name) {
         lassign $d inst sub dn gn sn bn l
         set cands {}
-        foreach c $sch(mos,$name) {
+        foreach c $schdevs {
             lassign $c cinst csub cd cg cs cb cl
             if {$csub ne $sub} continue
             if {$l eq "" || $cl eq "" || abs($l - $cl) > 1e-3 * $cl} continue
@@ -255,6 +268,40 @@ proc margin::map_extracted {stvar schvar name} {
         }
     }
     return $out
+}
+
+# The MOS devices of schematic subckt NAME and of every subckt below it, as one flat cell in the
+# form that signoff extracts a drawn hierarchy: a device inside x1 is named x1.xm1 here, and a
+# net n inside x1 that is no port of x1 is x1_n (x1/x2/n is x1_x2_n). The nets of NAME itself
+# keep their names; ground is 0 at every level.
+proc margin::flatten {schvar name {path ""} {prefix ""} {netmap {}} {chain {}}} {
+    upvar 1 $schvar sch
+    variable kitmos
+    if {$name in $chain} { error "schematic subckt $name instantiates itself ([join $chain { > }] > $name)" }
+    set out {}
+    foreach d $sch(mos,$name) {
+        lassign $d inst sub dn gn sn bn l extracted
+        set nets {}
+        foreach n [list $dn $gn $sn $bn] { lappend nets [flat_net $n $prefix $netmap] }
+        lappend out [list $path$inst $sub {*}$nets $l $extracted]
+    }
+    foreach c $sch(inst,$name) {
+        lassign $c inst sub nets
+        if {[dict exists $kitmos $sub] || ![info exists sch(mos,$sub)]} continue
+        if {[llength $nets] != [llength $sch(ports,$sub)]} {
+            error "schematic instance $path$inst of $sub has [llength $nets] nets, $sub has [llength $sch(ports,$sub)] ports"
+        }
+        set map {}
+        foreach port $sch(ports,$sub) n $nets { dict set map $port [flat_net $n $prefix $netmap] }
+        lappend out {*}[flatten sch $sub "$path$inst." "$prefix${inst}_" $map [concat $chain $name]]
+    }
+    return $out
+}
+
+proc margin::flat_net {net prefix netmap} {
+    if {[dict exists $netmap $net]} { return [dict get $netmap $net] }
+    if {$net in {0 gnd}} { return $net }
+    return $prefix$net
 }
 
 proc margin::net_fits {ext sch schnets named} {
@@ -322,8 +369,9 @@ proc margin::saves {argv} {
                 if {[llength $schfiles]} { error "subckt $name is extracted, and no -schematic file defines it" }
                 continue
             }
+            # A drawn parent is extracted flat: its schematic is flattened the same way.
             set st(map,$name) {}
-            foreach pair [map_extracted st sch $name] { dict set st(map,$name) {*}$pair }
+            foreach pair [map_extracted st sch $name [flatten sch $name]] { dict set st(map,$name) {*}$pair }
         }
         set devs {}
         set skipped {}
@@ -530,13 +578,20 @@ proc margin::report {argv} {
         puts stderr "margin: error: the -saturated and -except globs leave no device"
         exit 1
     }
-    puts "margin_worst_vov_device [lindex $worst_vov 0]"
-    puts "margin_worst_sat_device [lindex $worst_sat 0]"
-    puts "margin_sat_margin_device [lindex $worst_ssat 0] (over $nsat of [llength $rows] devices)"
+    puts "margin_worst_vov_device [named $rows [lindex $worst_vov 0]]"
+    puts "margin_worst_sat_device [named $rows [lindex $worst_sat 0]]"
+    puts "margin_sat_margin_device [named $rows [lindex $worst_ssat 0]] (over $nsat of [llength $rows] devices)"
     if {$tranop} { puts "margin_note the operating point came from a transient op (op did not converge)" }
     puts [format "worst_vov_mv = %.2f" [lindex $worst_vov 1]]
     puts [format "worst_sat_mv = %.2f" [lindex $worst_sat 1]]
     puts [format "sat_margin_mv = %.2f" [lindex $worst_ssat 1]]
+}
+
+# A device path with its schematic names, where an extraction gave it other ones.
+proc margin::named {rows dev} {
+    set as [lindex [lsearch -index 0 -inline -exact $rows $dev] 5]
+    if {[llength $as]} { return "$dev as=[encode_class $as]" }
+    return $dev
 }
 
 # A class of schematic names for an echo line: runs of numbered names as stem[a-b], joined by

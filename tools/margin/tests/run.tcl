@@ -173,6 +173,29 @@ test_saves_fails saves_extracted_stray_device_fails [file join $cases extract_to
 test_saves_fails saves_extracted_without_schematic_fails [file join $cases extract_top.sp] \
     -schematic [file join $cases hier_cells.spice] [file join $cases extract_layout.spice]
 
+# A two-level cell extracted flat: every device named by its path in the schematic's hierarchy,
+# given the schematics of both levels; with the parent's alone nothing matches.
+proc test_saves_flat {} {
+    global work cases
+    set name saves_flat_hierarchy_names
+    set inc [file join $work $name.inc]
+    lassign [tool saves -schematic [file join $cases flat_parent.spice] -schematic [file join $cases flat_leaves.spice] \
+        -o $inc [file join $cases flat_top.sp] [file join $cases flat_layout.spice]] code out err
+    if {$code != 0} { failed $name "saves exited $code: [string trim $err]"; return }
+    set got {}
+    foreach l [lines_of $inc] {
+        if {[regexp {^echo margin_expect (.*)$} $l -> rest]} { lappend got $rest }
+    }
+    set want [lines_of [file join $cases flat.paths]]
+    if {$got ne $want} { failed $name "names differ:\n  got  $got\n  want $want"; return }
+    pass $name
+}
+test_saves_flat
+test_saves_fails saves_flat_without_leaves_fails [file join $cases flat_top.sp] \
+    -schematic [file join $cases flat_parent.spice] [file join $cases flat_layout.spice]
+test_saves_fails saves_flat_recursive_schematic_fails [file join $cases flat_top.sp] \
+    -schematic [file join $cases flat_recursive.spice] [file join $cases flat_layout.spice]
+
 # ------------------------------------------------------------------ report, recorded log
 
 # Compare a report with hand.expected; returns "" or the first difference.
@@ -256,6 +279,32 @@ proc test_report_extracted {} {
     pass $name
 }
 test_report_extracted
+
+# Report on a flat extraction: hierarchical globs, schematic names on each line and on the worst
+# devices.
+proc test_report_flat {} {
+    global cases
+    set name report_flat_hierarchy_names
+    lassign [tool report [file join $cases flat.log] -saturated *.xota.* *.xbias.* -except *.xota.xm4t.*] code out err
+    if {$code != 0} { failed $name "report exited $code: [string trim $err]"; return }
+    lassign [parse_report $out] devs figs names
+    if {[dict size $devs] != 4} { failed $name "[dict size $devs] devices reported, want 4"; return }
+    foreach {dev as} {n.xf.x1.nsg13_lv_nmos xota.xm4t n.xf.x2.nsg13_lv_nmos xbias.xnt0 n.xf.x7.nsg13_lv_nmos dummy} {
+        if {![regexp -line "^margin [string map {. \\.} $dev] .* from=extracted as=[string map {. \\.} $as]\$" $out]} {
+            failed $name "no from=extracted as=$as on $dev's line"; return
+        }
+    }
+    # x1 (xota.xm4t) is the worst of all, left out of the saturated set; x2 (xbias.xnt0) is the worst in it.
+    if {![regexp -line {^margin_worst_sat_device n\.xf\.x1\.nsg13_lv_nmos as=xota\.xm4t$} $out] ||
+        ![regexp -line {^margin_sat_margin_device n\.xf\.x2\.nsg13_lv_nmos as=xbias\.xnt0 } $out]} {
+        failed $name "worst devices without their schematic names:\n$out"; return
+    }
+    if {![close_to [dict get $figs sat_margin_mv] 120.0 0.006] || ![close_to [dict get $figs worst_sat_mv] -40.0 0.006]} {
+        failed $name "sat_margin_mv [dict get $figs sat_margin_mv], worst_sat_mv [dict get $figs worst_sat_mv], want 120 and -40"; return
+    }
+    pass $name
+}
+test_report_flat
 
 # ------------------------------------------------------------------ worst device, both orders
 
@@ -368,6 +417,48 @@ proc tool_report_recorded {} {
     return [lindex [tool report [file join $cases hand.log]] 1]
 }
 live
+
+# The flat extraction simulated: every device reported from=extracted under its schematic path,
+# the hierarchical globs meeting them, the dummy left out.
+proc live_flat {} {
+    global env cases work
+    set name ngspice_flat_extraction
+    set dir [file join $work live]
+    if {![file exists [file join $dir .spiceinit]]} { failed $name "the hand circuit's run left no .spiceinit"; return }
+    set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+    set deck [file join $dir flat.sp]
+    set fh [open $deck w]
+    puts $fh "* margin tool test: flat_top.sp at tt, 27 C"
+    puts $fh ".lib [file join $kit models cornerMOSlv.lib] mos_tt"
+    puts $fh ".temp 27"
+    puts $fh ".include [file join $cases flat_top.sp]"
+    puts $fh ".include flat_saves.inc"
+    puts $fh ".end"
+    close $fh
+    lassign [tool saves -schematic [file join $cases flat_parent.spice] -schematic [file join $cases flat_leaves.spice] \
+        -o [file join $dir flat_saves.inc] $deck] code out err
+    if {$code != 0} { failed $name "saves exited $code: [string trim $err]"; return }
+    set log [file join $dir flat.log]
+    set env(SPICE_USERINIT_DIR) $dir
+    set rc [catch {exec ngspice -b $deck > $log 2>@1} msg]
+    unset env(SPICE_USERINIT_DIR)
+    if {$rc} { failed $name "ngspice failed: $msg (log $log)"; return }
+    lassign [tool report $log -saturated *.xota.* *.xbias.* -except *.xota.xm\[12\].*] code out err
+    if {$code != 0} { failed $name "report exited $code: [string trim $err]"; return }
+    set want {}
+    foreach l [lines_of [file join $cases flat.paths]] { lappend want [lindex $l 0] [lindex [split [lindex $l 2] =] 1] }
+    set n 0
+    foreach {dev as} $want {
+        if {![regexp -line "^margin [string map {. \\.} $dev] type=\[np\] \\S+ \\S+ from=extracted as=[string map {. \\. \[ \\[ \] \\]} $as]\$" $out]} {
+            failed $name "$dev is not reported from=extracted as=$as:\n$out"; return
+        }
+        incr n
+    }
+    if {![regexp {over 12 of 15 devices} $out]} { failed $name "the saturated set is not 12 of 15 devices:\n$out"; return }
+    lassign [parse_report $out] devs figs
+    pass "$name ($n devices, sat_margin_mv = [dict get $figs sat_margin_mv])"
+}
+live_flat
 
 if {!$keep} { file delete -force $work } else { puts "work folder kept: $work" }
 puts "$npass passed, $nfail failed"
