@@ -302,6 +302,52 @@ simulate the blocks' extractions without the top's wires between them:
 The margin tool reads the top's flat extraction and names each device by its hierarchical
 schematic device (xota.xm4t, xbias.xnt0) with from=extracted.
 
+## Operating points and solver settings
+
+Every op of the channel's benches converges by itself. In the run of the landed range, gain, tz
+and noise at ss_cold in range 1, the loop at ss_cold and channel cases 1, 2, 3 and 7 at ss_cold
+fell back to ngspice's transient op, a 10 µs run from zero whose end stands for the op. That end
+is not settled: it left out up to 40 µV off the converged value, a different amount at each
+input.
+
+- gain, tz, noise and loop take `.options rshunt=1e12 gminsteps=0`. At −40 °C some nodes have no
+  DC path but leakage, so gmin stepping failed. The shunts give each node 1 TΩ to ground, and the
+  op goes from the plain Newton step straight to source stepping, which converged every time.
+  The loop bench runs in half the time.
+- channelcases sinks its sense current in proportion to vdd. At the unpowered t = 0 point only Rs
+  and the junctions could carry it. From 50 ns on the current is unchanged.
+
+| bench, ss_cold | figure, fallback op | figure, converged op |
+|---|---|---|
+| gain, range 1 | 71.6159 dB | 71.6157 dB |
+| tz, range 1 | 170.1119 kHz | 170.1161 kHz |
+| noise, range 1 | 0.1702057 pA/√Hz | 0.1702057 pA/√Hz |
+| loop, range 0 (zero, full scale, follower) | 95.947°, 89.215°, 75.788° | 95.987°, 89.207°, 75.817° |
+| channelcases 1, 2, 3 | 0.2602, 0.2563, 0.2642 mV, code 33 | 0.2611, 0.2572, 0.2651 mV, code 33 |
+| channelcases 7 | 0.2742 mV, code 33 | 0.2849 mV, code 33 |
+
+Figures from `signoff sim -j 1 signoff/astartrim.toml BENCH --corner ss_cold` (with `--at rng=1`
+for gain, tz and noise, `--at chcase=N` for channelcases), on the five blocks' extractions with the
+clear tied low, before the top was drawn. The shunts move out by 12 µV at ss_cold in range 1, and
+their noise, 1.1e-4 pA/√Hz at iin, is under a thousandth of the floor. All four benches at the
+five corners and both ranges (40 runs) converged without the fallback. Case 7 moved by 10.7 µV
+against about 1 µV for cases 1 to 3, which we have not traced; the fallback's start state was no
+physical one.
+
+## Transient tolerance of the whole-channel runs
+
+XSPICE sets trtol to 1 for the whole circuit. The channel, channelcases and startup decks set
+xtrtol 3. At 7 a channel run with other seeds than CI's stopped at ss_hot with "timestep too
+small" at iin on bit 0's latch strobe (68.5 µs). At 3 it ran through with the same code and
+error within 1 µV, in about 15 % more time (the issue's figures; we did not rerun xtrtol 7 on the
+seeds below).
+
+We ran the channel bench at xtrtol 3 with seeds of our own, six samples a seed in both ranges, one
+ngspice thread a run, six runs at once (`signoff sim -j 6 signoff/astartrim.toml channel --corner
+C --samples 6 --seed S`, on the five blocks' extractions with the clear tied low):
+
+XTRTOL_TABLE
+
 ## Supply at tt
 
 | part | µA |

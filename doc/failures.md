@@ -351,3 +351,19 @@ Each entry: what failed, the cause found, the fix made. Newest last.
   by schematic name and the margins bench gave the margin tool the core's schematic alone. Fix:
   make saves writes the start-up probe from the margin tool's names, and the margins bench gives
   every block's schematic.
+- **AC benches at ss_cold took ngspice's transient op** (gain, tz and noise in range 1, the loop).
+  Cause: nodes with no DC path but leakage at −40 °C, on which gmin stepping failed, and the
+  fallback's 10 µs end was not settled (up to 40 µV at out). Fix: `.options rshunt=1e12
+  gminsteps=0`.
+- **Channel cases 1, 2, 3 and 7 at ss_cold fell back at t = 0.** Cause: the sense current was
+  sunk while vdd was 0, so only Rs and the junctions could carry it. Fix: the current scales with
+  v(vdd).
+- **The margin tool matched nothing on the flat top.** Cause: it compared each extracted
+  subcircuit with the schematic subcircuit of the same name, and the top's schematic holds no MOS.
+  Fix: the schematic is flattened the way signoff flattens the drawn top.
+- **The Cf fault can't be built into the drawn top.** With Cf0's plates typed 151.6 µm the feedback
+  block grows 200 µm left and 100 µm up, and the top's script, which places the blocks at fixed
+  coordinates, stops on its check that every block lies inside the rings. Even a 53.6 µm slip
+  (4 µm wider) shorted vref to out through the top's fixed tracks. Not fixed: the fault stays in
+  the channel's configuration as a pending row until the top places its blocks and tracks from
+  their sizes.
