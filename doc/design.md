@@ -346,7 +346,16 @@ We ran the channel bench at xtrtol 3 with seeds of our own, six samples a seed i
 ngspice thread a run, six runs at once (`signoff sim -j 6 signoff/astartrim.toml channel --corner
 C --samples 6 --seed S`, on the five blocks' extractions with the clear tied low):
 
-XTRTOL_TABLE
+| corner | seeds (6 samples each, ranges 0 and 1) | runs | stops | mean | longest | error, highest |
+|---|---|---|---|---|---|---|
+| tt | 301, 311, 321, 331 | 48 | 0 | 69 s | 82 s | 0.400 mV |
+| ss_cold | 302, 312, 322 | 36 | 0 | 86 s | 137 s | 0.315 mV |
+| ss_hot | 300, 310, 320, 330 | 48 | 0 | 71 s | 124 s | 0.454 mV |
+| ff_cold | 303, 313, 323 | 36 | 0 | 70 s | 75 s | 0.390 mV |
+| ff_hot | 304, 314, 324 | 36 | 0 | 67 s | 75 s | 0.516 mV |
+
+204 runs, no stop, every error inside the 1 mV of trimmed_error. A seventeenth call (ss_cold,
+seed 332) was stopped by hand once the count passed 200 and is not counted.
 
 ## Supply at tt
 
