@@ -354,7 +354,7 @@ C --samples 6 --seed S`, on the five blocks' extractions with the clear tied low
 | ff_cold | 303, 313, 323 | 36 | 0 | 70 s | 75 s | 0.390 mV |
 | ff_hot | 304, 314, 324 | 36 | 0 | 67 s | 75 s | 0.516 mV |
 
-204 runs, no stop, every error inside the 1 mV of trimmed_error. A seventeenth call (ss_cold,
+204 runs, no stop, every error inside the 1 mV of trimmed_error. An eighteenth call (ss_cold,
 seed 332) was stopped by hand once the count passed 200 and is not counted.
 
 ## Supply at tt
