@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from wiring import PITCH, Device, Plan, Tap, dummy, half, pcell, rect, single_finger, start, via, write  # noqa: E402
+from wiring import PITCH, Device, Plan, Tap, Tied, dummy, half, pcell, rect, single_finger, start, via, write  # noqa: E402
 
 # device sizes (um), as in the schematic
 BOTTOM = dict(w=1, l=8, ng=1)       # XNB0A, XNB0B, XNB1A, XNB1B
@@ -25,23 +25,6 @@ TIMER_SIDE = 15                     # XSC, square cap_cmim
 PORTS = ["vdd", "vss", "iref", "vbp", "vbd"]
 # trunk order, leftwards from the rows; vbd between vdd and vss, as in the core
 TRUNKS = ["vdd", "vbd", "vss", "iref", "n0", "n1", "n2", "vbp", "sb", "sp", "tn", "tp", "ta", "tm"]
-
-
-class Tied:
-    """An item with extra ties drawn under it at the given offsets, for a device too long for the
-    ties at its sides."""
-
-    def __init__(self, item, kind, offsets):
-        self.item, self.kind, self.offsets = item, kind, offsets
-        self.extent, self.height = item.extent, item.height
-
-    def draw(self, x, y):
-        terms = self.item.draw(x, y)
-        for dx in self.offsets:
-            terms += Tap(self.kind).draw(x + dx, y - 2.4)
-            if self.kind == "p":
-                rect("NWell", x + dx - 0.6, y - 3.0, x + dx + 1.6, y)
-        return terms
 
 
 start("bias")

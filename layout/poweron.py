@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from wiring import PITCH, Device, Narrow, Plan, Tap, pcell, rect, start, via, write  # noqa: E402
+from wiring import PITCH, Device, Narrow, Plan, Tap, Tied, pcell, rect, start, via, write  # noqa: E402
 
 # device sizes (um), as in the schematic
 TIMER = dict(w=0.15, l=40, ng=1)   # XPC
@@ -14,23 +14,6 @@ CAP_SIDE = 6                       # XCT, square cap_cmim
 PORTS = ["vdd", "vss", "clear"]
 # trunk order, leftwards from the rows
 TRUNKS = ["vdd", "vss", "clear", "tb", "ta", "tm"]
-
-
-class Tied:
-    """An item with extra ties drawn under it at the given offsets, for a device too long for the
-    ties at its sides."""
-
-    def __init__(self, item, kind, offsets):
-        self.item, self.kind, self.offsets = item, kind, offsets
-        self.extent, self.height = item.extent, item.height
-
-    def draw(self, x, y):
-        terms = self.item.draw(x, y)
-        for dx in self.offsets:
-            terms += Tap(self.kind).draw(x + dx, y - 2.4)
-            if self.kind == "p":
-                rect("NWell", x + dx - 0.6, y - 3.0, x + dx + 1.6, y)
-        return terms
 
 
 start("poweron")

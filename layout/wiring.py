@@ -173,12 +173,31 @@ class WellDevice:
         return terms + [(self.bulk, x + 0.5, y + 0.5)]
 
 
+class Tied:
+    """An item with extra ties drawn under it at the given offsets, for a device too long for the
+    ties at its sides."""
+
+    def __init__(self, item, kind, offsets):
+        self.item, self.kind, self.offsets = item, kind, offsets
+        self.extent, self.height = item.extent, item.height
+
+    def draw(self, x, y):
+        terms = self.item.draw(x, y)
+        for dx in self.offsets:
+            terms += Tap(self.kind).draw(x + dx, y - 2.4)
+            if self.kind == "p":
+                rect("NWell", x + dx - 0.6, y - 3.0, x + dx + 1.6, y)
+        return terms
+
+
 class Narrow(Device):
     """A single-finger MOS under 0.3 um wide. The PCell widens the active to 0.3 um at the contacts
     and sets the gate 0.03 um further right, so the pads and the gate bar sit as for a 0.3 um
-    finger, the bar joined to the gate by a strip of poly."""
+    finger, the bar joined to the gate by a strip of poly. Under l 0.56 the gate's Metal2 pad lands
+    on the source pad."""
 
     def __init__(self, name, kind, size, d, g, s):
+        assert size["l"] >= 0.56, f"{name}: l {size['l']} um puts the gate pad on the source pad"
         super().__init__(name, kind, dict(size, w=0.3), d, g, s)
         self.w = size["w"]
         self.pitch = self.l + 0.44
