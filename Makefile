@@ -29,7 +29,11 @@ TOP := astartrim_analog
 DRAWN := $(BLOCKS) $(TOP)
 CELLS := $(DRAWN:%=build/extracted/%.spice)
 SCHEMATICS := $(DRAWN:%=-schematic spice/%.spice)
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# KLayout takes the project's own temporary folder: the kit's PCell library writes a module to the
+# temporary folder, runs it and deletes it as it loads, so two KLayouts that start together in
+# one folder (the planted faults' builds, each in its own copy, run side by side) can lose each
+# other's file.
+KLAYOUT := mkdir -p $(CURDIR)/build/tmp && TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 PYTHON_EXE ?= python3
 export ROOT := $(CURDIR)
 
@@ -41,12 +45,12 @@ deps:
 	bash tools/deps.sh
 
 # the own rule script on each block, each block's own configuration (DRC, LVS, extraction, its row),
-# all five at once, then the channel
+# all seven at once, each with a temporary folder of its own, then the channel
 signoff: signoff-blocks signoff-channel
 
 signoff-blocks: rules saves
 	@mkdir -p build
-	@for b in $(DRAWN); do signoff run signoff/$$b.toml > build/signoff-$$b.log 2>&1 & done; wait
+	@for b in $(DRAWN); do ( t=$$(mktemp -d); TMPDIR=$$t signoff run signoff/$$b.toml > build/signoff-$$b.log 2>&1; rm -rf $$t ) & done; wait
 	@for b in $(DRAWN); do echo "== $$b: $$(tail -1 build/signoff-$$b.log)"; done
 	@for b in $(DRAWN); do tail -1 build/signoff-$$b.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { cat build/signoff-$$b.log; echo "make: $$b's sign-off run ended in neither PASS nor OPEN"; exit 1; }; done
 

@@ -367,3 +367,9 @@ Each entry: what failed, the cause found, the fix made. Newest last.
   (4 µm wider) shorted vref to out through the top's fixed tracks. Not fixed: the fault stays in
   the channel's configuration as a pending row until the top places its blocks and tracks from
   their sizes.
+- **A fault's build lost the kit's PCell library.** In a whole CI run one of the channel's fault
+  builds stopped with FileNotFoundError on /tmp/bondpad_code_pre.py, then drew no PCell. Cause:
+  the kit's PCell library writes a module to the temporary folder, runs it and deletes it as it
+  loads, so KLayouts that start together in several copies lose each other's file. Fix: our
+  KLayout runs take the copy's own build/tmp, and each block's sign-off run its own temporary
+  folder.
