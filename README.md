@@ -65,139 +65,153 @@ transistor level in doc/gate_level.md and the datasheet in doc/datasheet.md.
 
 ## Results
 
-Every figure below comes from one whole sign-off run: CI on a clean clone of 74512ca (`bash
-.ci/run`, that is `make test`, then `make`, which runs `signoff run signoff/ota_core.toml` and
+Every figure below comes from one whole sign-off run: CI on a clean clone of 8935e39 (`bash
+.ci/run`, that is `make test`, then `make`, which runs each drawn block's configuration and then
 `signoff run signoff/astartrim.toml`), at the corner named. The "source" column says what was
-simulated. "extracted" means the drawn OTA and DAC from their extraction (Magic, capacitance only)
-with bias, calsw, latch and feedback from their schematics and estimated wire loads, which signoff
-labels "on the schematic". The search runs as RTL in co-simulation in every channel bench. Its
-routed netlist runs at transistor level alone in CI (idle_gates) and in the whole startup deck
-outside CI (doc/gate_level.md). The channel's verdict is SIGNOFF OPEN, not a sign-off: all that
-fails is in signoff/pending.
+simulated. "extracted" means the drawn analog top's flat extraction (Magic, capacitance only):
+the six drawn blocks and the wires between them. "blocks extracted" means a deck that builds its
+own top from the six blocks' extractions (loop, dac, offset, biasstart, the trim sweep, the
+model's block runs), without the top's wires. The search runs as RTL in co-simulation in every
+channel bench, with the power-on clear from the analog top. Its routed netlist runs at transistor
+level alone in CI (idle_gates) and in the whole startup deck outside CI (doc/gate_level.md). The
+channel's verdict is SIGNOFF OPEN, not a sign-off: all that fails is in signoff/pending.
 
-The core's own configuration: DRC of the kit's deck clean, LVS match, 125,100 µm² (209.3 ×
-597.6 µm), 4,017 fF of wiring, core_dc_gain 57.42 dB worst (ff_hot, row 54 dB), SIGNOFF PASS.
+Each drawn block's own configuration, same run (doc/layout.md gives their floorplans and
+matching):
+
+| configuration | area | DRC, LVS | own row, worst | verdict |
+|---|---|---|---|---|
+| ota_core | 125,100 µm² (209.3 × 597.6 µm) | clean, match | core_dc_gain 57.46 dB (ff_hot, at least 54) | SIGNOFF PASS |
+| bias | 7,872 µm² (115.1 × 68.4 µm) | clean, match | bias_block_start 0.302 % (ss_cold, at most 2) | SIGNOFF PASS |
+| calsw | 7,235 µm² (95.6 × 75.6 µm) | clean, match | calsw_block_s1 2.094 kΩ (ss_cold, at most 5) | SIGNOFF PASS |
+| latch | 4,955 µm² (76.5 × 64.8 µm) | clean, match | latch_block_decisions 0 wrong (three corners) | SIGNOFF PASS |
+| feedback | 12,752 µm² (149.4 × 85.3 µm) | clean, match | feedback_block_rf 0.060 % (tt, at most 1) | SIGNOFF PASS |
+| poweron | 956 µm² (53.5 × 17.9 µm) | clean, match | poweron_release 0.280 to 0.484 µs, poweron_idle 2.49 nA (ff_hot, at most 10) | SIGNOFF PASS |
+| astartrim_analog, the top | 339,398 µm² (485.0 × 699.8 µm, aspect 1.44) | clean, match | top_block_bandwidth 158.4 kHz (ss_cold, at least 150) | SIGNOFF PASS |
+
+![The analog top](doc/astartrim_analog_layout.png)
 
 Rows of the specification, range 0 (`rng` = 0, 80 kΩ, 0 to 5 µA) unless named:
 
 | row (specification) | limit | worst | where | bench | source | status |
 |---|---|---|---|---|---|---|
-| dc_gain, over out 0.35 to 0.75 V and input 0 to 5 µA | ≥ 54 dB | 57.42 dB | ff_hot | gain | extracted | met |
-| phase_margin, at 0 and 5 µA | ≥ 55° | 66.2° | ff_hot, 5 µA | loop | extracted | met |
-| bandwidth, at 0, 2.5 and 5 µA | ≥ 150 kHz | 158.2 kHz | ss_cold | tz | extracted | met |
-| trimmed_error, 20 mismatch seeds a corner | ≤ 1 mV | 0.415 mV | ff_hot, sample 19 | channel | extracted, RTL search | met |
+| dc_gain, over out 0.35 to 0.75 V and input 0 to 5 µA | ≥ 54 dB | 57.46 dB | ff_hot | gain | extracted | met |
+| phase_margin, at 0 and 5 µA | ≥ 55° | 65.2° | ff_hot | loop | blocks extracted | met |
+| bandwidth, at 0, 2.5 and 5 µA | ≥ 150 kHz | 158.4 kHz | ss_cold | tz | extracted | met |
+| trimmed_error, 20 mismatch seeds a corner | ≤ 1 mV | 0.357 mV | ff_hot, sample 17 | channel | extracted, RTL search | met |
 | ready_time, from a ramped start | ≤ 80 µs | 77.45 µs | every corner | startup | extracted, RTL search | met |
-| input_noise at 10 kHz, 0 and 5 µA | ≤ 2 pA/√Hz | 1.169 pA/√Hz | ff_hot, 5 µA | noise | extracted | met |
+| input_noise at 10 kHz, 0 and 5 µA | ≤ 2 pA/√Hz | 1.165 pA/√Hz | ff_hot | noise | extracted | met |
 | supply_current, tt, zero input after ready, iref included | ≤ 19 µA | 17.77 µA | tt | startup | extracted, RTL search (the logic draws nothing here, see below) | met |
-| transfer_tt, out at 5 µA | 0.746 to 0.754 V | 0.7502 V | tt | startup | extracted, RTL search | met |
-| transfer_error, at 2.5 µA | ≤ 2 mV | 0.321 mV | ss_cold | startup | extracted, RTL search | met |
-| follower_phase_margin | ≥ 45° | 55.5° | ff_hot | loop | extracted | met |
-| model_agreement, settled outputs after a full-scale step, each range | ≤ 5 mV | 0.357 mV (range 0), 0.410 mV (range 1) | ss_cold | model | model against extracted, RTL search | met |
-| logic_bench, failures | 0 | 0 of 4,038 checks | 22 offsets | logic | model, RTL search (Icarus) | met |
-| flow_setup_slack, slow and fast, 5 % derate | ≥ 0 ns | 199.004 ns | slow | flow | routed netlist (OpenSTA) | met |
-| flow_hold_slack | ≥ 0 ns | 0.108 ns | fast | flow | routed netlist (OpenSTA) | met |
+| transfer_tt, out at 5 µA | 0.746 to 0.754 V | 0.7497 V | tt | startup | extracted, RTL search | met |
+| transfer_error, at 2.5 µA | ≤ 2 mV | 0.381 mV | ss_cold | startup | extracted, RTL search | met |
+| follower_phase_margin | ≥ 45° | 55.1° | ff_hot | loop | blocks extracted | met |
+| model_agreement, settled outputs after a full-scale step, each range | ≤ 5 mV | 0.362 mV | ss_cold | model | model against extracted, RTL search | met |
+| logic_bench, failures | 0 | 0 | 22 offsets | logic | model, RTL search (Icarus) | met |
+| flow_setup_slack, slow and fast, 5 % derate | ≥ 0 ns | 198.12 ns | slow | flow | routed netlist (OpenSTA) | met |
+| flow_hold_slack | ≥ 0 ns | 0.11 ns | fast | flow | routed netlist (OpenSTA) | met |
 | flow_violations, routing DRC | 0 | 0 | | flow | routed layout | met |
-| transfer_r1_tt, range 1, out at 1 µA | 0.746 to 0.754 V | 0.7500 V | tt | startup at rng = 1 | extracted, RTL search | met |
-| transfer_r1_error, range 1, at 0.5 µA | ≤ 2 mV | 0.457 mV | ff_hot | startup at rng = 1 | extracted, RTL search | met |
-| phase_margin_r1, range 1, at 0 and 1 µA | ≥ 55° | 69.0° | ff_hot, 0 µA | loop at rng = 1 | extracted | met |
-| follower_phase_margin_r1, range 1 | ≥ 45° | 71.0° | ff_hot | loop at rng = 1 | extracted | met |
-| dc_gain_stretch (stretch) | ≥ 62 dB | 57.42 dB | ff_hot | gain | extracted | missed, gates nothing |
+| transfer_r1_tt, range 1, out at 1 µA | 0.746 to 0.754 V | 0.7495 V | tt | startup at rng = 1 | extracted, RTL search | met |
+| transfer_r1_error, range 1, at 0.5 µA | ≤ 2 mV | 0.391 mV | ff_hot | startup at rng = 1 | extracted, RTL search | met |
+| phase_margin_r1, range 1, at 0 and 1 µA | ≥ 55° | 68.6° | ff_hot | loop at rng = 1 | blocks extracted | met |
+| follower_phase_margin_r1, range 1 | ≥ 45° | 70.0° | ff_hot | loop at rng = 1 | blocks extracted | met |
+| top_block_bandwidth, each range at zero input | ≥ 150 kHz | 158.4 kHz | ss_cold, range 0 | top (the top's configuration) | the top extracted alone | met |
+| dc_gain_stretch (stretch) | ≥ 62 dB | 57.46 dB | ff_hot | gain | extracted | missed, gates nothing |
 | settling to 0.1 % of a 5 µA step (stretch) | ≤ 20 µs | 6.99 µs | ss_cold | step | extracted | met |
 
 The routed search (flow bench, ORFS on ihp-sg13g2): 203 cells (23 flops and the kit's clock gate
-sg13g2_lgcp_1), 2,701.6 µm² of cells on a 14,262.3 µm² die, 0 routing violations, the flow 71 s in
-CI. Under the kit's cell models in Icarus it matches the RTL output for output (row gates_logic,
-3,645 checks). At transistor level alone (idle_gates at tt) it draws 0.049 µA after ready with
-its clock gated (row logic_idle_current, ≤ 0.1 µA, met) and 12.9 µA while searching at 10 MHz.
+sg13g2_lgcp_1), about 2,852 µm² of cells, 0 routing violations. Under the kit's cell models in
+Icarus it matches the RTL output for output (row gates_logic). At transistor level alone
+(idle_gates at tt) it draws 0.050 µA after ready with its clock gated (row logic_idle_current,
+≤ 0.1 µA, met).
 
 Supply with the logic on transistors: the whole startup deck with the routed search as kit cells
-ran once, at tt, outside CI (`make gates-startup`, 25 minutes): ready 77.451 µs, 17.824 µA after
-ready, 0.264 mV at 2.5 µA, 0.7502 V at 5 µA (doc/gate_level.md). In CI the supply_current row
-runs the RTL, which draws nothing, and row logic_idle_current holds the logic's share.
+ran once, at tt, outside CI, before the power-on clear (`make gates-startup`, 25 minutes): ready
+77.451 µs, 17.824 µA after ready, 0.264 mV at 2.5 µA, 0.7502 V at 5 µA (doc/gate_level.md). In CI
+the supply_current row runs the RTL, which draws nothing, and row logic_idle_current holds the
+logic's share.
 
 Per corner, same run, range 0 / range 1 where the bench runs in both:
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| gain.dc_gain_db, least | 64.54 / 70.80 | 66.46 / 71.63 | 57.81 / 63.77 | 65.70 / 72.87 | 57.42 / 68.73 |
-| loop.pm_deg, least of 0 and full scale | 88.3 / 86.4 | 89.2 / 96.7 | 87.4 / 85.0 | 84.3 / 85.5 | 66.2 / 69.0 |
-| loop.pm_follower_deg | 68.0 / 85.6 | 75.9 / 82.0 | 68.6 / 86.1 | 64.5 / 78.7 | 55.5 / 71.0 |
-| tz.bw_khz, least | 259.2 / 288.0 | 158.2 / 170.1 | 216.2 / 238.6 | 330.9 / 371.7 | 483.5 / 531.9 |
-| noise.in_pa at 10 kHz, worst (limit 2 / 0.4) | 0.754 / 0.240 | 0.509 / 0.170 | 0.798 / 0.253 | 0.709 / 0.225 | 1.169 / 0.343 |
-| channel.error_mv, worst of 20 / of 3 | 0.326 / 0.176 | 0.269 / 0.273 | 0.367 / | 0.319 / | 0.415 / 0.454 |
+| gain.dc_gain_db, least | 64.53 / 70.79 | 66.45 / 71.62 | 57.81 / 63.77 | 65.72 / 72.87 | 57.46 / 68.76 |
+| loop.pm_deg, least of 0 and full scale | 87.2 / 86.0 | 89.2 / 96.1 | 86.4 / 84.5 | 83.2 / 85.1 | 65.2 / 68.6 |
+| loop.pm_follower_deg | 67.7 / 84.7 | 75.8 / 81.6 | 68.4 / 85.2 | 64.1 / 77.9 | 55.1 / 70.0 |
+| tz.bw_khz, least | 259.3 / 287.7 | 158.4 / 170.0 | 216.5 / 238.6 | 330.5 / 370.6 | 484.2 / 531.8 |
+| noise.in_pa at 10 kHz, worst (limit 2 / 0.4) | 0.755 / 0.240 | 0.512 / 0.170 | 0.801 / 0.253 | 0.708 / 0.225 | 1.165 / 0.343 |
+| channel.error_mv, worst of 20 / of 3 | 0.340 / 0.379 | 0.251 / 0.257 | 0.317 / | 0.295 / | 0.357 / 0.258 |
 | startup.ready_us | 77.45 / 77.45 | 77.45 / 77.45 | 77.45 / 77.45 | 77.45 / 77.45 | 77.45 / 77.45 |
-| startup.mid_error_mv, half scale | 0.264 / 0.204 | 0.321 / 0.264 | 0.152 / 0.052 | 0.224 / 0.178 | 0.099 / 0.457 |
-| startup.fs_out_v, full scale | 0.7502 / 0.7500 | 0.9325 / 0.9320 | 0.7876 / 0.7872 | 0.6992 / 0.6990 | 0.6125 / 0.6117 |
-| startup.idd_ua | 17.77 / 17.77 | 17.59 / 17.59 | 17.67 / 17.67 | 17.94 / 17.94 | 18.10 / 18.10 |
-| step.settle_us, worst edge (stretch) | 4.33 / 3.29 | 6.99 / 6.33 | 5.19 / 4.01 | 3.39 / 2.55 | 2.47 / 2.19 |
-| model.step_error_mv | 0.027 / 0.008 | 0.357 / 0.410 | 0.020 / 0.025 | 0.006 / 0.060 | 0.000 / 0.093 |
-| margins.sat_margin_mv | −15.2 | 23.1 | −57.6 | 27.9 | −113.0 |
+| startup.mid_error_mv, half scale | 0.264 / 0.204 | 0.381 / 0.323 | 0.163 / 0.063 | 0.214 / 0.167 | 0.129 / 0.391 |
+| startup.fs_out_v, full scale | 0.7497 / 0.7495 | 0.9318 / 0.9309 | 0.7870 / 0.7864 | 0.6992 / 0.6990 | 0.6126 / 0.6118 |
+| startup.idd_ua | 17.77 / 17.77 | 17.68 / 17.68 | 17.69 / 17.69 | 17.89 / 17.89 | 18.03 / 18.03 |
+| step.settle_us, worst edge (stretch) | 4.33 / 3.32 | 6.99 / 6.33 | 5.19 / 4.02 | 3.39 / 2.58 | 2.47 / 2.20 |
+| model.step_error_mv, worst of both ranges | 0.028 | 0.362 | 0.026 | 0.057 | 0.087 |
+| margins.sat_margin_mv | −15.2 | 26.6 | −57.3 | 28.0 | −113.4 |
 
 Range 1's own rows and cases, same run:
 
 | row | limit | figure | corners | bench |
 |---|---|---|---|---|
 | dc_gain_r1, out 0.35 to 0.75 V, input 0 to 1 µA | ≥ 54 dB | 63.77 dB (ss_hot) | every corner | gain at rng = 1 |
-| bandwidth_r1, at 0, 0.5 and 1 µA | ≥ 150 kHz | 170.1 kHz (ss_cold), no peaking at any corner | every corner | tz at rng = 1 |
+| bandwidth_r1, at 0, 0.5 and 1 µA | ≥ 150 kHz | 170.0 kHz (ss_cold) | every corner | tz at rng = 1 |
 | input_noise_r1, 10 kHz, 0 and 1 µA | ≤ 0.4 pA/√Hz | 0.343 pA/√Hz (ff_hot) | every corner | noise at rng = 1 |
-| trimmed_error_r1, 3 mismatch seeds | ≤ 1 mV | 0.454 mV (ff_hot, sample 2) | tt, ss_cold, ff_hot | channel at rng = 1 |
+| trimmed_error_r1, 3 mismatch seeds | ≤ 1 mV | 0.379 mV (tt, sample 3) | tt, ss_cold, ff_hot | channel at rng = 1 |
 | supply_current_r1 | ≤ 19 µA | 17.77 µA | tt | startup at rng = 1 |
 | settling_r1, 1 µA step (stretch) | ≤ 20 µs | 6.33 µs (ss_cold) | every corner | step at rng = 1 |
-| range_change_settle, rng 1 to 0 and 0 to 1 after ready at 0.5 µA | ≤ 20 µs | 5.63 µs (ss_cold) | tt, ss_cold, ff_hot | channelcases 6 |
+| range_change_settle, rng 1 to 0 and 0 to 1 after ready at 0.5 µA | ≤ 20 µs | 5.68 µs (ss_cold) | tt, ss_cold, ff_hot | channelcases 6 |
 | range_change_code | 0 | 0 | tt, ss_cold, ff_hot | channelcases 6 |
-| range_change_during_cal, rng 0 to 1 in bit 0's integration | ≤ 1 mV | 0.549 mV (ff_hot) | tt, ss_cold, ff_hot | channelcases 6 |
-| input_during_cal_r1, search in range 1 with 1 µA held | ≤ 1 mV | 0.549 mV (ff_hot) | tt, ss_cold, ff_hot | channelcases 7 |
-| overload_recovery_r1, 0.5, 5, 0.5 µA in range 1 | ≤ 20 µs | 8.58 µs (ss_cold) | tt, ss_cold, ff_hot | channelcases 7 |
+| range_change_during_cal, rng 0 to 1 in bit 0's integration | ≤ 1 mV | 0.475 mV (ff_hot) | tt, ss_cold, ff_hot | channelcases 6 |
+| input_during_cal_r1, search in range 1 with 1 µA held | ≤ 1 mV | 0.475 mV (ff_hot) | tt, ss_cold, ff_hot | channelcases 7 |
+| overload_recovery_r1, 0.5, 5, 0.5 µA in range 1 | ≤ 20 µs | 8.63 µs (ss_cold) | tt, ss_cold, ff_hot | channelcases 7 |
 | overload_code_r1 | 0 | 0 | tt, ss_cold, ff_hot | channelcases 7 |
 
-In the overload the summing node falls to −0.241, −0.376 and +0.002 V (tt, ss_cold, ff_hot) and
-vref supplies at most 0.30, 0.29 and 0.32 µA (channelcases 7). There is no clamp: recovery holds
+In the overload the summing node falls to −0.257, −0.393 and −0.001 V (tt, ss_cold, ff_hot) and
+vref supplies at most 0.30, 0.29 and 0.33 µA (channelcases 7). There is no clamp: recovery holds
 the 20 µs with margin.
 
 The project's other rows, same run:
 
 | row | limit | figure | corners | bench |
 |---|---|---|---|---|
-| rtl_failures (clock gate: no edge after ready, odd power-up states) | 0 | 0 of 1,352 checks | tt | rtl |
+| rtl_failures (clock gate: no edge after ready, odd power-up states, the power-on clear) | 0 | 0 | tt | rtl |
+| rtl_gated_edges_en_low (gated-clock edges while en is low) | 0 | 0 | tt | rtl |
 | gates_current, gates_logic | 0, 0 | 0, 0 | tt | flow |
-| logic_idle_current | ≤ 0.1 µA | 0.049 µA | tt | idle_gates (routed search as kit cells) |
-| range_resistance, each range with its switch | ≤ 1 % | 0.062 % (80.05 kΩ), 0.133 % (400.5 kΩ) | tt | feedback |
-| dac_lsb, dac_span, dac_dnl, dac_monotonic, dac_cal_shift | 0.45 to 0.55 mV, ≥ 31 mV, ≤ 0.25 LSB, 0, 0.45 to 0.55 LSB | 0.520 mV, 32.76 mV, 0.055 LSB, 0, 0.491 LSB | tt | dac |
-| dac_monotonic_mismatch, dac_dnl_mismatch, 20 seeds | 0, ≤ 0.25 LSB | 0, 0.204 LSB | tt, ss_cold, ff_hot | dac |
-| offset_sigma, 30 seeds | σ ≤ 2.4 mV | 0.639 mV | tt, ss_cold, ff_hot | offset |
-| offset_in_range, 30 seeds | ≥ 0 mV | 10.9 mV | tt, ss_cold, ff_hot | offset |
-| latch_offset_sigma, 20 seeds | σ ≤ 5 mV | 2.54 mV | tt, ss_cold, ff_hot | latch_offset |
+| logic_idle_current | ≤ 0.1 µA | 0.050 µA | tt | idle_gates (routed search as kit cells) |
+| range_resistance, each range with its switch | ≤ 1 % | 0.032 %, 0.060 % | tt | feedback |
+| dac_lsb, dac_span, dac_dnl, dac_monotonic, dac_cal_shift | 0.45 to 0.55 mV, ≥ 31 mV, ≤ 0.25 LSB, 0, 0.45 to 0.55 LSB | 0.520 mV, 32.74 mV, 0.055 LSB, 0, 0.490 LSB | tt | dac |
+| dac_monotonic_mismatch, dac_dnl_mismatch, 20 seeds | 0, ≤ 0.25 LSB | 0, 0.157 LSB | tt, ss_cold, ff_hot | dac |
+| offset_sigma, 30 seeds | σ ≤ 2.4 mV | 0.651 mV | tt, ss_cold, ff_hot | offset |
+| offset_in_range, 30 seeds | ≥ 0 mV | 12.2 mV | tt, ss_cold, ff_hot | offset |
+| latch_offset_sigma, 20 seeds | σ ≤ 5 mV | 2.40 mV | tt, ss_cold, ff_hot | latch_offset |
 | latch_decisions at ±1 mV | 0 wrong | 0 | tt | latch |
-| bias_start_bit4, bias_start_bit3 | ≤ 2 %, ≤ 1 % | 0.43 %, 0.11 % | tt, ss_cold, ff_hot | biasstart |
+| bias_start_bit4, bias_start_bit3 | ≤ 2 %, ≤ 1 % | 0.31 %, 0.047 % | tt, ss_cold, ff_hot | biasstart |
 | bias_start_idle | ≤ 20 nA | 13.0 nA | tt, ss_cold, ff_hot | biasstart |
-| input_during_cal (5, 10, −2 µA through calibration) | ≤ 1 mV | 0.204 mV | tt, ss_cold, ff_hot | channelcases |
-| enable_cases_error, enable_cases_ready (en with vdd, en glitch) | ≤ 1 mV, 76 to 80 µs | 0.204 mV, 77.0 to 77.5 µs | tt, ss_cold, ff_hot | channelcases |
-| trim_sweep, 10 cases a corner | 0 outside | 0 (worst residual 0.334 mV against ±0.466 at ff_hot) | tt, ss_cold, ff_hot | trimsweep |
-| saturation_margin | ≥ 0 mV | −113.0 mV (xota.xm4t) | every corner | margins: **unmet, pending** |
-| rhigh_thermal_noise, rhigh_flicker_noise | 0.95 to 1.05, ≥ 2 | 1.014, 9.03 | tt | rnoise |
-| s1_on_resistance, s3_reset_hold | ≤ 5 kΩ, ≤ 5 mV | 2.09 kΩ, 2.92 mV | ss_cold | calsw |
-| break_before_make, fol falling and rising | ≥ 1 ns | 2.55, 2.43 ns | ff_cold | calsw |
+| input_during_cal (5, 10, −2 µA through calibration) | ≤ 1 mV | 0.265 mV | tt, ss_cold, ff_hot | channelcases |
+| enable_cases_error, enable_cases_ready (en with vdd and the power-on clear, en glitch) | ≤ 1 mV, 76 to 80 µs | 0.264 mV, 77.48 to 78.00 µs | tt, ss_cold, ff_hot | channelcases |
+| trim_sweep, 10 cases a corner | 0 outside | 0 (worst residual 0.334 mV against ±0.447 at the corner's LSB) | tt, ss_cold, ff_hot | trimsweep |
+| saturation_margin | ≥ 0 mV | −113.4 mV (xota.xm4t) | every corner | margins: **unmet, pending** |
+| rhigh_thermal_noise, rhigh_flicker_noise | 0.95 to 1.05, ≥ 2 | 1.017, 9.02 | tt | rnoise |
+| s1_on_resistance, s3_reset_hold | ≤ 5 kΩ, ≤ 5 mV | 2.09 kΩ, 3.44 mV | ss_cold | calsw |
+| break_before_make, fol falling and rising | ≥ 1 ns | 5.24, 5.80 ns | ff_cold | calsw |
 
-Planted faults, each caught in the same run: S3 drawn 1 µm wide (s3_reset_hold fails), Cf0's
-second plate typed 151.6 µm long (Cf, a parameter of the model, doubles and bandwidth fails), the
-range switches' gates on each other's driver line (range_resistance fails at 400 %), ready left
-out of the search's clear (logic_bench fails), and for the core the Miller capacitor's top plate
-joined to the out track (LVS fails).
+Planted faults, each caught in the same run: S3 drawn 1 µm wide (s3_reset_hold fails), the range
+switches' gates on each other's driver line (range_resistance fails at 400 %), ready left out of
+the search's clear (logic_bench fails), and in the blocks' own configurations the core's Miller
+capacitor top plate joined to the out track, one half of the latch's input pair on the wrong
+input and the top's amp_n strap on the out track (LVS fails in each). Cf0's plates typed 151.6 µm
+is listed in signoff/pending: the top's script places the blocks at fixed coordinates, so the
+larger feedback block can't be drawn into it and the fault's build fails before bandwidth runs.
 
 The trim sweep needed a second cycle of follower preset in each bit slot on the extracted core
 (doc/attempts/trim_sweep_extracted.md), so ready comes at 77.45 µs, where the first cut gave
 71.46 µs.
 
-Run times on this machine's 8 cores, from that CI run (green, the channel SIGNOFF OPEN and the
-core SIGNOFF PASS): 2,995 s in all (49.9 minutes, against an aim of 30), of which the channel's
-spec check 2,879 s. It holds 17,480 s of runs: channel 6,117 s (109 runs, 56 s each), dac 2,780
-s (61 runs), channelcases 1,244 s (21 runs), offset 1,186 s, trimsweep 1,025 s, gain 835 s,
-idle_gates 827 s (one run), model 811 s (5 runs), loop 741 s, startup 604 s (10 runs), the rest
-under 520 s each. The landed design's channel run took 89 s: `set xtrtol=7` (XSPICE sets trtol
-to 1 for the whole circuit), saving only the measured nodes and windows cut to what the rows need
-brought it to 49 s alone. idle_gates, whose row came last, started 34 minutes into the run and
-set its end. Its row now comes first among the project's rows, which should bring the whole run
-to about 38 minutes (not yet measured).
+Run time on this machine's 8 cores, from that CI run (green: the seven block configurations
+SIGNOFF PASS, the channel SIGNOFF OPEN): 2,708 s in all (45.1 minutes, against an aim of 30), of
+which the channel's spec check 2,484 s. The seven block configurations run side by side before
+it. The whole-channel decks now run at xtrtol 3 (design notes, Transient tolerance), about 15 %
+slower than at 7. The same commit's figures equal those of the CI run on d3b2f3c (2,585 s), which
+differed only in the temporary folders of KLayout.
 
 ## Set-up and use
 

@@ -302,6 +302,29 @@ simulate the blocks' extractions without the top's wires between them:
 The margin tool reads the top's flat extraction and names each device by its hierarchical
 schematic device (xota.xm4t, xbias.xnt0) with from=extracted.
 
+## What the drawn blocks and the top moved
+
+Worst figures before (CI on 74512ca: the core extracted, the other blocks from their schematics
+with estimated wire loads) and after (CI on 8935e39: the drawn top's flat extraction, or the six
+blocks' extractions where a deck builds its own top). No row moved by more than its margin.
+
+| row | limit | before | after | where |
+|---|---|---|---|---|
+| dc_gain | ≥ 54 dB | 57.42 | 57.46 | ff_hot |
+| phase_margin | ≥ 55° | 66.2 | 65.2 | ff_hot |
+| follower_phase_margin | ≥ 45° | 55.5 | 55.1 | ff_hot |
+| bandwidth, range 0 / range 1 | ≥ 150 kHz | 158.2 / 170.1 | 158.4 / 170.0 | ss_cold |
+| input_noise | ≤ 2 pA/√Hz | 1.169 | 1.165 | ff_hot |
+| trimmed_error | ≤ 1 mV | 0.415 | 0.357 | ff_hot |
+| transfer_error | ≤ 2 mV | 0.321 | 0.381 | ss_cold |
+| supply_current | ≤ 19 µA | 17.77 | 17.77 | tt |
+| saturation_margin | ≥ 0 mV | −113.01 | −113.36 | ff_hot, pending |
+
+The stray across Rf0 and Rf1 (18.1 and 12.8 fF in the top, the layout notes) moves the
+transimpedance pole by 0.2 % and 0.8 %. The transfer error at ss_cold grew by 60 µV. We have not
+split that between the wiring and the bias's new mirror bottoms, which move the DAC step at the
+corners (Bias).
+
 ## Operating points and solver settings
 
 Every op of the channel's benches converges by itself. In the run of the landed range, gain, tz

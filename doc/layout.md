@@ -101,7 +101,7 @@ the counts and the symmetry when it runs.
 
 ### Results
 
-From `signoff run signoff/ota_core.toml` (SIGNOFF PASS):
+From `signoff run signoff/ota_core.toml` in CI's whole run (SIGNOFF PASS), with the bias and feedback schematics as the gain bench's fixtures:
 
 | figure | value |
 |---|---|
@@ -110,8 +110,8 @@ From `signoff run signoff/ota_core.toml` (SIGNOFF PASS):
 | area (LVS figure, bounding box) | 125,100 µm² (209.3 × 597.6 µm) |
 | wiring (pex) | 4,017 fF in all |
 | core.dc_gain_db, extracted, tt | 64.53 dB |
-| core.dc_gain_db, extracted, ss_cold | 66.49 dB |
-| core.dc_gain_db, extracted, ff_hot | 57.37 dB (row: at least 54) |
+| core.dc_gain_db, extracted, ss_cold | 66.45 dB |
+| core.dc_gain_db, extracted, ff_hot | 57.46 dB (row: at least 54) |
 | layout fault | caught by LVS |
 
 Wiring on the nets that set the loop, from `layout/capacitance.py` on the extraction above:
@@ -281,7 +281,7 @@ from out to vref and 1.57 fF from cal to vref, which an ideal reference does not
 
 | block | DRC (kit deck) | LVS | own rule script (LU.b, wide-line spacing) | own row, extracted | run |
 |---|---|---|---|---|---|
-| ota_core | no violation | match | no violation | core.dc_gain_db 57.37 dB at ff_hot (at least 54) | `signoff run signoff/ota_core.toml`, `make rules` |
+| ota_core | no violation | match | no violation | core.dc_gain_db 57.46 dB at ff_hot (at least 54) | `signoff run signoff/ota_core.toml`, `make rules` |
 | bias | no violation | match | no violation | bias.unit_error_pct 0.208 / 0.302 / 0.044 % at tt / ss_cold / ff_hot (at most 2) | `signoff run signoff/bias.toml`, `make rules` |
 | calsw | no violation | match | no violation | calsw.ron_s1_kohm 0.779 / 2.094 / 0.530 kΩ (at most 5) | `signoff run signoff/calsw.toml`, `make rules` |
 | latch | no violation | match | no violation | latch.wrong 0 at tt, ss_cold and ff_hot | `signoff run signoff/latch.toml`, `make rules` |
