@@ -210,8 +210,9 @@ Run time on this machine's 8 cores, from that CI run (green: the seven block con
 SIGNOFF PASS, the channel SIGNOFF OPEN): 2,708 s in all (45.1 minutes, against an aim of 30), of
 which the channel's spec check 2,484 s. The seven block configurations run side by side before
 it. The whole-channel decks now run at xtrtol 3 (design notes, Transient tolerance), about 15 %
-slower than at 7. The same commit's figures equal those of the CI run on d3b2f3c (2,585 s), which
-differed only in the temporary folders of KLayout.
+slower than at 7. Its figures equal those of the CI run on d3b2f3c (2,585 s), which differed in
+KLayout's temporary folders, a layout helper moved with the same GDS, the latch fault's build and
+the documents.
 
 ## Set-up and use
 
