@@ -165,3 +165,12 @@ in the README's results.
        extracted device by its hierarchical schematic device, with from=extracted.
      - ``make test-margin`` (a two-level case among its tests); ``margins`` (row
        saturation_margin) on the top's extraction in CI's whole run.
+   * - R19
+     - The macro's straight wires would meet pins that the flow moves: flow/config.mk sizes the
+       die by utilisation and leaves the pins to the placer.
+     - moderate
+     - Not yet fixed. The macro (the routed search beside the analog top, pins on its boundary,
+       LEF) is not built. Its fix, a fixed die and pin constraints with the search's lines on
+       the side that faces the top, comes with it.
+     - None yet: no macro script exists to read the routed DEF. The analog top already puts the
+       search's lines on one edge (doc/layout.md, Analog top).
