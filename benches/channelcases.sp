@@ -1,4 +1,4 @@
-* channelcases: input held through calibration, enable with vdd, enable glitch, range changes, overload
+* channelcases: input held through calibration, enable with vdd, enable glitch, range changes, overload, en tied high
 .include $ROOT/spice/astartrim_analog.spice
 .include $ROOT/benches/whole_channel.cir
 
@@ -10,15 +10,25 @@
 *      and 0 to 1 at 130 us
 *   7: range 1 throughout, 1 uA sunk through calibration; after ready 0.5 uA, 5 uA from 107 us,
 *      0.5 uA again from 115 us
+*   8, 9: en tied to vdd, vdd, vref and iref ramped from 0 in 10 and 100 us
+*   10: en tied to vdd; after ready vdd dips to 0.5 V from 110 us (1 us down, 5 us there, 1 us back)
 .param chcase=1
 .param ical={chcase == 1 ? 5u : chcase == 2 ? 10u : chcase == 3 ? -2u : chcase == 7 ? 1u : 0}
 .param ten={chcase == 4 ? 0 : 1.05u}
-.param tglitch={chcase == 5 ? 30u : 200u}
-.param tstop={chcase == 5 ? 129u : chcase == 6 ? 152u : chcase == 7 ? 137u : 99u}
+.param tglitch={chcase == 5 ? 30u : 400u}
+.param tied={chcase >= 8 ? 1 : 0}
+.param tramp={chcase == 8 ? 10u : chcase == 9 ? 100u : 50n}
+.param tdip={chcase == 10 ? 110u : 1}
+.param vdip={chcase == 10 ? 0.5 : vdd}
+.param tstop={chcase == 4 ? 121u : chcase == 5 ? 129u : chcase == 6 ? 152u : chcase == 7 ? 137u
++ : chcase == 8 ? 128u : chcase == 9 ? 218u : chcase == 10 ? 238u : 99u}
 .csparam chcase={chcase}
+.csparam tdip={tdip}
 
 * ENABLE
-Ven en 0 pwl(0 0 {ten} 0 {ten + 50n} {vdd} {tglitch} {vdd} {tglitch + 2n} 0 {tglitch + 0.5u} 0 {tglitch + 0.502u} {vdd})
+* Tied to vdd in cases 8 to 10, from a source with an edge of its own in the others.
+Ven en_source 0 pwl(0 0 {ten} 0 {ten + 50n} {vdd} {tglitch} {vdd} {tglitch + 2n} 0 {tglitch + 0.5u} 0 {tglitch + 0.502u} {vdd})
+Ben en 0 v = {tied} * v(vdd) + {1 - tied} * v(en_source)
 
 * RANGE
 * rng_a to rng_d hold over the four intervals split at 65, 108 and 130 us.
@@ -41,6 +51,7 @@ Bsense iin vref i = {ical} * v(vdd) / {vdd} * (1 - v(ready) / {vdd})
 Iafter iin vref pwl(0 0 99u 0 99.1u {iafter} 107u {iafter} 107.1u {ioverload} 115u {ioverload} 115.1u {iafter})
 
 .save v(vdd) v(vref) v(en) v(ready) v(out) v(iin) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) @bsense[i] i(vrefpin)
+.save v(clear) v(lclk)
 .tran 10n {tstop} 0 50n
 
 .control
@@ -54,8 +65,16 @@ let vh = v(vdd)[length(v(vdd)) - 1] / 2
 let tend = time[length(time) - 1]
 
 * LAST RISE OF EN, AND THE FIRST READY AFTER IT
+* With en high as the clear falls (case 4, en with vdd, and the tied cases) the search starts from
+* the clear's last fall and waits before its first trial: ready is timed from that fall.
 meas tran t_en when v(en) = $&vh rise = last
-meas tran t_ready when v(ready) = $&vh rise = 1 td = $&t_en
+let t_start = t_en
+let tiedstart = (chcase eq 4) + (chcase ge 8)
+if tiedstart > 0
+  meas tran t_clear when v(clear) = $&vh fall = last
+  let t_start = t_clear
+end
+meas tran t_ready when v(ready) = $&vh rise = 1 td = $&t_start
 
 * ERROR OVER 10 US FROM 10 US AFTER READY, AS THE CHANNEL BENCH
 let ta = t_ready + 10u
@@ -82,11 +101,43 @@ let held_ua = abs(iheld) * 1e6
 print error_mv
 print ready_us
 print held_ua
+if tiedstart > 0
+  let ready_clear_us = (t_ready - t_clear) * 1e6
+  print ready_clear_us
+end
+
+* FIRST DECISION AGAINST THE SUPPLY, EN TIED HIGH ON A RAMP
+* The first strobe after the clear's fall against the time vdd reached 1.08 V, or just under its
+* final value where that is 1.08 V.
+if (chcase eq 8) + (chcase eq 9) > 0
+  let vfinal = v(vdd)[length(v(vdd)) - 1]
+  let vgood = 1.08
+  if vgood > 0.999 * vfinal
+    let vgood = 0.999 * vfinal
+  end
+  meas tran t_good when v(vdd) = $&vgood rise = 1
+  meas tran t_strobe when v(lclk) = $&vh rise = 1 td = $&t_clear
+  let decision_margin_us = (t_strobe - t_good) * 1e6
+  echo "first strobe at $&t_strobe s, vdd at $&vgood V at $&t_good s"
+  print decision_margin_us
+end
+
+* DIP
+* ready low during the dip: the search was cleared, and the ready above is the new search's.
+if chcase eq 10
+  let td0 = tdip
+  let td1 = tdip + 7u
+  meas tran ready_dip min v(ready) from = $&td0 to = $&td1
+  meas tran clear_dip max v(clear) from = $&td0 to = $&td1
+  let dip_cleared = ready_dip lt vh
+  echo "dip: ready down to $&ready_dip V, clear up to $&clear_dip V"
+  print dip_cleared
+end
 
 * SETTLING AFTER A RANGE CHANGE OR THE OVERLOAD
 * Each window runs 22 us from its edge: out must lie within 0.1 % of its final value (the mean
 * over the window's last 2 us) from 20 us after the edge on.
-if chcase >= 6
+if (chcase eq 6) + (chcase eq 7) > 0
   let edges = vector(2)
   if chcase = 6
     let edges[0] = 108u

@@ -1,12 +1,19 @@
 * whole_channel
 
-* SUPPLIES AND REFERENCE, RAMPED FROM 0 IN 50 NS
-* vdd's ramp carries a breakpoint every 5 ns: at trtol 7 a step grown across the whole ramp
-* stopped two of 109 channel runs in it ("timestep too small" at 26 and 35 ns).
-Vdd vdd 0 pwl(0 0 5n {0.1 * vdd} 10n {0.2 * vdd} 15n {0.3 * vdd} 20n {0.4 * vdd} 25n {0.5 * vdd}
-+ 30n {0.6 * vdd} 35n {0.7 * vdd} 40n {0.8 * vdd} 45n {0.9 * vdd} 50n {vdd})
-Vref vref 0 pwl(0 0 50n {vref})
-Iref vdd iref pwl(0 0 50n {iref})
+* SUPPLIES AND REFERENCE, RAMPED FROM 0 IN TRAMP
+* vdd's ramp carries a breakpoint every tenth of it: at trtol 7 a step grown across the whole
+* 50 ns ramp stopped two of 109 channel runs in it ("timestep too small" at 26 and 35 ns).
+* A deck may dip vdd to vdip from tdip: 1 us down, 5 us there, 1 us back. vref and iref come up
+* with vdd and hold through the dip.
+.param tramp=50n
+.param tdip=1
+.param vdip={vdd}
+Vdd vdd 0 pwl(0 0 {0.1 * tramp} {0.1 * vdd} {0.2 * tramp} {0.2 * vdd} {0.3 * tramp} {0.3 * vdd}
++ {0.4 * tramp} {0.4 * vdd} {0.5 * tramp} {0.5 * vdd} {0.6 * tramp} {0.6 * vdd} {0.7 * tramp} {0.7 * vdd}
++ {0.8 * tramp} {0.8 * vdd} {0.9 * tramp} {0.9 * vdd} {tramp} {vdd}
++ {tdip} {vdd} {tdip + 1u} {vdip} {tdip + 6u} {vdip} {tdip + 7u} {vdd})
+Vref vref 0 pwl(0 0 {tramp} {vref})
+Iref vdd iref pwl(0 0 {tramp} {iref})
 
 * SENSE SOURCE IMPEDANCE, 10 MOHM // 2 PF
 * The deck that includes this file drives en, rng and the sense current into iin.

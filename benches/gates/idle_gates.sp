@@ -6,7 +6,7 @@
 .param fsearch=10e6
 .param tfast={1/fsearch}
 .param tedge=2n
-.param tstart=0.5u
+.param tstart=1.5u
 .param nfast=84
 .param tslow={tstart + nfast*tfast + 0.5u}
 .param tend={tslow + 13u}
@@ -25,8 +25,9 @@ Vslow clk_source clk_fast pulse(0 {vdd} {tslow} {tedge} {tedge} {0.5u - tedge} 1
 Rclk clk_source clk 1k
 
 * ENABLE
-* en rises midway between the supply ramp and the first clock edge
-Ven en_source 0 pwl(0 0 0.25u 0 {0.25u + tedge} {vdd})
+* en rises after the power-on clear has released (0.1 to 0.9 us after the ramp) and before the
+* first clock edge, so that the search runs its 77 cycles with no wait.
+Ven en_source 0 pwl(0 0 1.25u 0 {1.25u + tedge} {vdd})
 Ren en_source en 1k
 
 * COMPARATOR

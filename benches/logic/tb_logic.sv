@@ -117,19 +117,19 @@ module tb_logic;
   string odd_name;
   task automatic deposit(input integer n);
     logic [2:0] s, b;
-    logic [3:0] c;
+    logic [4:0] c;
     logic r;
     logic [2:0] switches;
     case (n)
-      0: begin odd_name = "unused state 5"; s = 3'd5; c = 4'd3; b = 3'd2; r = 1'b0; switches = 3'b000; end
-      1: begin odd_name = "unused state 6"; s = 3'd6; c = 4'd15; b = 3'd7; r = 1'b1; switches = 3'b101; end
-      2: begin odd_name = "unused state 7"; s = 3'd7; c = 4'd0; b = 3'd0; r = 1'b1; switches = 3'b000; end
-      3: begin odd_name = "done, ready low"; s = 3'd4; c = 4'd7; b = 3'd0; r = 1'b0; switches = 3'b000; end
-      4: begin odd_name = "done, ready high, cal on"; s = 3'd4; c = 4'd7; b = 3'd0; r = 1'b1; switches = 3'b100; end
-      5: begin odd_name = "done, ready high, fol on"; s = 3'd4; c = 4'd7; b = 3'd0; r = 1'b1; switches = 3'b010; end
-      6: begin odd_name = "bit slot, cycle 14"; s = 3'd1; c = 4'd14; b = 3'd3; r = 1'b0; switches = 3'b110; end
-      7: begin odd_name = "bit slot, bit 6"; s = 3'd1; c = 4'd4; b = 3'd6; r = 1'b0; switches = 3'b100; end
-      default: begin odd_name = "settle, cycle 9"; s = 3'd3; c = 4'd9; b = 3'd0; r = 1'b1; switches = 3'b000; end
+      0: begin odd_name = "wait, cycle 25"; s = 3'd5; c = 5'd25; b = 3'd2; r = 1'b0; switches = 3'b000; end
+      1: begin odd_name = "unused state 6"; s = 3'd6; c = 5'd15; b = 3'd7; r = 1'b1; switches = 3'b101; end
+      2: begin odd_name = "unused state 7"; s = 3'd7; c = 5'd0; b = 3'd0; r = 1'b1; switches = 3'b000; end
+      3: begin odd_name = "done, ready low"; s = 3'd4; c = 5'd7; b = 3'd0; r = 1'b0; switches = 3'b000; end
+      4: begin odd_name = "done, ready high, cal on"; s = 3'd4; c = 5'd7; b = 3'd0; r = 1'b1; switches = 3'b100; end
+      5: begin odd_name = "done, ready high, fol on"; s = 3'd4; c = 5'd7; b = 3'd0; r = 1'b1; switches = 3'b010; end
+      6: begin odd_name = "bit slot, cycle 14"; s = 3'd1; c = 5'd14; b = 3'd3; r = 1'b0; switches = 3'b110; end
+      7: begin odd_name = "bit slot, bit 6"; s = 3'd1; c = 5'd4; b = 3'd6; r = 1'b0; switches = 3'b100; end
+      default: begin odd_name = "settle, cycle 9"; s = 3'd3; c = 5'd9; b = 3'd0; r = 1'b1; switches = 3'b000; end
     endcase
     dut.search.state = s;
     dut.search.cyc = c;
