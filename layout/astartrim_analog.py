@@ -1,4 +1,5 @@
-# Draws the analog top astartrim_analog from the drawn blocks in build/gds into build/gds/astartrim_analog.gds.
+# Draws the analog top astartrim_analog into build/gds/astartrim_analog.gds, its six blocks placed from their drawn sizes.
+import math
 import os
 import sys
 
@@ -9,106 +10,389 @@ import wiring  # noqa: E402
 from wiring import label, rect, start, via, write  # noqa: E402
 
 ROOT = os.environ.get("ROOT", ".")
-HALF = 0.145  # half a wire; the wires between blocks are Metal5 upright and Metal4 across
+HALF = 0.145          # half a wire
+SPACE = 0.3           # kept between a top wire and a block's metal of another net (the kit asks 0.21)
+GAP = 4.0             # between neighbouring blocks, at least
+EDGE = 1.0            # from a block's edge to the first track of a gap
+PITCH = 0.6           # between the tracks of a gap
+LANE_PITCH = 1.0      # between the channel's analog lanes
+BUNDLE_PITCH = 0.8    # between the search's lanes
+MARGIN = 3.0          # from the outermost block or track to the vdd ring
+RING = 2.0            # each ring's width; vdd inside vss, 1 um apart
 
-# PLACES
-# Each block's ports are the tops of its Metal5 trunks, which the top's wires continue. The
-# calibration switches and the feedback sit side by side on the analog edge (south) with their
-# iin trunks 46 um apart; the bias stands under the core
-# with its vdd, vbd and vss trunks on the core's, so vbd is one straight wire between vdd and vss.
-# The latch and the power-on clear sit over the feedback, away from iin, amp_n, vbd and vbp. The
-# latch is turned half round: its inputs then leave downwards to the out and vref tracks under it
-# and q upwards, where a vref wire down past q's trunk took 2.6 fF from q.
-CALSW = (0.0, 0.0)
-FEEDBACK = (-48.75, 6.02)      # bottoms level with calsw's, 3 um between the two
-BIAS = (113.65, 0.0)
-CORE = (113.65, 82.5)          # the bias's trunks under the core's, a 14 um gap for vbp's jog
-LATCH = (-62.0, 156.5)         # turned; over the feedback, its inputs just above the out track
-POWERON = (-150.0, 600.0)      # its bottom left corner, near the search's edge
+# FLOORPLAN
+# The core is the spine, its port trunks on its west side. The other blocks stand in one column west
+# of it, from the analog edge (south) up. Between column and core runs a channel of upright Metal5
+# lanes, then the search's lines beside the core's own trim lines. A port leaves its block upright
+# and crosses on Metal4 to its lane or to the core in the gap over or under its block.
+MIRRORED = pya.DTrans(2, True, 0.0, 0.0)     # x to -x: trunks on the east, facing the channel
+TURNED = pya.DTrans(3, True, 0.0, 0.0)       # (x, y) to (-y, -x): on its side, switches at the south east corner
+HALF_ROUND = pya.DTrans(2, False, 0.0, 0.0)  # inputs downwards, clk and q upwards
+COLUMN = [("calsw", MIRRORED), ("feedback", TURNED), ("bias", MIRRORED), ("poweron", MIRRORED), ("latch", HALF_ROUND)]
 
-# track plan (um)
-Y_IIN = -3.0        # iin's strap under feedback and calsw; rng leaves westwards on the same level
-# vref, out and cal cross under the latch and over calsw to the core's trunks, below its lowest
-# track, with out between: cal 2.5 um beside vref over 110 um took 4.4 fF.
-Y_VREF = 86.3       # vref from the latch and calsw to the core's inp trunk, 1 um over the feedback
-Y_OUT = 88.6        # out from feedback, calsw and latch to the core's out trunk
-Y_CAL = 90.9        # cal from calsw's cal riser to the core's cal trunk
-Y_VBP = 75.0        # vbp's jog between bias and core
-Y_AMP = 160.5       # amp_n from calsw over to the core's inn trunk, inside the core's trunk span
-X_RNG = -176.0      # rng's riser, west of the feedback
-
-# rings: vdd inside vss, 2 um wide, Metal4 across and Metal5 upright; the substrate ties under vss
-RING = 2.0
-WEST, EAST, SOUTH, NORTH = -179.0, 296.0, -5.5, 684.0   # inner edge of the vdd ring on each side
-Y_SOUTH, Y_NORTH = SOUTH - 2 * RING - 1.0, NORTH + 2 * RING + 1.0  # the cell's edges, where the pins end
-
-
-METAL = {}  # each block's Metal5, in the top's coordinates (database units)
-BOXES = {}  # each block's bounding box, in the top's coordinates
-
-
-def metal_top(name, x, y):
-    """The top of the block's Metal5 upright through (x, y)."""
-    dbu = wiring.layout.dbu
-    column = pya.Region(pya.DBox(x - 0.1, y, x + 0.1, y + 1000).to_itype(dbu)) & METAL[name]
-    pieces = [p.bbox() for p in column.each_merged() if p.bbox().bottom <= round(y / dbu)]
-    assert pieces, f"{name}: no Metal5 at ({x}, {y})"
-    return pieces[0].top * dbu
+# how each port leaves its block: up from its trunk's top, down from its bottom, or east along a turned
+# trunk; calsw's and the feedback's iin are one straight lane, drawn apart. A new port needs a line here.
+EXITS = {
+    "calsw": {"amp_n": "up", "vref": "up", "out": "up", "cal": "up", "fol": "up", "rst": "up", "vdd": "down", "vss": "down"},
+    "feedback": {"out": "up", "vdd": "east", "vss": "east", "rng": "east"},
+    "bias": {"vdd": "down", "vss": "down", "iref": "down", "vbd": "up", "vbp": "up"},
+    "poweron": {"vdd": "up", "vss": "up", "clear": "up"},
+    "latch": {"inp": "down", "inn": "down", "clk": "up", "q": "up", "vdd": "up", "vss": "up"},
+}
+# channel lanes, west to east: a supply beside the column's trunks, vbp between vdd and vref, vss
+# between the analog lanes and the search's
+LANES = ["vdd", "vbp", "vref", "iref", "out", "vss"]
+BUNDLE = ["cal", "fol", "rst", "rng", "clear"]
+CORE_TAPS = {"amp_n": "inn", "vref": "inp", "vbd": "vbd"}  # the core's trunks that a track from the column ends on
+# lanes that reach the core's trunks: out and cal from below, under the core's lowest track, the
+# easternmost trunk first; vbp on the highest free track under its pad, so that it runs beside no
+# trunk of cal's
+CORE_FROM_LANES = [("out", "out", "below"), ("cal", "cal", "below"), ("vbp", "vbp", "high")]
+SOUTH_PINS = ["iin", "iref", "vref", "out"]
 
 
-def block(name, at, turned=False):
-    """The block's GDS cell placed at at, or turned half round about its origin; returns
-    {port: (x, low, high)}, its ports' Metal5 trunks in the top's coordinates."""
-    source = pya.Layout()
-    source.read(os.path.join(ROOT, "build", "gds", f"{name}.gds"))
-    cell = wiring.layout.create_cell(name)
-    cell.copy_tree(source.cell(name))
-    place = pya.DTrans(2 if turned else 0, False, *at)
-    wiring.top.insert(pya.DCellInstArray(cell.cell_index(), place))
-    metal = pya.Region(source.cell(name).begin_shapes_rec(source.layer(67, 0)))
-    metal.merge()
-    METAL[name] = metal.transformed(place.to_itype(source.dbu))
-    BOXES[name] = place * source.cell(name).dbbox()
-    ports = {}
-    for text in source.cell(name).shapes(source.layer(67, 25)).each():
-        point = text.text.position()
-        trunk = [p.bbox() for p in metal.each() if p.bbox().contains(point)]
-        assert trunk, f"{name}: port {text.text.string} has no Metal5 under its label"
-        box = place * min(trunk, key=lambda b: b.area()).to_dtype(source.dbu)
-        ports[text.text.string] = (box.center().x, box.bottom, box.top)
-    return ports
+def stop(rule, text):
+    # under klayout -zz -r a sys.exit with a message ends with status 0 and prints nothing
+    print(f"astartrim_analog: rule '{rule}' does not hold: {text}", file=sys.stderr)
+    sys.exit(1)
 
 
-def up(x, y0, y1):
+def subckt_ports(path, cell):
+    for line in open(path):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    stop("schematic", f"no .subckt {cell} in {path}")
+
+
+# NETS
+# each block's ports on the top's nets, from the top's schematic
+TOP_SCHEMATIC = os.path.join(ROOT, "spice", "astartrim_analog.spice")
+PINS = subckt_ports(TOP_SCHEMATIC, "astartrim_analog")
+NETS = {}
+for line in open(TOP_SCHEMATIC):
+    words = line.split()
+    if words and words[0][0].lower() == "x":
+        cell = words[-1]
+        ports = subckt_ports(os.path.join(ROOT, "spice", f"{cell}.spice"), cell)
+        NETS[cell] = dict(zip(ports, words[1:-1]))
+
+
+class Port:
+    def __init__(self, net, box, region):
+        self.net, self.box, self.region = net, box, region
+        self.x, self.y = box.center().x, box.center().y
+        self.low, self.high = box.bottom, box.top
+
+
+class Block:
+    """A drawn block's GDS cell, turned as the floorplan asks; its box, ports and metal follow its place."""
+
+    def __init__(self, name, turn=pya.DTrans()):
+        self.name, self.turn = name, turn
+        self.source = pya.Layout()
+        self.source.read(os.path.join(ROOT, "build", "gds", f"{name}.gds"))
+        self.cell = self.source.cell(name)
+        self.dbu = self.source.dbu
+        self.move(0.0, 0.0)
+
+    def move(self, dx, dy):
+        self.trans = pya.DTrans(0, False, dx, dy) * self.turn
+        self.box = self.trans * self.cell.dbbox()
+        shift = self.trans.to_itype(self.dbu)
+        self.metal = {}
+        for layer in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"):
+            found = pya.Region(self.cell.begin_shapes_rec(self.source.layer(*wiring.LAYERS[layer])))
+            self.metal[layer] = found.merged().transformed(shift)
+        self.ports = {}
+        for text in self.cell.shapes(self.source.layer(*wiring.LAYERS["label5"])).each():
+            point = shift * text.text.position()
+            pieces = [p for p in self.metal["Metal5"].each() if p.bbox().contains(point)]
+            if not pieces:
+                stop("ports", f"{self.name}: port {text.text.string} has no Metal5 under its label")
+            piece = min(pieces, key=lambda p: p.bbox().area())
+            net = NETS[self.name].get(text.text.string)
+            self.ports[text.text.string] = Port(net, piece.bbox().to_dtype(self.dbu), pya.Region(piece))
+
+    def __getitem__(self, port):
+        return self.ports[port]
+
+    def insert(self):
+        cell = wiring.layout.create_cell(self.name)
+        cell.copy_tree(self.cell)
+        wiring.top.insert(pya.DCellInstArray(cell.cell_index(), self.trans))
+
+
+# WIRES
+# every wire is kept with its net, and checked against the blocks' metal at the end
+WIRES = []
+
+
+def up(net, x, y0, y1):
+    WIRES.append((net, "Metal5", pya.DBox(x - HALF, min(y0, y1) - HALF, x + HALF, max(y0, y1) + HALF)))
     rect("Metal5", x - HALF, min(y0, y1) - HALF, x + HALF, max(y0, y1) + HALF)
 
 
-def across(y, x0, x1):
+def across(net, y, x0, x1):
+    WIRES.append((net, "Metal4", pya.DBox(min(x0, x1) - HALF, y - HALF, max(x0, x1) + HALF, y + HALF)))
     rect("Metal4", min(x0, x1) - HALF, y - HALF, max(x0, x1) + HALF, y + HALF)
 
 
+def stub(net, y, x0, x1):
+    """A turned block's trunk carried on across on Metal5, to just past the block's edge."""
+    WIRES.append((net, "Metal5", pya.DBox(min(x0, x1), y - HALF, max(x0, x1) + HALF, y + HALF)))
+    rect("Metal5", min(x0, x1), y - HALF, max(x0, x1) + HALF, y + HALF)
+
+
 def corner(x, y):
-    """Metal4 to Metal5 where a wire turns."""
+    """Metal4 to Metal5 where a wire turns or meets its lane."""
     via(4, x, y)
 
 
-def run(points):
-    """A wire through the given corners, upright on Metal5 and across on Metal4."""
-    for (x0, y0), (x1, y1) in zip(points, points[1:]):
-        assert x0 == x1 or y0 == y1, (x0, y0, x1, y1)
-        if x0 == x1:
-            up(x0, y0, y1)
-        else:
-            across(y0, x0, x1)
-    for point in points[1:-1]:
-        corner(*point)
+# BLOCKS
+core = Block("ota_core")
+column = [Block(name, turn) for name, turn in COLUMN]
+blocks = {b.name: b for b in [core] + column}
+for b in blocks.values():
+    for port in b.ports:
+        if port not in NETS[b.name]:
+            stop("ports", f"{b.name}: port {port} is not in its schematic's port list")
+for name, exits in EXITS.items():
+    for port in blocks[name].ports:
+        if port not in exits and port != "iin":
+            stop("exits", f"{name}: port {port} ({NETS[name][port]}) has no line in EXITS")
+
+# CHANNEL
+# the column's east edge at x = 0; the core's west edge beyond the search's lanes
+LANE_X = {net: EDGE + k * LANE_PITCH for k, net in enumerate(LANES)}
+first = LANE_X[LANES[-1]] + 1.5
+LANE_X.update({net: first + k * BUNDLE_PITCH for k, net in enumerate(BUNDLE)})
+core.move(LANE_X[BUNDLE[-1]] + HALF + 0.65 - core.box.left, -core.box.bottom)
+
+# PLACES ACROSS
+# each column block's east edge on the column's east line; the feedback so that its range switches'
+# iin pad lies straight over calsw's iin trunk: iin is one upright wire from its pin to S1, S5 and the
+# range switches
+calsw, feedback = blocks["calsw"], blocks["feedback"]
+for b in column:
+    b.move(-b.box.right, 0.0)
+feedback.move(feedback.trans.disp.x + calsw["iin"].x - feedback["iin"].x, 0.0)
+if feedback.box.right + 0.6 + HALF + SPACE > LANE_X[LANES[0]] - HALF:
+    stop("channel", f"the feedback's east edge ({feedback.box.right:.2f}) leaves no room for its trunks before the vdd lane")
+
+
+def exit_x(b, port):
+    """Where a port leaves its block: its trunk, or for the feedback's out plate the place on its
+    north edge farthest east with no other metal of the block within 3 um above the plate."""
+    p = b[port]
+    if not (b is feedback and port == "out"):
+        return p.x
+    others = pya.Region()
+    for layer, found in b.metal.items():
+        others += found - p.region if layer == "Metal5" else found
+    dbu = b.dbu
+    x = p.box.right - 3.0
+    while x > p.box.left + 3.0:
+        plate = p.region & pya.Region(pya.DBox(x - 0.1, p.box.bottom, x + 0.1, p.box.top + 1).to_itype(dbu))
+        top = max((q.bbox().top for q in plate.each()), default=None)
+        if top is not None and round(top * dbu, 3) >= round(p.box.top, 3) - 0.01:
+            room = pya.DBox(x - 3.0, p.box.top, x + 3.0, b.box.top + EDGE)
+            if (others & pya.Region(room.to_itype(dbu))).is_empty():
+                return x
+        x -= 0.5
+    stop("exits", "the feedback's out plate has no clear place on its north edge")
+
+
+def exit_y(b, port, side):
+    """Where a port's riser starts: its trunk's top or bottom, or just inside the feedback's out plate."""
+    p = b[port]
+    if b is feedback and port == "out":
+        return p.box.top - 0.5
+    return p.high if side == "up" else p.low
+
+
+# PLACES UP
+# blocks stacked from calsw's bottom, level with the core's. Each gap holds the upper exits of the
+# block under it, the westmost highest, and over them the lower exits of the block above, the
+# westmost lowest, so no track crosses another's riser. A gap whose track must land on a core trunk
+# between the core's own tracks grows until it does.
+LEVEL = {}   # (block, port): y of its track
+
+
+def core_free(y, x_to):
+    """No metal of the core's on Metal4 from its west edge to x_to at height y."""
+    box = pya.DBox(core.box.left - 1.0, y - HALF - SPACE, x_to + HALF + SPACE, y + HALF + SPACE)
+    return (core.metal["Metal4"] & pya.Region(box.to_itype(core.dbu))).is_empty()
+
+
+def reaches(net, y):
+    trunk = core[CORE_TAPS[net]]
+    return trunk.low + HALF <= y <= trunk.high - HALF
+
+
+def to_core(net, y):
+    """Whether the track of net at y ends on the core's trunk: within the trunk and clear of its tracks."""
+    return net in CORE_TAPS and reaches(net, y) and core_free(y, core[CORE_TAPS[net]].x)
+
+
+def held(net, y):
+    """A track that must end on the core (a net with no lane), or that could (within the trunk), does."""
+    if net not in CORE_TAPS or (net in LANE_X and not reaches(net, y)):
+        return True
+    return to_core(net, y)
+
+
+y = 0.0
+for k, b in enumerate(column):
+    b.move(b.trans.disp.x, y - (b.box.bottom - b.trans.disp.y))
+    if k + 1 == len(column):
+        break
+    above = column[k + 1]
+    lower = sorted((exit_x(b, p), p) for p, side in EXITS[b.name].items() if side == "up")
+    upper = sorted((above[p].x, p) for p, side in EXITS[above.name].items() if side == "down")
+    base = b.box.top + EDGE
+    for attempt in range(60):
+        levels = {(b.name, p): base + (len(lower) - 1 - i) * PITCH for i, (_, p) in enumerate(lower)}
+        top = base + (len(lower) - 1) * PITCH if lower else base - PITCH
+        levels.update({(above.name, p): top + (i + 1) * PITCH for i, (_, p) in enumerate(upper)})
+        if all(held(NETS[name][p], y_) for (name, p), y_ in levels.items()):
+            break
+        base += PITCH
+    else:
+        stop("core taps", f"no tracks over {b.name} reach the core's trunks clear of its own tracks")
+    LEVEL.update(levels)
+    y = max(b.box.top + GAP, max(levels.values(), default=base) + EDGE)
+for a, b in zip(column, column[1:]):
+    if b.box.bottom < a.box.top + GAP - 1e-6:
+        stop("gap", f"{a.name} and {b.name} are {b.box.bottom - a.box.top:.2f} um apart")
+
+# RINGS
+# vdd inside vss, 2 um wide, Metal4 across and Metal5 upright, the substrate ties under vss
+# on a 50 nm grid, so that the ties' contacts fall on the kit's 5 nm grid
+WEST = math.floor((min(b.box.left for b in blocks.values()) - MARGIN) * 20) / 20
+EAST = math.ceil((max(b.box.right for b in blocks.values()) + MARGIN) * 20) / 20
+SOUTH = math.floor((min(b.box.bottom for b in blocks.values()) - MARGIN) * 20) / 20
+NORTH = math.ceil((max(b.box.top for b in blocks.values()) + MARGIN) * 20) / 20
+Y_VDD_S, Y_VSS_S = SOUTH - RING / 2, SOUTH - 1.5 * RING - 1.0
+Y_VDD_N, Y_VSS_N = NORTH + RING / 2, NORTH + 1.5 * RING + 1.0
+Y_SOUTH, Y_NORTH = SOUTH - 2 * RING - 1.0, NORTH + 2 * RING + 1.0  # the cell's edges, where the pins end
+RING_Y = {("south", "vdd"): Y_VDD_S, ("south", "vss"): Y_VSS_S, ("north", "vdd"): Y_VDD_N, ("north", "vss"): Y_VSS_N}
+
+# BAND UNDER THE CORE
+# each on the lowest free track over the one before, so no track crosses another's riser
+BAND = {}
+y = SOUTH + EDGE
+for net, port, way in CORE_FROM_LANES:
+    trunk = core[port]
+    y_try, step = (y, PITCH) if way == "below" else (trunk.high - HALF, -0.1)
+    for attempt in range(200):
+        track = pya.DBox(LANE_X[net] - HALF, y_try - HALF, trunk.x + HALF, y_try + HALF).enlarged(SPACE)
+        riser = pya.DBox(trunk.x - HALF, y_try - HALF, trunk.x + HALF, max(y_try, trunk.low)).enlarged(SPACE)
+        clear4 = (core.metal["Metal4"] & pya.Region(track.to_itype(core.dbu))).is_empty()
+        clear5 = ((core.metal["Metal5"] - trunk.region) & pya.Region(riser.to_itype(core.dbu))).is_empty()
+        if clear4 and clear5 and y_try <= trunk.high - HALF:
+            break
+        y_try = round(y_try + step, 3)
+    else:
+        stop("band", f"no free track to the core's {port} trunk")
+    BAND[net] = y_try
+    if way == "below":
+        y = y_try + 2 * PITCH  # a blank track between, out and cal being side by side for 15 um
+
+start("astartrim_analog")
+for b in blocks.values():
+    b.insert()
+TAPS = {net: [] for net in LANE_X}   # where tracks meet each lane
 
 
 def pin(net, x, edge):
-    """A port: the net's riser taken on to the cell's edge and labelled there; returns the edge."""
+    """A port at the cell's edge: the net's wire runs there and is labelled; returns the edge."""
     y = Y_SOUTH if edge == "south" else Y_NORTH
-    label("label5", net, x, y + (0.2 if edge == "south" else -0.2))
+    if net not in PINS:
+        stop("pins", f"{net} is no port of the top")
+    y += HALF if edge == "south" else -HALF  # the wire ends flush with the edge
+    label("label5", net, x, y)
     return y
+
+
+def edge_end(net, x, edge):
+    """Where a wire that leaves the blocks at an edge ends: a supply on its ring, a port at the cell's edge."""
+    if net in ("vdd", "vss"):
+        y = RING_Y[edge, net]
+        corner(x, y)
+        return y - RING / 2 + HALF if edge == "south" else y + RING / 2 - HALF
+    return pin(net, x, edge)
+
+
+def track(net, x, y):
+    """A track at y from a riser at x east to the net's lane, or on to the core's trunk when it lands on it."""
+    ends = ([LANE_X[net]] if net in LANE_X else []) + ([core[CORE_TAPS[net]].x] if to_core(net, y) else [])
+    if not ends:
+        stop("tracks", f"the track of {net} at y = {y:.2f} finds neither a lane nor a core trunk")
+    if max(ends) < x:
+        stop("tracks", f"{net}'s end lies west of its riser at x = {x:.2f}")
+    across(net, y, x, max(ends))
+    for x_end in [x] + ends:
+        corner(x_end, y)
+    if net in LANE_X:
+        TAPS[net].append(y)
+
+
+# COLUMN
+# each port up or down to its track, or across on a turned trunk, then east
+for b in column:
+    for port, side in EXITS[b.name].items():
+        p, net = b[port], NETS[b.name][port]
+        if side == "east":
+            x = b.box.right + 0.6
+            stub(net, p.y, p.box.right - HALF, x)
+            track(net, x, p.y)
+        elif (b.name, port) in LEVEL:
+            y = LEVEL[b.name, port]
+            x = exit_x(b, port)
+            up(net, x, exit_y(b, port, side), y)
+            track(net, x, y)
+        else:
+            edge = "south" if side == "down" else "north"
+            up(net, p.x, p.low if side == "down" else p.high, edge_end(net, p.x, edge))
+
+# IIN
+# one upright wire from its pin through calsw's iin trunk (S1, S5) to the range switches' pad
+x = calsw["iin"].x
+up("iin", x, pin("iin", x, "south"), feedback["iin"].y)
+
+# CORE
+for net, port, _ in CORE_FROM_LANES:
+    trunk, y = core[port], BAND[net]
+    across(net, y, LANE_X[net], trunk.x)
+    corner(LANE_X[net], y)
+    corner(trunk.x, y)
+    if y < trunk.low:
+        up(net, trunk.x, y, trunk.low)
+    TAPS[net].append(y)
+for net, port in CORE_TAPS.items():
+    if not any(NETS[name][p] == net and to_core(net, y_) for (name, p), y_ in LEVEL.items()):
+        stop("core taps", f"no track reaches the core's {port} trunk")
+for port in ("t5", "t4", "t3", "t2", "t1", "t0"):
+    up(port, core[port].x, core[port].high, pin(port, core[port].x, "north"))
+up("vdd", core["vdd"].x, core["vdd"].high, edge_end("vdd", core["vdd"].x, "north"))
+up("vdd", core["vdd"].x, core["vdd"].low, edge_end("vdd", core["vdd"].x, "south"))
+up("vss", core["vss"].x, core["vss"].low, edge_end("vss", core["vss"].x, "south"))
+
+# LANES
+# each from its lowest to its highest track, the supplies on down to their ring, the analog pins to
+# the south edge and the search's lines to the north edge
+for net, x in LANE_X.items():
+    if not TAPS[net]:
+        stop("lanes", f"nothing meets the {net} lane")
+    low, high = min(TAPS[net]), max(TAPS[net])
+    if net in ("vdd", "vss"):
+        low = edge_end(net, x, "south")
+    elif net in SOUTH_PINS:
+        low = pin(net, x, "south")
+    if net in BUNDLE:
+        high = pin(net, x, "north")
+    up(net, x, low, high)
 
 
 def vias(level, x0, y0, x1, y1):
@@ -161,110 +445,29 @@ def ties(inner):
                 rect(layer, cx - 0.2, cy - 0.2, cx + 0.2, cy + 0.2)
 
 
-start("astartrim_analog")
-core = block("ota_core", CORE)
-bias = block("bias", BIAS)
-calsw = block("calsw", CALSW)
-feedback = block("feedback", FEEDBACK)
-latch = block("latch", LATCH, turned=True)
-poweron = block("poweron", POWERON)
-for name, box in BOXES.items():
-    assert WEST + 3.0 < box.left and box.right < EAST - 3.0 and SOUTH + 3.0 < box.bottom and box.top < NORTH - 3.0, name
-
-vdd_ring = (WEST, EAST, SOUTH, NORTH)
+ring((WEST, EAST, SOUTH, NORTH), RING)
 vss_ring = (WEST - RING - 1.0, EAST + RING + 1.0, SOUTH - RING - 1.0, NORTH + RING + 1.0)
-ring(vdd_ring, RING)
 ring(vss_ring, RING)
 ties(vss_ring)
-y_vdd_s, y_vss_s = SOUTH - RING / 2, SOUTH - 1.5 * RING - 1.0
-y_vdd_n, y_vss_n = NORTH + RING / 2, NORTH + 1.5 * RING + 1.0
-x_vdd_w, x_vss_w = WEST - RING / 2, WEST - 1.5 * RING - 1.0
-for y_vdd, y_vss in ((y_vdd_s, y_vss_s), (y_vdd_n, y_vss_n)):
+for y_vdd, y_vss in ((Y_VDD_S, Y_VSS_S), (Y_VDD_N, Y_VSS_N)):
     label("label4", "vdd", WEST + 5.0, y_vdd)
     label("label4", "vss", WEST + 5.0, y_vss)
 
-# IIN
-# From its pin straight up calsw's iin trunk to S1 and S5, and along its strap to the range switches.
-x, low, _ = calsw["iin"]
-run([(x, pin("iin", x, "south")), (x, low)])
-corner(x, Y_IIN)
-run([(x, Y_IIN), (feedback["iin"][0], Y_IIN), (feedback["iin"][0], feedback["iin"][1])])
+# CHECKS
+# every wire clear of the blocks' metal, but for the port it continues
+for net, layer, box in WIRES:
+    zone = pya.Region(box.enlarged(SPACE).to_itype(wiring.layout.dbu))
+    for b in blocks.values():
+        hit = b.metal[layer] & zone
+        if layer == "Metal5":
+            for p in b.ports.values():
+                if p.net == net:
+                    hit -= p.region
+        if not hit.is_empty():
+            where = hit.bbox().to_dtype(wiring.layout.dbu)
+            stop("clear of blocks", f"a {net} wire on {layer} runs into {b.name}'s metal at {where}")
 
-# AMP_N, VREF, OUT
-x, _, high = calsw["amp_n"]
-run([(x, high), (x, Y_AMP), (core["inn"][0], Y_AMP)])
-corner(core["inn"][0], Y_AMP)
-
-x, low, _ = core["inp"]
-run([(x, pin("vref", x, "south")), (x, low)])
-corner(x, Y_VREF)
-run([(calsw["vref"][0], calsw["vref"][2]), (calsw["vref"][0], Y_VREF), (x, Y_VREF)])
-run([(latch["inn"][0], latch["inn"][1]), (latch["inn"][0], Y_VREF), (calsw["vref"][0], Y_VREF)])
-
-x, low, _ = core["out"]
-run([(x, pin("out", x, "south")), (x, low)])
-corner(x, Y_OUT)
-x_feedback_out = FEEDBACK[0] + 20.0  # above Cf1's bottom plate, which is out
-y_feedback_out = metal_top("feedback", x_feedback_out, feedback["out"][1] + 5.0)  # that plate's top edge
-run([(latch["inp"][0], latch["inp"][1]), (latch["inp"][0], Y_OUT)])
-corner(latch["inp"][0], Y_OUT)
-across(Y_OUT, min(latch["inp"][0], x_feedback_out), x)
-run([(x_feedback_out, y_feedback_out - 0.5), (x_feedback_out, Y_OUT)])
-corner(x_feedback_out, Y_OUT)
-run([(calsw["out"][0], calsw["out"][2]), (calsw["out"][0], Y_OUT)])
-corner(calsw["out"][0], Y_OUT)
-
-# BIAS LINES
-# vbd in one straight wire between vdd and vss, vbp jogging under the core.
-assert bias["vbd"][0] == core["vbd"][0] and bias["vdd"][0] == core["vdd"][0] and bias["vss"][0] == core["vss"][0]
-up(bias["vbd"][0], bias["vbd"][2], core["vbd"][1])
-run([(bias["vbp"][0], bias["vbp"][2]), (bias["vbp"][0], Y_VBP), (core["vbp"][0], Y_VBP), (core["vbp"][0], core["vbp"][1])])
-x, low, _ = bias["iref"]
-run([(x, pin("iref", x, "south")), (x, low)])
-
-# SEARCH LINES
-for net in ("t0", "t1", "t2", "t3", "t4", "t5"):
-    x, _, high = core[net]
-    up(x, high, Y_NORTH)
-    pin(net, x, "north")
-for net in ("cal", "fol", "rst"):
-    x, _, high = calsw[net]
-    up(x, high, Y_NORTH)
-    pin(net, x, "north")
-x_cal = calsw["cal"][0]
-corner(x_cal, Y_CAL)
-run([(x_cal, Y_CAL), (core["cal"][0], Y_CAL), (core["cal"][0], core["cal"][1])])
-
-x, _, high = latch["q"]
-up(x, high, Y_NORTH)
-pin("q", x, "north")
-x, _, high = latch["clk"]
-up(x, high, Y_NORTH)
-pin("lclk", x, "north")
-x, low, _ = feedback["rng"]
-run([(x, low), (x, Y_IIN), (X_RNG, Y_IIN), (X_RNG, Y_NORTH)])
-pin("rng", X_RNG, "north")
-x, _, high = poweron["clear"]
-up(x, high, Y_NORTH)
-pin("clear", x, "north")
-
-# SUPPLIES
-# Trunks run on to the south ring; the core's vdd also on to the north ring. The latch and the
-# power-on clear take straps to the west ring.
-for ports in (bias, calsw, feedback):
-    for net, y_ring in (("vdd", y_vdd_s), ("vss", y_vss_s)):
-        x, low, _ = ports[net]
-        up(x, y_ring - RING / 2 + HALF, low)
-        corner(x, y_ring)
-up(core["vdd"][0], bias["vdd"][2], core["vdd"][1])
-up(core["vss"][0], bias["vss"][2], core["vss"][1])
-up(core["vdd"][0], core["vdd"][2], y_vdd_n + RING / 2 - HALF)
-corner(core["vdd"][0], y_vdd_n)
-for name, ports in (("latch", latch), ("poweron", poweron)):
-    top_y = BOXES[name].top
-    for net, x_ring, dy in (("vdd", x_vdd_w, 2.0), ("vss", x_vss_w, 3.5)):
-        x, _, high = ports[net]
-        run([(x, high), (x, top_y + dy), (x_ring, top_y + dy)])
-        corner(x_ring, top_y + dy)
-
+box = pya.DBox(WEST - 2 * RING - 1.0, Y_SOUTH, EAST + 2 * RING + 1.0, Y_NORTH)
+print(f"astartrim_analog: {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():,.0f} um2, "
+      f"aspect {max(box.width(), box.height()) / min(box.width(), box.height()):.2f}")
 write("astartrim_analog")
