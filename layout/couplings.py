@@ -1,4 +1,4 @@
-# Prints from the analog top's flat extraction its size, the stray across Rf0 and Rf1 and the couplings from the search's lines.
+# Prints from the analog top's flat extraction its size, the stray across Rf0 and Rf1 and the couplings from the search's lines; exits 1 if a limit is not met.
 #   $PYTHON_EXE layout/couplings.py [build/extracted/astartrim_analog.spice] [build/gds/astartrim_analog.gds]
 # Each coupling is split into the part inside the blocks (from their own extractions in
 # build/extracted, mapped through spice/astartrim_analog.spice) and the part the top's wiring adds.
@@ -11,6 +11,7 @@ TOP = "astartrim_analog"
 SEARCH = ["cal", "fol", "rst", "lclk", "t5", "t4", "t3", "t2", "t1", "t0", "q", "rng", "clear"]
 # the flat extraction names a block's inner net x1/n as x1_n
 GUARDED = [("iin", 1), ("amp_n", 1), ("xota_x", 1), ("xota_d", 1), ("vbd", 4), ("vbp", 4)]
+STRAY = 50  # fF across each feedback resistor
 # each range's two sides of its resistor: the summing side (iin, amp_n through S1, the range's
 # own f through its switch) and the out side (out, the other f through its capacitor)
 RANGES = {"Rf0": (["iin", "amp_n", "xfb_f0"], ["out", "xfb_f1"]),
@@ -81,6 +82,7 @@ print(f"{TOP}: {box.width():.1f} x {box.height():.1f} um, {box.width() * box.hei
       f"aspect ratio {max(box.width(), box.height()) / min(box.width(), box.height()):.2f} (bounding box of {gds})")
 
 # STRAY ACROSS RF
+held = True
 for resistor, (summing, driven) in RANGES.items():
     print(f"\nstray across {resistor}: summing side {', '.join(summing)}; out side {', '.join(driven)}")
     total = 0.0
@@ -88,19 +90,31 @@ for resistor, (summing, driven) in RANGES.items():
         for b in summing:
             total += flat[a, b]
             print(f"  {a:8} to {b:8} {fF(flat[a, b])}  (inside the blocks {fF(inside[a, b])})")
-    print(f"  {'all':20} {fF(total)}")
+    met = total <= STRAY * 1e-15
+    held &= met
+    print(f"  {'all':20} {fF(total)}  (at most {STRAY} fF: {'met' if met else 'NOT MET'})")
 
 # SEARCH LINES
+# the figure each limit reads: the whole top's coupling for the first four, the part the top's wiring
+# adds for vbd and vbp
+figure = {(net, line): flat[net, line] - (inside[net, line] if limit == 4 else 0.0)
+          for net, limit in GUARDED for line in SEARCH}
+print("\ncoupling from each search line (fF): into iin, amp_n, x and d the whole top's (at most 1 fF in all),"
+      "\ninto vbd and vbp the top's wiring's (at most 4 fF)")
+print("  " + f"{'line':6}" + "".join(f"{net:>9}" for net, _ in GUARDED))
+for line in SEARCH:
+    print("  " + f"{line:6}" + "".join(f"{figure[net, line] * 1e15:9.2f}" for net, _ in GUARDED))
+print(f"  {'limit':6}" + "".join(f"{limit:9.2f}" for _, limit in GUARDED))
+
 print("\nlargest coupling from a search line: whole top | inside the blocks | the top's wiring (limit)")
-worst = True
 for net, limit in GUARDED:
     line = max(SEARCH, key=lambda s: flat[net, s])
     added = max(SEARCH, key=lambda s: flat[net, s] - inside[net, s])
     extra = flat[net, added] - inside[net, added]
-    held = extra <= limit * 1e-15 if limit == 4 else flat[net, line] <= limit * 1e-15
-    worst &= held
+    met = all(figure[net, s] <= limit * 1e-15 for s in SEARCH)
+    held &= met
     print(f"  {net:7} from {line:5} {fF(flat[net, line])} | {fF(inside[net, line])} | "
           f"largest added {fF(extra)} from {added:5} (at most {limit} fF {'of wiring' if limit == 4 else 'in all'}: "
-          f"{'met' if held else 'NOT MET'})")
-print(f"\ncouplings: {'every limit met' if worst else 'a limit is not met'}")
-sys.exit(0 if worst else 1)
+          f"{'met' if met else 'NOT MET'})")
+print(f"\ncouplings: {'every limit met' if held else 'a limit is not met'}")
+sys.exit(0 if held else 1)
