@@ -241,41 +241,93 @@ the source pad for l under about 0.56 µm.
 
 ![analog top layout](astartrim_analog_layout.png)
 
-The top places the six blocks as cells and joins them with straight wires. Each wire continues a
-block's Metal5 port trunk upright, and the wires cross between blocks on Metal4.
+The top places the six blocks from their drawn sizes and joins them with straight wires, Metal5
+upright and Metal4 across, with no router. layout/astartrim_analog.py reads each block's bounding
+box and port trunks from its GDS, stacks the blocks with a fixed gap, and sizes each gap, the
+channel and the rings from what they hold. A block that grows moves its neighbours and the rings.
+The nets come from the top's schematic, so a new port on a block takes one line in the script's
+table of exits.
 
-- The analog pins (iin, vref, out, iref) are on the south edge, the search's lines (cal, fol, rst,
-  lclk, t5 to t0, q, rng, clear) on the north edge.
-- The core stands on the bias with their vdd, vbd and vss trunks in line, so vbd is one straight
-  wire between vdd and vss.
-- calsw and feedback stand side by side on the south edge with their bottoms level. iin runs from
-  its pin up calsw's iin trunk to S1 and S5, and a 46 µm Metal4 strap takes it to the feedback's
-  range switches, beside nothing else.
-- The latch is turned half round, so its inputs leave downward and q upward. poweron sits near the
-  north edge.
-- vdd and vss rings (vdd inside, 2 µm each, Metal4 across and Metal5 upright) and a substrate-tie
-  ring under vss surround the blocks.
+### Floorplan
 
-The north-west 260 × 440 µm is empty: the core sets the height, and feedback and calsw side by
-side set the width so that iin stays short.
+- The core (209.3 × 597.6 µm) is the spine, its port trunks on its west side. The other five
+  blocks stand in one column west of it, from the analog edge (south) up: calsw, feedback, bias,
+  poweron, latch.
+- calsw, the bias and poweron are mirrored so that their trunks face the core. The feedback
+  stands on its side, 85.3 µm wide, its range switches at its south-east corner. Its vdd, vss
+  and rng trunks then run across, and the top carries them on Metal5 to just past its edge before
+  they drop to Metal4. The latch is turned half round, its inputs downwards and clk and q upwards.
+- iin is one upright wire from its pin through calsw's iin trunk (S1, S5) to the range switches'
+  pad. We place the feedback so that its pad lies straight over calsw's trunk. The run is 12 µm
+  from the pin to S1 and S5 and 118 µm to the range switches, and no wire of the top crosses it.
+- Between column and core runs a channel of upright lanes: vdd, vbp, vref, iref, out and vss, then
+  beside the core the search's lines cal, fol, rst, rng and clear. vbp has vdd and vref on its
+  sides, and vss parts the analog lanes from the search's.
+- A port leaves its block upright and crosses to its lane, or to a core trunk, in the gap over or
+  under its block. In a gap the tracks of the block below lie under those of the block above, the
+  westmost riser on the outermost track, so no track crosses another's riser. A gap is 4 µm, or
+  wider when its tracks need it.
+- amp_n and vref land on the core's inn and inp trunks on tracks over calsw, and vbd on the core's
+  vbd trunk on a track over the bias, each between the core's own tracks. out and cal reach their
+  trunks from below, under the core's lowest track. vbp reaches its pad on the highest free track
+  under it, clear of cal's trunk.
+- The analog pins (iin, vref, out, iref) are on the south edge and the search's lines (cal, fol,
+  rst, lclk, t5 to t0, q, rng, clear) on the north edge. vdd and vss rings (vdd inside, 2 µm each)
+  and the substrate-tie ring under vss surround the blocks, all on one vss.
+- The script stops and names the rule when a wire runs into a block's metal, a gap falls under
+  4 µm, a track cannot land on its core trunk clear of the core's tracks, or a port has no exit.
 
-From `$PYTHON_EXE layout/couplings.py` on the top's extraction, each figure split into the part
-inside the blocks and the part the top's wiring adds:
+| block | placed | south-west corner (µm) | size (µm) |
+|---|---|---|---|
+| ota_core | as drawn | 11.50, 0.00 | 209.3 × 597.6 |
+| calsw | mirrored | −95.64, 0.00 | 95.6 × 75.6 |
+| feedback | on its side, mirrored | −88.77, 80.65 | 85.3 × 149.4 |
+| bias | mirrored | −115.12, 234.06 | 115.1 × 68.4 |
+| poweron | mirrored | −53.49, 306.44 | 53.5 × 17.9 |
+| latch | half round | −76.49, 328.72 | 76.5 × 64.8 |
+
+The top is 352.0 × 613.6 µm, 215,987 µm² (0.216 mm²), aspect ratio 1.74, around 158,870 µm² of
+blocks (74 % used). The core sets the height, so the column's north 200 µm stay empty, which
+leaves room for a larger power-on clear.
+
+We checked growth on copies of the project. With the planted Cf fault the feedback is 349.4 ×
+185.3 µm and the top 425.6 × 613.6 µm, LVS matching. A power-on clear grown to 100.5 × 78.7 µm
+with a new port vref (one line in the table of exits) leaves the top's size unchanged, DRC clean
+and LVS matching.
+
+### Couplings
+
+From `$PYTHON_EXE layout/couplings.py` on the top's extraction (`signoff extract
+signoff/astartrim_analog.toml astartrim_analog`), each figure split into the part inside the blocks
+and the part the top's wiring adds. The report lists every search line (rng and clear included)
+against each guarded net, and exits 1 when a limit is not met.
 
 | coupling | whole top | top's wiring | limit |
 |---|---|---|---|
-| stray across Rf0 (out and f1 to iin, amp_n and f0) | 18.11 fF | 0.17 fF | 50 fF |
-| stray across Rf1 (out and f0 to iin, amp_n and f1) | 12.77 fF | 1.01 fF | 50 fF |
-| iin from any search line | 0.00 fF | 0.00 fF | 1 fF in all |
-| amp_n from any search line (cal) | 0.12 fF | 0.12 fF | 1 fF in all |
+| stray across Rf0 (out and f1 to iin, amp_n and f0) | 18.54 fF | 0.57 fF | 50 fF |
+| stray across Rf1 (out and f0 to iin, amp_n and f1) | 11.82 fF | 0.21 fF | 50 fF |
+| iin from any search line (rst) | 0.09 fF | 0.09 fF | 1 fF in all |
+| amp_n from any search line (rst) | 0.12 fF | 0.12 fF | 1 fF in all |
 | x from any search line (t0) | 0.07 fF | 0.00 fF | 1 fF in all |
 | d from any search line (t5) | 0.07 fF | 0.00 fF | 1 fF in all |
-| vbd from any search line (t5) | 3.67 fF | 0.06 fF | 4 fF of the top's wiring |
-| vbp from any search line (cal) | 11.85 fF | 0.02 fF | 4 fF of the top's wiring |
+| vbd from any search line (t5, most added from rng) | 3.65 fF | 0.04 fF | 4 fF of the top's wiring |
+| vbp from any search line (cal) | 12.08 fF | 0.25 fF | 4 fF of the top's wiring |
 
-vbp's 11.83 fF from cal lie inside the core, where the cal trunk runs beside it. amp_n also takes
-0.82 fF from the core's inverted cal line, calb, which is no search line. The top adds 9.8 fF
-from out to vref and 1.57 fF from cal to vref, which an ideal reference does not see.
+vbp's 11.83 fF from cal lie inside the core, where the cal trunk runs beside it. iin takes its
+0.09 fF where it crosses calsw's own cal, fol and rst tracks, and amp_n its 0.12 fF where its track
+crosses the search's lanes and the core's trim trunks. The top adds 10.35 fF from out to vref, as
+the fixed floorplan did, and 2.45 fF from cal to out.
+
+### Results
+
+From `signoff run signoff/astartrim_analog.toml` (SIGNOFF PASS): DRC no violation, LVS 369 devices
+and 19 ports matching, 6,285 fF of wiring, the planted amp_n fault caught by LVS (amp_n shorted to
+out). The own rule script (`make rules`) finds no violation.
+
+| top.bw_khz | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| range 0 (at least 150) | 259.08 | 158.35 | 483.25 |
+| range 1 (at least 150) | 288.66 | 170.51 | 530.50 |
 
 ## Verdicts
 
