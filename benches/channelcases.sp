@@ -17,6 +17,7 @@
 .param ten={chcase == 4 ? 0 : 1.05u}
 .param tglitch={chcase == 5 ? 30u : 400u}
 .param tied={chcase >= 8 ? 1 : 0}
+.param untied={1 - tied}
 .param tramp={chcase == 8 ? 10u : chcase == 9 ? 100u : 50n}
 .param tdip={chcase == 10 ? 110u : 1}
 .param vdip={chcase == 10 ? 0.5 : vdd}
@@ -28,7 +29,7 @@
 * ENABLE
 * Tied to vdd in cases 8 to 10, from a source with an edge of its own in the others.
 Ven en_source 0 pwl(0 0 {ten} 0 {ten + 50n} {vdd} {tglitch} {vdd} {tglitch + 2n} 0 {tglitch + 0.5u} 0 {tglitch + 0.502u} {vdd})
-Ben en 0 v = {tied} * v(vdd) + {1 - tied} * v(en_source)
+Ben en 0 v = {tied} * v(vdd) + {untied} * v(en_source)
 
 * RANGE
 * rng_a to rng_d hold over the four intervals split at 65, 108 and 130 us.
@@ -46,7 +47,7 @@ Vrng rng 0 pwl(0 0 50n {rng_a * vdd} 65u {rng_a * vdd} 65.002u {rng_b * vdd}
 Bsense iin vref i = {ical} * v(vdd) / {vdd} * (1 - v(ready) / {vdd})
 
 * SENSE CURRENT AFTER READY, 100 NS EDGES
-.param iafter={chcase >= 6 ? 0.5u : 0}
+.param iafter={chcase == 6 || chcase == 7 ? 0.5u : 0}
 .param ioverload={chcase == 7 ? 5u : iafter}
 Iafter iin vref pwl(0 0 99u 0 99.1u {iafter} 107u {iafter} 107.1u {ioverload} 115u {ioverload} 115.1u {iafter})
 
@@ -66,13 +67,16 @@ let tend = time[length(time) - 1]
 
 * LAST RISE OF EN, AND THE FIRST READY AFTER IT
 * With en high as the clear falls (case 4, en with vdd, and the tied cases) the search starts from
-* the clear's last fall and waits before its first trial: ready is timed from that fall.
+* the clear's last fall and waits before its first trial: ready is timed from that fall. A clear
+* that fell before en's last rise started nothing, and the search then runs from en.
 meas tran t_en when v(en) = $&vh rise = last
 let t_start = t_en
 let tiedstart = (chcase eq 4) + (chcase ge 8)
 if tiedstart > 0
   meas tran t_clear when v(clear) = $&vh fall = last
-  let t_start = t_clear
+  if t_clear > t_en
+    let t_start = t_clear
+  end
 end
 meas tran t_ready when v(ready) = $&vh rise = 1 td = $&t_start
 

@@ -364,12 +364,24 @@ Each entry: what failed, the cause found, the fix made. Newest last.
 - **The Cf fault can't be built into the drawn top.** With Cf0's plates typed 151.6 µm the feedback
   block grows 200 µm left and 100 µm up, and the top's script, which places the blocks at fixed
   coordinates, stops on its check that every block lies inside the rings. Even a 53.6 µm slip
-  (4 µm wider) shorted vref to out through the top's fixed tracks. Not fixed: the fault stays in
-  the channel's configuration as a pending row until the top places its blocks and tracks from
-  their sizes.
+  (4 µm wider) shorted vref to out through the top's fixed tracks. Fix: the top places its blocks
+  from their sizes. With the patch the top draws 425.6 × 613.6 µm, its LVS matches, and tz at
+  ss_cold gives 18.0 kHz in range 0, so the bandwidth row fails as planted.
 - **A fault's build lost the kit's PCell library.** In a whole CI run one of the channel's fault
   builds stopped with FileNotFoundError on /tmp/bondpad_code_pre.py, then drew no PCell. Cause:
   the kit's PCell library writes a module to the temporary folder, runs it and deletes it as it
   loads, so KLayouts that start together in several copies lose each other's file. Fix: our
   KLayout runs take the copy's own build/tmp, and each block's sign-off run its own temporary
   folder.
+- **The top's script stopped and make went on.** Under `klayout -zz -r`, `sys.exit("message")`
+  ends with status 0 and prints nothing, so a stopped script looked like a drawn top. Fix: the
+  script prints its message to stderr and exits with `sys.exit(1)`.
+- **vbp took 3.52 fF from cal in the placed top.** vbp's and cal's tracks under the core ran side
+  by side 0.6 µm apart for 15 µm. Fix: cal reaches its trunk from below and vbp its pad from the
+  side on the highest free track under it, 0.25 fF left.
+- **The placed top failed DRC with 11,136 contacts off the 5 nm grid.** The ring edges follow the
+  blocks' sizes, so the tie ring's contacts fell between grid points. Fix: the ring edges are
+  rounded outwards to 50 nm.
+- **out took 18.4 fF from cal.** The out lane ran beside the cal lane for 330 µm. Fix: the vss lane
+  runs between the analog lanes and the search's, 2.45 fF left (most of it the band tracks under
+  the core, kept a blank track apart).
