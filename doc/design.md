@@ -414,6 +414,24 @@ Cycles count from the first rising edge after `en` is synchronised.
 
 en low or the power-on clear clears every flop asynchronously (code 100000). A state out of
 sequence returns to idle.
+
+With en tied high the clear falls while vdd is still on its way up, so a search that started at
+once would take its first decisions on a rising supply with the bias still moving. The search
+then waits 20 cycles in a state of its own (wait, every switch off, code 100000) between the
+synchroniser and bit 5's first cycle. A flop clocked by the clear's fall and cleared while en is
+low remembers whether en was already high as the clear fell. Only then does the wait apply, so a
+search started by en rising later (the ready_time bench, en 1 µs after the ramp) keeps its 77
+cycles, and en tied high gives ready 97 cycles after the clear's fall.
+
+| start | cycles to ready | row |
+|---|---|---|
+| en rises after the clear's fall | 77 from en | ready_time, enable_cases_ready |
+| en high as the clear falls (en tied high, en with vdd, a dip of vdd) | 97 from the clear's fall | tied_enable_ready |
+
+The first strobe then comes 13.5 + 20 cycles after the clear's fall on average. On a ramp of
+100 µs that is after vdd has reached 1.08 V at every corner as long as the clear's rising level is
+above about 0.77 V at ss, where the ramp ends at 1.08 V (row tied_enable_first_decision). A supply
+slower than that should drive en from its own good signal.
 lclk = gated clock & strobe with the strobe changed on the falling edge, so lclk has no runt.
 
 The search stops its own clock once done and while en is low. A latch-and-AND gate (the kit's
