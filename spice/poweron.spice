@@ -2,22 +2,94 @@
 
 .subckt poweron vdd vss clear
 
-* TIMER
-* tm starts at vss and charges through a long PMOS held on. Once tm is up no channel current
-* flows, and the gate's tunnelling current is the block's largest leak (about 2 nA at ff_hot).
-* Nothing but the supply's fall discharges tm: a supply that dips and returns within
-* microseconds gets a shorter clear or none.
-XPC tm vss vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 $ narrowest, long: about 0.15 uA, little gate area
-XCT tm vss cap_cmim w=6u l=6u $ 54 fF beside the PMOS gate, release near 0.35 us at tt
+* LEVEL DETECTOR
+* Two strong-inversion branches: a PMOS diode loaded by a long NMOS whose gate is the supply, and
+* its 3:2 mirror against a copy of that NMOS. The mirror wins above about 0.94 V at tt. Both
+* types shift together at ss and ff, so the level moves mostly with temperature. Running at a
+* few uA, it is powered only while clear is high or the fall trigger has fired.
+XMD1 mirror mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1 $ diode unit; large for matching
+XMD2 mirror mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1 $ diode unit
+XMO1 sense mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1 $ mirror unit, 3:2 sets the level
+XMO2 sense mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1 $ mirror unit
+XMO3 sense mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1 $ mirror unit
+XSD mirror enable sink vss sg13_lv_nmos w=0.15u l=10u ng=1 $ narrow and long: square law near 1 V
+XSW sink enable vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ stacks XSD's leak when disabled
+XSO sense enable vss vss sg13_lv_nmos w=0.15u l=9.4u ng=1 $ 0.6 um shorter than XSD: centres the level
+XHF hyst mirror vdd vdd sg13_lv_pmos w=0.15u l=15u ng=1 $ 60 to 80 mV lower level once released
+XHS sense state hyst vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 $ switch, on once released
+XCH mirror enable vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 $ holds the diode off when disabled
+XCL sense disable vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ reads "low" until enabled
 
-* OUTPUT, THREE INVERTERS
-* At rest tm is high, ta low, tb high and clear low. Each device off at rest is sized for its
-* leak (the NMOS short, the PMOS long), each one on for a small gate.
-XIP1 ta tm vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 $ long, weak: little current on tm's slow ramp
-XIN1 ta tm vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ on at rest: small gate
-XIP2 tb ta vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ on at rest: small gate
-XIN2 tb ta vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ off at rest: short leaks least
-XIP3 clear tb vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 $ off at rest: long leaks least
-XIN3 clear tb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ the release edge, a few ns into 30 fF
+* SENSE BUFFER
+XBP senseb sense vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XBN1 senseb sense b1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ stacked: off at rest
+XBN2 b1 sense vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XOKP ok senseb vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 $ long: off at rest
+XOKN ok senseb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* STATE
+* state high is clear. Below the level the reset path charges it at a copy of the detector's
+* current, so it takes longer than the detector needs to settle after it is woken. Above the level
+* the release path discharges it, the timer of the release. The keepers hold either value.
+XR0 r0 mirror vdd vdd sg13_lv_pmos w=0.15u l=2.5u ng=1 $ copy of the detector current
+XR1 r1 ok r0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XR2 state disable r1 vdd sg13_lv_pmos w=0.3u l=1u ng=1 $ long: off at rest
+XT0 state ok t0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ stacked: leaks little at power-up
+XT1 t0 ok t1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XT2 t1 enable t2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XT3 t2 enable vss vss sg13_lv_nmos w=0.15u l=8u ng=1 $ timer current, release 0.2 to 0.5 us
+XKL1 state released k1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ low keeper, only while disabled
+XKL2 k1 disable vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XKH state released vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 $ high keeper, weak: the timer overrides it
+XCS state vdd cap_cmim w=12u l=12u $ 216 fF: state rises with vdd at power-up, timer capacitor
+XRP released state vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 $ weak: released stays low at power-up
+XRN1 released state r2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ stacked: off at rest
+XRN2 r2 state vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XCR released vss cap_cmim w=8u l=8u $ 96 fF: held low at power-up
+
+* ENABLE
+* enable is high while clear is high or while the fall trigger has fired.
+XFP fallb fall vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
+XFN1 fallb fall f1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ stacked: off at rest
+XFN2 f1 fall vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XEP1 enable released vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 $ stronger than the stack: late fall
+XEP2 enable fallb vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1
+XEN1 enable released e1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XEN2 e1 released e2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XEN3 e2 fallb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XDP disable enable vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ fast rise: reset path off at once
+XDN1 disable enable d1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ stacked: off while enabled
+XDN2 d1 enable vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* FALL TRIGGER
+* peak holds the supply's last value on a MIM. A drop of 0.1 to 0.35 V turns XPS on and fall
+* rises, which wakes the detector. While the detector reports the supply above its level, refresh
+* sets peak to the present supply and clears fall.
+XPK peak peak vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1 $ follows a rising supply, leaks little back
+XCP peak vss cap_cmim w=16u l=16u $ 384 fF: holds through a 1 ms fall at ff_hot
+XPS fall vdd peak peak sg13_lv_pmos w=0.3u l=2u ng=1 $ long: little leak from peak at rest
+XFK1 fall vss k2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ leak keeper, four stacked
+XFK2 k2 vss k3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XFK3 k3 vss k4 vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XFK4 k4 vss vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XGP1 refreshb enable vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
+XGP2 refreshb ok vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
+XGN1 refreshb enable g1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XGN2 g1 ok vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XGIP refresh refreshb vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
+XGIN refresh refreshb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XPP gate refresh peak peak sg13_lv_pmos w=0.15u l=0.13u ng=1 $ supplied from peak: XPR off above vdd
+XPN1 gate refresh p1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ four stacked: little drain on peak
+XPN2 p1 refresh p2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XPN3 p2 refresh p3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XPN4 p3 refresh vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XPR vdd gate peak peak sg13_lv_pmos w=0.15u l=1u ng=1 $ refresh switch; long to leak little
+XFR1 fall refresh f2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ stacked: its leak would hold fall down
+XFR2 f2 refresh vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* OUTPUT
+XOP clear released vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ long: leaks little at rest
+XON clear released vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ the falling edge into 30 fF and XCC
+XCC clear vdd cap_cmim w=16u l=16u $ 384 fF: clear follows vdd below 0.4 V, where XOP cannot
 
 .ends poweron
