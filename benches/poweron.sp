@@ -12,7 +12,7 @@ Cl clear 0 30f
 
 .csparam vsupply={vdd}
 .save v(vdd) v(clear) vdd#branch
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 trtol=1 chgtol=1e-16
 
 .control
 set num_threads=1

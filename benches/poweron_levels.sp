@@ -19,9 +19,11 @@ set num_threads=1
 tran 1u 2.1m 0 0.5u
 
 * RISING LEVEL
-* vdd where clear falls through half of vdd
+* vdd where clear falls through half of vdd. Below about 0.1 V the output stage is all leakage
+* and clear can sit under half of vdd, so the search starts at 0.3 V.
 let half = v(clear) - v(vdd) / 2
-meas tran t_rise when half = 0 fall = 1
+let t03 = 0.3 / vsupply * 1m
+meas tran t_rise when half = 0 fall = 1 from = $&t03
 meas tran rise_v find v(vdd) at = t_rise
 
 * FALLING LEVEL

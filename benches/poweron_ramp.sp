@@ -28,7 +28,8 @@ let hold_pct = hold_max * 100
 * RELEASE
 * clear must still fall once vdd is up
 let half = v(clear) - v(vdd) / 2
-meas tran t_rise when half = 0 fall = 1
+let t03 = 0.3 / vsupply * 10u
+meas tran t_rise when half = 0 fall = 1 from = $&t03
 meas tran rise_v find v(vdd) at = t_rise
 
 print hold_pct

@@ -3,93 +3,108 @@
 .subckt poweron vdd vss clear
 
 * LEVEL DETECTOR
-* Two strong-inversion branches: a PMOS diode loaded by a long NMOS whose gate is the supply, and
-* its 3:2 mirror against a copy of that NMOS. The mirror wins above about 0.94 V at tt. Both
-* types shift together at ss and ff, so the level moves mostly with temperature. Running at a
-* few uA, it is powered only while clear is high or the fall trigger has fired.
+* A PMOS diode loaded by a long NMOS whose gate is the supply, and its 3:2 mirror against a copy
+* of that NMOS 0.6 um shorter. Both branches run in strong inversion, so the mirror wins above a
+* supply level that moves little with process and mostly with temperature: 0.81 to 1.0 V over
+* the corners. It draws a few uA, so it is powered only while clear is high or the fall trigger
+* has fired.
 XMD1 mirror mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1 $ diode unit; large for matching
 XMD2 mirror mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1 $ diode unit
 XMO1 sense mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1 $ mirror unit, 3:2 sets the level
 XMO2 sense mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1 $ mirror unit
 XMO3 sense mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1 $ mirror unit
 XSD mirror enable sink vss sg13_lv_nmos w=0.15u l=10u ng=1 $ narrow and long: square law near 1 V
-XSW sink enable vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ stacks XSD's leak when disabled
+XSW sink enable vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ stacks XSD's leak once disabled
 XSO sense enable vss vss sg13_lv_nmos w=0.15u l=9.4u ng=1 $ 0.6 um shorter than XSD: centres the level
-XHF hyst mirror vdd vdd sg13_lv_pmos w=0.15u l=15u ng=1 $ 60 to 80 mV lower level once released
-XHS sense state hyst vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 $ switch, on once released
-XCH mirror enable vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 $ holds the diode off when disabled
-XCL sense disable vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ reads "low" until enabled
+XHF hyst mirror vdd vdd sg13_lv_pmos w=0.15u l=15u ng=1 $ lowers the level 60 to 100 mV once released
+XHS sense state hyst vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ on once released
+XCH mirror enable vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ diode off while disabled
+XCL sense disable vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ sense reads low until enabled
 
 * SENSE BUFFER
-XBP senseb sense vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
-XBN1 senseb sense b1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ stacked: off at rest
-XBN2 b1 sense vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XBP senseb sense vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XBN1 senseb sense b1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ stacked: off at rest
+XBN2 b1 sense vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XOKP ok senseb vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 $ long: off at rest
-XOKN ok senseb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XOKN ok senseb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * STATE
-* state high is clear. Below the level the reset path charges it at a copy of the detector's
-* current, so it takes longer than the detector needs to settle after it is woken. Above the level
-* the release path discharges it, the timer of the release. The keepers hold either value.
+* state high is clear. Below the level the reset path charges it, through a copy of the
+* detector's current so that a woken detector settles first; a deep fall bypasses that copy.
+* Above the level the release path discharges it, the release's timer. The keepers hold it.
 XR0 r0 mirror vdd vdd sg13_lv_pmos w=0.15u l=2.5u ng=1 $ copy of the detector current
 XR1 r1 ok r0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XR2 state disable r1 vdd sg13_lv_pmos w=0.3u l=1u ng=1 $ long: off at rest
-XT0 state ok t0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ stacked: leaks little at power-up
-XT1 t0 ok t1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XT2 t1 enable t2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XR3 r3 deepb vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ long: off at rest; wide for 0.5 V at ss_cold
+XR4 state ok r3 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XT0 state ok t0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ stacked: leaks little at power-up
+XT1 t0 ok t1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XT2 t1 enable t2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XT3 t2 enable vss vss sg13_lv_nmos w=0.15u l=8u ng=1 $ timer current, release 0.2 to 0.5 us
-XKL1 state released k1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ low keeper, only while disabled
-XKL2 k1 disable vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XKL1 state released k1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ low keeper, only while disabled
+XKL2 k1 disable vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XKH state released vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 $ high keeper, weak: the timer overrides it
-XCS state vdd cap_cmim w=12u l=12u $ 216 fF: state rises with vdd at power-up, timer capacitor
+XCS state vdd cap_cmim w=12u l=12u $ 216 fF: state rises with vdd at power-up; timer capacitor
 XRP released state vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 $ weak: released stays low at power-up
-XRN1 released state r2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ stacked: off at rest
-XRN2 r2 state vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XRN1 released state r2 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ stacked: off at rest; wide for 0.5 V
+XRN2 r2 state vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XCR released vss cap_cmim w=8u l=8u $ 96 fF: held low at power-up
 
 * ENABLE
 * enable is high while clear is high or while the fall trigger has fired.
 XFP fallb fall vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
-XFN1 fallb fall f1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ stacked: off at rest
-XFN2 f1 fall vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XEP1 enable released vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 $ stronger than the stack: late fall
+XFN1 fallb fall f1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ stacked: off at rest
+XFN2 f1 fall vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XEP1 enable released vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 $ stronger than the stack: falls late
 XEP2 enable fallb vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1
-XEN1 enable released e1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XEN2 e1 released e2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XEN3 e2 fallb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XEN1 enable released e1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XEN2 e1 released e2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XEN3 e2 fallb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XDP disable enable vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ fast rise: reset path off at once
-XDN1 disable enable d1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ stacked: off while enabled
-XDN2 d1 enable vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XDN1 disable enable d1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ stacked: off while enabled
+XDN2 d1 enable vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * FALL TRIGGER
-* peak holds the supply's last value on a MIM. A drop of 0.1 to 0.35 V turns XPS on and fall
-* rises, which wakes the detector. While the detector reports the supply above its level, refresh
-* sets peak to the present supply and clears fall.
+* peak holds the supply's last value on a MIM. A drop of 0.1 to 0.3 V turns XPS on and fall rises,
+* which wakes the detector; a drop of about 0.5 V turns XPD on as well. While the detector reports
+* the supply above its level, refresh sets peak to the present supply and clears both.
 XPK peak peak vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1 $ follows a rising supply, leaks little back
 XCP peak vss cap_cmim w=16u l=16u $ 384 fF: holds through a 1 ms fall at ff_hot
 XPS fall vdd peak peak sg13_lv_pmos w=0.3u l=2u ng=1 $ long: little leak from peak at rest
-XFK1 fall vss k2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ leak keeper, four stacked
-XFK2 k2 vss k3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XFK3 k3 vss k4 vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XFK4 k4 vss vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XFK1 fall vss k2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ leak keeper, four stacked
+XFK2 k2 vss k3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XFK3 k3 vss k4 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XFK4 k4 vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XPD deep vdd peak peak sg13_lv_pmos w=0.15u l=10u ng=1 $ some 30 times weaker than XPS
+XDK deep vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ leak keeper, single: a higher threshold
+XDBP deepb deep vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XDBN1 deepb deep db1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ stacked: off at rest
+XDBN2 db1 deep vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XGP1 refreshb enable vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
 XGP2 refreshb ok vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
-XGN1 refreshb enable g1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XGN2 g1 ok vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XGN1 refreshb enable g1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XGN2 g1 ok vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XGIP refresh refreshb vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
-XGIN refresh refreshb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XPP gate refresh peak peak sg13_lv_pmos w=0.15u l=0.13u ng=1 $ supplied from peak: XPR off above vdd
-XPN1 gate refresh p1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ four stacked: little drain on peak
-XPN2 p1 refresh p2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XPN3 p2 refresh p3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XPN4 p3 refresh vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XPR vdd gate peak peak sg13_lv_pmos w=0.15u l=1u ng=1 $ refresh switch; long to leak little
-XFR1 fall refresh f2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ stacked: its leak would hold fall down
-XFR2 f2 refresh vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XGIN refresh refreshb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XPP peakgate refresh peak peak sg13_lv_pmos w=0.3u l=0.13u ng=1 $ supplied from peak: XPR off above vdd
+XPN1 peakgate refresh p1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ four stacked: little drain on peak
+XPN2 p1 refresh p2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XPN3 p2 refresh p3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XPN4 p3 refresh vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XPR vdd peakgate peak peak sg13_lv_pmos w=0.15u l=1u ng=1 $ refresh switch; long to leak little
+XFR1 fall refresh f2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ stacked: its leak would hold fall down
+XFR2 f2 refresh vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XDR1 deep refresh dr1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XDR2 dr1 refresh vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * OUTPUT
-XOP clear released vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ long: leaks little at rest
-XON clear released vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ the falling edge into 30 fF and XCC
+XAP sharp released vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 $ long: off at rest
+XAN sharp released vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XDRP drive sharp vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XDRN1 drive sharp a1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ stacked: off at rest
+XDRN2 a1 sharp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XOP clear drive vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ long: leaks little at rest
+XON clear drive vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ the falling edge into 30 fF and XCC
 XCC clear vdd cap_cmim w=16u l=16u $ 384 fF: clear follows vdd below 0.4 V, where XOP cannot
 
 .ends poweron
