@@ -3,52 +3,167 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from wiring import PITCH, Device, Narrow, Plan, Tap, Tied, pcell, rect, start, via, write  # noqa: E402
+from wiring import GAP, Device, Narrow, Plan, Tap, WellTie, pcell, rect, stack, start, write  # noqa: E402
 
 # device sizes (um), as in the schematic
-TIMER = dict(w=0.15, l=40, ng=1)   # XPC
-LONG = dict(w=0.15, l=1, ng=1)     # XIP1, XIP3
-SHORT = dict(w=0.3, l=0.13, ng=1)   # XIP2, XIN1, XIN2, XIN3
-CAP_SIDE = 6                       # XCT, square cap_cmim
+UNIT = dict(w=0.72, l=8, ng=1)         # XMD1, XMD2, XMO1 to XMO3
+SINK = dict(w=0.15, l=10, ng=1)        # XSD
+SINK_COPY = dict(w=0.15, l=9.4, ng=1)  # XSO
+HYST = dict(w=0.15, l=15, ng=1)        # XHF
+COPY = dict(w=0.15, l=2.5, ng=1)       # XR0
+TIMER = dict(w=0.15, l=8, ng=1)        # XT3
+KEEP = dict(w=0.15, l=10, ng=1)        # XKH
+DEEP = dict(w=0.15, l=3.3, ng=1)       # XPD
+DEEP_KEEP = dict(w=0.9, l=0.13, ng=1)  # XDK
+WEAK = dict(w=0.15, l=2, ng=1)         # XRP
+LONG = dict(w=0.15, l=1, ng=1)         # XOKP, XFP, XGP1, XGP2, XGIP, XPR
+FOLLOW = dict(w=0.15, l=4, ng=1)       # XPK
+SLOW = dict(w=0.3, l=1, ng=1)          # XR2, XAP, XDRP
+SENSOR = dict(w=1, l=1, ng=1)          # XPS
+NAND = dict(w=0.3, l=0.3, ng=1)        # XEP1, XEP2
+WIDE_LONG = dict(w=1, l=1, ng=1)       # XR3, XOP
+WIDE = dict(w=1, l=0.13, ng=1)         # XR4, XRN1, XRN2
+PULL = dict(w=0.6, l=0.13, ng=1)       # XON
+SHORT = dict(w=0.3, l=0.13, ng=1)      # the other switches and gates
 
 PORTS = ["vdd", "vss", "clear"]
-# trunk order, leftwards from the rows
-TRUNKS = ["vdd", "vss", "clear", "tb", "ta", "tm"]
-
-
-start("poweron")
-plan = Plan(TRUNKS, (), PORTS)
-row = plan.row
 N, P = Tap("n"), Tap("p")
 
-# first row, NMOS: the three inverters
-y = row(0.0, "n", [N, Device("XIN1", "n", SHORT, "ta", "tm", "vss"), Device("XIN2", "n", SHORT, "tb", "ta", "vss"),
-                   Device("XIN3", "n", SHORT, "clear", "tb", "vss"), N])
 
-# second row, PMOS: the three inverters
-y = row(y, "p", [P, Narrow("XIP1", "p", LONG, "ta", "tm", "vdd"), Device("XIP2", "p", SHORT, "tb", "ta", "vdd"),
-                 Narrow("XIP3", "p", LONG, "clear", "tb", "vdd"), P])
+def n(name, d, g, s, size=SHORT):
+    return (Narrow if size["w"] < 0.3 else Device)(name, "n", size, d, g, s)
 
-# timer capacitor right of the inverter rows; vss reaches its bottom plate (Metal5) from the NMOS
-# row, tm its top plate through a TopMetal1 tab from the PMOS row, each on its own track drawn on
-nmos, pmos = plan.rows
-cx = max(r for *_, r in plan.rows) + 6.0
-cy = nmos[0] - 1.0
-for (base, levels, terms, _), net, xe in ((nmos, "vss", cx + 3.5), (pmos, "tm", cx - 3.5)):
-    yl = base + levels[net] * PITCH
-    x0 = max(x for n, x, _ in terms if n == net)
-    rect("Metal4", x0, yl - 0.145, xe + 0.145, yl + 0.145)
-    via(4, xe, yl)
-    ye = cy if net == "vss" else cy + 3.5
-    rect("Metal5", xe - 0.145, min(yl, ye) - 0.145, xe + 0.145, max(yl, ye) + 0.145)
-pcell("cmim", cx, cy, w=CAP_SIDE, l=CAP_SIDE)
-rect("Metal5", cx - 4.0, cy + 3.0, cx - 3.0, cy + 4.0)
-rect("TopVia1", cx - 3.71, cy + 3.29, cx - 3.29, cy + 3.71)
-rect("TopMetal1", cx - 4.5, cy + 2.68, cx + 0.5, cy + 4.32)
 
-# third row, PMOS: the timer's long device above the capacitor, with a well tie under it clear of
-# its gate's stub
-y = row(max(y + 1.8, cy + CAP_SIDE + 4.0), "p", [P, Tied(Narrow("XPC", "p", TIMER, "tm", "vss", "vdd"), "p", [15.0]), P])
+def p(name, d, g, s, size=SHORT):
+    return (Narrow if size["w"] < 0.3 else Device)(name, "p", size, d, g, s)
 
+
+class Well:
+    """PMOS items side by side in an n-well of their own, within an NMOS row."""
+
+    def __init__(self, items):
+        self.items = items
+        self.extent = sum(item.extent for item in items) + GAP * (len(items) - 1) + 1.8
+        self.height = max(item.height for item in items)
+
+    def draw(self, x, y):
+        terms, at = [], x + 0.9
+        for item in self.items:
+            terms += item.draw(at, y)
+            at += item.extent + GAP
+        rect("NWell", x + 0.3, y - 0.4, x + self.extent - 0.3, y + self.height - 0.2)
+        return terms
+
+
+class Cap:
+    """A square cap_cmim hanging below its row. Its bottom plate (Metal5) comes down to Metal2 in
+    its margin at the top left; its top plate reaches a Metal5 pad right of the bottom plate
+    through a TopMetal1 tab, and comes down to Metal2 there."""
+
+    def __init__(self, name, top, bottom, side):
+        self.name, self.top, self.bottom, self.side = name, top, bottom, side
+        self.extent, self.height = side + 1.2 + 2.2, 1.0
+
+    def draw(self, x, y):
+        s = self.side
+        mx, my = x + 0.6, y + 0.4 - s  # the MIM's lower left corner; its top edge at y + 0.4
+        pcell("cmim", mx, my, w=s, l=s)
+        stack(x + 0.3, y + 0.7, 2, 5)
+        px, py = x + s + 1.2 + 1.2, y - 0.5  # the tab within the top plate's TopMetal1
+        stack(px, py, 2, 5)
+        rect("Metal5", px - 0.5, py - 1.1, px + 0.5, py + 0.2)
+        rect("TopVia1", px - 0.21, py - 0.81, px + 0.21, py - 0.39)
+        rect("TopMetal1", mx + s - 1.0, py - 1.42, px + 1.0, py + 0.22)
+        return [(self.bottom, x + 0.3, y + 0.7), (self.top, px, py)]
+
+
+class LocalPlan(Plan):
+    """A plan whose nets in local run on short trunks among the rows, each just left of its net's
+    leftmost terminal; the ports run on trunks left of the rows. Tracks stack in the order given,
+    so that each quiet net lies beside a supply or a net that moves with it."""
+
+    def __init__(self, order, ports, local):
+        super().__init__(order, (), ports)
+        self.local = dict(local)
+
+    def trunk_x(self, net):
+        return self.local[net] if net in self.local else -3.0 - self.ports.index(net) * 0.8
+
+
+# track order: low nets at power-up beside vss, high ones beside vdd
+ORDER = ["peak", "vss", "drive", "released", "ok", "disable", "mirror", "sense", "fallb", "refresh", "enable", "state",
+         "vdd", "clear", "deepb"]
+
+ROWS = [
+    # the capacitors, hanging below the block
+    ("n", [Cap("XCC", "clear", "vdd", 20), Cap("XCD", "drive", "vss", 5), Cap("XCR", "released", "vss", 8), Cap("XCS", "state", "vdd", 12),
+           Cap("XCP", "peak", "vss", 16)]),
+    # the output chain, released and its keepers, the deep reset, the release timer
+    ("n", [N, n("XON", "clear", "drive", "vss", PULL), n("XDRN", "drive", "sharp", "vss"),
+           n("XAN", "sharp", "released", "vss"),
+           Well([P, p("XOP", "clear", "drive", "vdd", WIDE_LONG), p("XDRP", "drive", "sharp", "vdd", SLOW),
+                 p("XAP", "sharp", "released", "vdd", SLOW), p("XRP", "released", "state", "vdd", WEAK),
+                 p("XKH", "state", "released", "vdd", KEEP), p("XR4", "state", "ok", "r3", WIDE),
+                 p("XR3", "r3", "deepb", "vdd", WIDE_LONG), P]),
+           N, n("XRN1", "released", "state", "r2", WIDE), n("XRN2", "r2", "state", "vss", WIDE),
+           n("XKL1", "state", "released", "k1"), n("XKL2", "k1", "disable", "vss"), n("XT0", "state", "ok", "t0"),
+           n("XT1", "t0", "ok", "t1"), n("XT2", "t1", "enable", "t2"), n("XT3", "t2", "enable", "vss", TIMER), N]),
+    # the fall trigger: fall's keeper and reset, fallb; peak's follower, its sensors, peakgate and the
+    # refresh switch in a well on peak; deep's keeper, reset and deepb
+    ("n", [N, n("XFK4", "k4", "vss", "vss"), n("XFK3", "k3", "vss", "k4"), n("XFK2", "k2", "vss", "k3"),
+           n("XFK1", "fall", "vss", "k2"), n("XFR1", "fall", "refresh", "f2"), n("XFR2", "f2", "refresh", "vss"),
+           n("XFN2", "f1", "fall", "vss"), n("XFN1", "fallb", "fall", "f1"), N,
+           Well([P, p("XFP", "fallb", "fall", "vdd", LONG), p("XPK", "peak", "peak", "vdd", FOLLOW), P]),
+           Well([WellTie("peak"), p("XPS", "fall", "vdd", "peak", SENSOR), p("XPR", "vdd", "peakgate", "peak", LONG),
+                 p("XPP", "peakgate", "refresh", "peak"), p("XPD", "deep", "vdd", "peak", DEEP), WellTie("peak")]),
+           N, n("XPN1", "peakgate", "refresh", "p1"), n("XPN2", "p1", "refresh", "p2"), n("XPN3", "p2", "refresh", "p3"),
+           n("XPN4", "p3", "refresh", "vss"), n("XDR1", "deep", "refresh", "dr1"), n("XDR2", "dr1", "refresh", "vss"),
+           n("XDK", "deep", "vss", "vss", DEEP_KEEP), n("XDBN1", "deepb", "deep", "db1"), n("XDBN2", "db1", "deep", "vss"), N,
+           Well([P, p("XDBP", "deepb", "deep", "vdd"), P])]),
+    # enable, disable, refresh
+    ("n", [N, n("XEN1", "enable", "released", "e1"), n("XEN2", "e1", "released", "e2"), n("XEN3", "e2", "fallb", "vss"),
+           n("XDN1", "disable", "enable", "d1"), n("XDN2", "d1", "enable", "vss"), n("XGN1", "refreshb", "enable", "g1"),
+           n("XGN2", "g1", "ok", "vss"), n("XGIN", "refresh", "refreshb", "vss"), N,
+           Well([P, p("XEP1", "enable", "released", "vdd", NAND), p("XEP2", "enable", "fallb", "vdd", NAND),
+                 p("XDP", "disable", "enable", "vdd"), p("XGP1", "refreshb", "enable", "vdd", LONG),
+                 p("XGP2", "refreshb", "ok", "vdd", LONG), p("XGIP", "refresh", "refreshb", "vdd", LONG), P])]),
+    # the reset path's copy, the detector's sinks and clamp, the sense buffer
+    ("n", [Well([P, p("XR2", "state", "disable", "r1", SLOW), p("XR1", "r1", "ok", "r0"), p("XR0", "r0", "mirror", "vdd", COPY), P]),
+           N, n("XSD", "mirror", "enable", "sink", SINK), n("XSW", "sink", "enable", "vss"),
+           n("XSO", "sense", "enable", "vss", SINK_COPY), n("XCL", "sense", "disable", "vss"), N,
+           n("XBN2", "b1", "sense", "vss"), n("XBN1", "senseb", "sense", "b1"), n("XOKN", "ok", "senseb", "vss"), N,
+           Well([P, p("XBP", "senseb", "sense", "vdd"), p("XOKP", "ok", "senseb", "vdd", LONG), P])]),
+    # PMOS: the mirror's units interleaved, the mirror's clamp, hysteresis and its switch
+    ("p", [P, p("XMO1", "sense", "mirror", "vdd", UNIT), p("XMD1", "mirror", "mirror", "vdd", UNIT), P,
+           p("XMO2", "sense", "mirror", "vdd", UNIT), p("XMD2", "mirror", "mirror", "vdd", UNIT), P,
+           p("XMO3", "sense", "mirror", "vdd", UNIT), P, p("XCH", "mirror", "enable", "vdd"),
+           p("XHF", "hyst", "mirror", "vdd", HYST), p("XHS", "sense", "state", "hyst"), P]),
+]
+
+
+# nets in more than one row run on short trunks among the rows, each 0.6 um left of its leftmost
+# terminal and 0.7 um from the next; found from the rows drawn into a scratch layout
+start("scratch")
+rows_of, lefts = {}, {}
+for k, (_, items) in enumerate(ROWS):
+    x = 0.0
+    for item in items:
+        for net, tx, _ in item.draw(x, 0.0):
+            rows_of.setdefault(net, set()).add(k)
+            lefts[net] = min(lefts.get(net, tx), tx)
+        x += item.extent + GAP
+local, last = {}, None
+for net in sorted((net for net in rows_of if len(rows_of[net]) > 1 and net not in PORTS), key=lefts.get, reverse=True):
+    assert net in ORDER, net
+    local[net] = lefts[net] - 0.6 if last is None else min(lefts[net] - 0.6, last - 0.7)
+    last = local[net]
+assert last is None or last > -2.4, f"local trunks {local}"
+
+print("local trunks", {k: round(v, 1) for k, v in local.items()})
+start("poweron")
+plan = LocalPlan([net for net in ORDER if net in PORTS or net in local], PORTS, local)
+y = 0.0
+for kind, items in ROWS:
+    y = plan.row(y, kind, items)
 plan.finish()
 write("poweron")

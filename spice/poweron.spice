@@ -70,13 +70,13 @@ XDN2 d1 enable vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * the supply above its level, refresh sets peak to the present supply and clears both.
 XPK peak peak vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1 $ follows a rising supply, leaks little back
 XCP peak vss cap_cmim w=16u l=16u $ 384 fF: holds through a 1 ms fall at ff_hot
-XPS fall vdd peak peak sg13_lv_pmos w=0.3u l=2u ng=1 $ long: little leak from peak at rest
+XPS fall vdd peak peak sg13_lv_pmos w=1u l=1u ng=1 $ wide: fires on a smaller drop when cold
 XFK1 fall vss k2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ leak keeper, four stacked
 XFK2 k2 vss k3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XFK3 k3 vss k4 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XFK4 k4 vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XPD deep vdd peak peak sg13_lv_pmos w=0.15u l=10u ng=1 $ some 30 times weaker than XPS
-XDK deep vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ leak keeper, single: a higher threshold
+XPD deep vdd peak peak sg13_lv_pmos w=0.15u l=3.3u ng=1 $ some 20 times weaker than XPS
+XDK deep vss vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 $ leak keeper, single and wide: a higher threshold
 XDBP deepb deep vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XDBN1 deepb deep db1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ stacked: off at rest
 XDBN2 db1 deep vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -100,11 +100,11 @@ XDR2 dr1 refresh vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * OUTPUT
 XAP sharp released vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 $ long: off at rest
 XAN sharp released vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XDRP drive sharp vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XDRN1 drive sharp a1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ stacked: off at rest
-XDRN2 a1 sharp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XDRP drive sharp vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 $ long: drive leaks low at power-up
+XDRN drive sharp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XCD drive vss cap_cmim w=5u l=5u $ 37 fF: drive starts low, against XOP's gate
 XOP clear drive vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ long: leaks little at rest
 XON clear drive vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ the falling edge into 30 fF and XCC
-XCC clear vdd cap_cmim w=16u l=16u $ 384 fF: clear follows vdd below 0.4 V, where XOP cannot
+XCC clear vdd cap_cmim w=20u l=20u $ 600 fF: clear follows vdd below 0.4 V, where XOP cannot
 
 .ends poweron
