@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from wiring import GAP, Device, Narrow, Plan, Tap, WellTie, pcell, rect, stack, start, write  # noqa: E402
+from wiring import GAP, PITCH, Device, Narrow, Plan, Tap, WellTie, pcell, rect, start, via, write  # noqa: E402
 
 # device sizes (um), as in the schematic
 UNIT = dict(w=0.72, l=8, ng=1)         # XMD1, XMD2, XMO1 to XMO3
@@ -55,28 +55,6 @@ class Well:
         return terms
 
 
-class Cap:
-    """A square cap_cmim hanging below its row. Its bottom plate (Metal5) comes down to Metal2 in
-    its margin at the top left; its top plate reaches a Metal5 pad right of the bottom plate
-    through a TopMetal1 tab, and comes down to Metal2 there."""
-
-    def __init__(self, name, top, bottom, side):
-        self.name, self.top, self.bottom, self.side = name, top, bottom, side
-        self.extent, self.height = side + 1.2 + 2.2, 1.0
-
-    def draw(self, x, y):
-        s = self.side
-        mx, my = x + 0.6, y + 0.4 - s  # the MIM's lower left corner; its top edge at y + 0.4
-        pcell("cmim", mx, my, w=s, l=s)
-        stack(x + 0.3, y + 0.7, 2, 5)
-        px, py = x + s + 1.2 + 1.2, y - 0.5  # the tab within the top plate's TopMetal1
-        stack(px, py, 2, 5)
-        rect("Metal5", px - 0.5, py - 1.1, px + 0.5, py + 0.2)
-        rect("TopVia1", px - 0.21, py - 0.81, px + 0.21, py - 0.39)
-        rect("TopMetal1", mx + s - 1.0, py - 1.42, px + 1.0, py + 0.22)
-        return [(self.bottom, x + 0.3, y + 0.7), (self.top, px, py)]
-
-
 class LocalPlan(Plan):
     """A plan whose nets in local run on short trunks among the rows, each just left of its net's
     leftmost terminal; the ports run on trunks left of the rows. Tracks stack in the order given,
@@ -94,20 +72,21 @@ class LocalPlan(Plan):
 ORDER = ["peak", "vss", "drive", "released", "ok", "disable", "mirror", "sense", "fallb", "refresh", "enable", "state",
          "vdd", "clear", "deepb"]
 
+# square cap_cmim: top plate, bottom plate, side
+CAPS = [("XCC", "clear", "vdd", 20), ("XCD", "drive", "vss", 5), ("XCP", "peak", "vss", 16), ("XCS", "state", "vdd", 12),
+        ("XCR", "released", "vss", 8)]
+
 ROWS = [
-    # the capacitors, hanging below the block
-    ("n", [Cap("XCC", "clear", "vdd", 20), Cap("XCD", "drive", "vss", 5), Cap("XCR", "released", "vss", 8), Cap("XCS", "state", "vdd", 12),
-           Cap("XCP", "peak", "vss", 16)]),
-    # the output chain, released and its keepers, the deep reset, the release timer
-    ("n", [N, n("XON", "clear", "drive", "vss", PULL), n("XDRN", "drive", "sharp", "vss"),
-           n("XAN", "sharp", "released", "vss"),
-           Well([P, p("XOP", "clear", "drive", "vdd", WIDE_LONG), p("XDRP", "drive", "sharp", "vdd", SLOW),
-                 p("XAP", "sharp", "released", "vdd", SLOW), p("XRP", "released", "state", "vdd", WEAK),
-                 p("XKH", "state", "released", "vdd", KEEP), p("XR4", "state", "ok", "r3", WIDE),
-                 p("XR3", "r3", "deepb", "vdd", WIDE_LONG), P]),
-           N, n("XRN1", "released", "state", "r2", WIDE), n("XRN2", "r2", "state", "vss", WIDE),
-           n("XKL1", "state", "released", "k1"), n("XKL2", "k1", "disable", "vss"), n("XT0", "state", "ok", "t0"),
-           n("XT1", "t0", "ok", "t1"), n("XT2", "t1", "enable", "t2"), n("XT3", "t2", "enable", "vss", TIMER), N]),
+    # the release timer, the low keeper, released, the deep reset and the high keeper, the output chain
+    ("n", [N, n("XT3", "t2", "enable", "vss", TIMER), n("XT2", "t1", "enable", "t2"), n("XT1", "t0", "ok", "t1"),
+           n("XT0", "state", "ok", "t0"), n("XKL2", "k1", "disable", "vss"), n("XKL1", "state", "released", "k1"), N,
+           n("XRN2", "r2", "state", "vss", WIDE), n("XRN1", "released", "state", "r2", WIDE),
+           Well([P, p("XR3", "r3", "deepb", "vdd", WIDE_LONG), p("XR4", "state", "ok", "r3", WIDE),
+                 p("XKH", "state", "released", "vdd", KEEP), p("XRP", "released", "state", "vdd", WEAK),
+                 p("XAP", "sharp", "released", "vdd", SLOW), p("XDRP", "drive", "sharp", "vdd", SLOW),
+                 p("XOP", "clear", "drive", "vdd", WIDE_LONG), P]),
+           N, n("XAN", "sharp", "released", "vss"), n("XDRN", "drive", "sharp", "vss"),
+           n("XON", "clear", "drive", "vss", PULL), N]),
     # the fall trigger: fall's keeper and reset, fallb; peak's follower, its sensors, peakgate and the
     # refresh switch in a well on peak; deep's keeper, reset and deepb
     ("n", [N, n("XFK4", "k4", "vss", "vss"), n("XFK3", "k3", "vss", "k4"), n("XFK2", "k2", "vss", "k3"),
@@ -165,5 +144,59 @@ plan = LocalPlan([net for net in ORDER if net in PORTS or net in local], PORTS, 
 y = 0.0
 for kind, items in ROWS:
     y = plan.row(y, kind, items)
+
+# CAPACITORS
+# Over the rows right of the local trunks, where no Metal5 runs. Each bottom plate takes a Via4
+# down to every supply track under its margin on the left; each top plate a TopMetal1 tab right
+# to a Metal5 pad over a track of its net, with a Via4 down to it. Placed largest first, each as
+# low and as far left as it fits.
+tracks = []  # (net, y, x from, x to), as drawn
+metal5, top_metal = [], []  # drawn so far
+for base, levels, terms, _ in plan.rows:
+    for net, level in levels.items():
+        xs = [tx for nt, tx, _ in terms if nt == net]
+        x0 = plan.trunk_x(net) if net in plan.order else min(xs)
+        tracks.append((net, base + level * PITCH, x0 - 0.145, max(xs) + 0.2))
+for net, ys in plan.trunks.items():
+    x = plan.trunk_x(net)
+    metal5.append((x - 0.145, min(ys) - 0.3, x + 0.145, max(ys) + 0.3))
+right = max(r for *_, r in plan.rows)
+
+
+def apart(box, drawn, space):
+    return all(box[2] + space <= b[0] or b[2] + space <= box[0] or box[3] + space <= b[1] or b[3] + space <= box[1]
+               for b in drawn)
+
+
+def fit(net, plate, s, mx, my):
+    """Where the pad lands and the supply tracks under the margin, if the cap fits at (mx, my)."""
+    px = mx + s + 1.8
+    if not (apart((mx - 0.6, my - 0.6, px + 0.5, my + s + 0.6), metal5, 0.6)
+            and apart((mx + 0.22, my + 0.22, px + 1.0, my + s - 0.22), top_metal, 1.64)):
+        return None
+    pads = [yl for nt, yl, x0, x1 in tracks if nt == net and x0 < px - 0.5 and x1 > px + 0.5
+            and my + 0.67 <= yl <= my + s - 2.17]
+    under = [yl for nt, yl, x0, x1 in tracks if nt == plate and x0 < mx - 0.6 and x1 > mx
+             and my - 0.35 <= yl <= my + s + 0.35]
+    return (px, pads[0], under) if pads and under else None
+
+
+for name, net, plate, s in CAPS:
+    spots = ((mx / 4, my / 4) for my in range(0, int(y * 4)) for mx in range(0, int((right - s) * 4)))
+    mx, my = next((mx, my) for mx, my in spots if fit(net, plate, s, mx, my))
+    px, yl, under = fit(net, plate, s, mx, my)
+    pcell("cmim", mx, my, w=s, l=s)
+    for yu in under:
+        via(4, mx - 0.3, yu)
+    via(4, px, yl)
+    rect("Metal5", px - 0.5, yl - 0.25, px + 0.5, yl + 1.25)
+    rect("TopVia1", px - 0.21, yl + 0.54, px + 0.21, yl + 0.96)
+    rect("TopMetal1", mx + s - 1.0, yl - 0.07, px + 1.0, yl + 1.57)
+    metal5.append((mx - 0.6, my - 0.6, px + 0.5, my + s + 0.6))
+    top_metal.append((mx + 0.22, my + 0.22, px + 1.0, my + s - 0.22))
+    print(f"{name}: {s} x {s} um at ({mx:.2f}, {my:.2f}), {net} at y {yl:.2f}, {plate} on {len(under)} tracks")
+
 plan.finish()
 write("poweron")
+for base, levels, terms, right in plan.rows:
+    print(f"row at {base:.1f}: {len(levels)} levels, right end {right:.1f}")
