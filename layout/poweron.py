@@ -22,8 +22,7 @@ SLOW = dict(w=0.3, l=1, ng=1)          # XR2, XAP, XDRP
 SENSOR = dict(w=1, l=1, ng=1)          # XPS
 NAND = dict(w=0.3, l=0.3, ng=1)        # XEP1, XEP2
 WIDE_LONG = dict(w=1, l=1, ng=1)       # XR3, XOP
-WIDE = dict(w=1, l=0.13, ng=1)         # XR4, XRN1, XRN2
-PULL = dict(w=0.6, l=0.13, ng=1)       # XON
+WIDE = dict(w=1, l=0.13, ng=1)         # XR4, XRN1, XRN2, XON
 SHORT = dict(w=0.3, l=0.13, ng=1)      # the other switches and gates
 
 PORTS = ["vdd", "vss", "clear"]
@@ -86,7 +85,7 @@ ROWS = [
                  p("XAP", "sharp", "released", "vdd", SLOW), p("XDRP", "drive", "sharp", "vdd", SLOW),
                  p("XOP", "clear", "drive", "vdd", WIDE_LONG), P]),
            N, n("XAN", "sharp", "released", "vss"), n("XDRN", "drive", "sharp", "vss"),
-           n("XON", "clear", "drive", "vss", PULL), N]),
+           n("XON", "clear", "drive", "vss", WIDE), N]),
     # the fall trigger: fall's keeper and reset, fallb; peak's follower, its sensors, peakgate and the
     # refresh switch in a well on peak; deep's keeper, reset and deepb
     ("n", [N, n("XFK4", "k4", "vss", "vss"), n("XFK3", "k3", "vss", "k4"), n("XFK2", "k2", "vss", "k3"),

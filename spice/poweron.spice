@@ -104,7 +104,7 @@ XDRP drive sharp vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 $ long: drive leaks low a
 XDRN drive sharp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XCD drive vss cap_cmim w=5u l=5u $ 37 fF: drive starts low, against XOP's gate
 XOP clear drive vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ long: leaks little at rest
-XON clear drive vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ the falling edge into 30 fF and XCC
+XON clear drive vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ the falling edge into 30 fF and XCC
 XCC clear vdd cap_cmim w=20u l=20u $ 600 fF: clear follows vdd below 0.4 V, where XOP cannot
 
 .ends poweron
