@@ -16,7 +16,7 @@ Cl clear 0 30f
 
 .control
 set num_threads=1
-tran 2n 40u 0 2n
+tran 2n 40u 0 10n
 
 * BEFORE
 * released before the dip
