@@ -137,7 +137,6 @@ for net in sorted((net for net in rows_of if len(rows_of[net]) > 1 and net not i
     last = local[net]
 assert last is None or last > -2.4, f"local trunks {local}"
 
-print("local trunks", {k: round(v, 1) for k, v in local.items()})
 start("poweron")
 plan = LocalPlan([net for net in ORDER if net in PORTS or net in local], PORTS, local)
 y = 0.0
@@ -147,8 +146,8 @@ for kind, items in ROWS:
 # CAPACITORS
 # Over the rows right of the local trunks, where no Metal5 runs. Each bottom plate takes a Via4
 # down to every supply track under its margin on the left; each top plate a TopMetal1 tab right
-# to a Metal5 pad over a track of its net, with a Via4 down to it. Placed largest first, each as
-# low and as far left as it fits.
+# to a Metal5 pad over a track of its net, with a Via4 down to it. Placed in the order listed, each
+# as low and as far left as it fits.
 tracks = []  # (net, y, x from, x to), as drawn
 metal5, top_metal = [], []  # drawn so far
 for base, levels, terms, _ in plan.rows:
@@ -193,9 +192,6 @@ for name, net, plate, s in CAPS:
     rect("TopMetal1", mx + s - 1.0, yl - 0.07, px + 1.0, yl + 1.57)
     metal5.append((mx - 0.6, my - 0.6, px + 0.5, my + s + 0.6))
     top_metal.append((mx + 0.22, my + 0.22, px + 1.0, my + s - 0.22))
-    print(f"{name}: {s} x {s} um at ({mx:.2f}, {my:.2f}), {net} at y {yl:.2f}, {plate} on {len(under)} tracks")
 
 plan.finish()
 write("poweron")
-for base, levels, terms, right in plan.rows:
-    print(f"row at {base:.1f}: {len(levels)} levels, right end {right:.1f}")

@@ -16,7 +16,7 @@ XMO3 sense mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1 $ mirror unit
 XSD mirror enable sink vss sg13_lv_nmos w=0.15u l=10u ng=1 $ narrow and long: square law near 1 V
 XSW sink enable vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ stacks XSD's leak once disabled
 XSO sense enable vss vss sg13_lv_nmos w=0.15u l=9.4u ng=1 $ 0.6 um shorter than XSD: centres the level
-XHF hyst mirror vdd vdd sg13_lv_pmos w=0.15u l=15u ng=1 $ lowers the level 60 to 100 mV once released
+XHF hyst mirror vdd vdd sg13_lv_pmos w=0.15u l=15u ng=1 $ lowers the level 80 to 160 mV once released
 XHS sense state hyst vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ on once released
 XCH mirror enable vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ diode off while disabled
 XCL sense disable vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ sense reads low until enabled
@@ -40,7 +40,7 @@ XR4 state ok r3 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XT0 state ok t0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ stacked: leaks little at power-up
 XT1 t0 ok t1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XT2 t1 enable t2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XT3 t2 enable vss vss sg13_lv_nmos w=0.15u l=8u ng=1 $ timer current, release 0.2 to 0.5 us
+XT3 t2 enable vss vss sg13_lv_nmos w=0.15u l=8u ng=1 $ timer current, release 0.3 to 0.7 us
 XKL1 state released k1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ low keeper, only while disabled
 XKL2 k1 disable vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XKH state released vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 $ high keeper, weak: the timer overrides it
@@ -65,9 +65,10 @@ XDN1 disable enable d1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ stacked: off while
 XDN2 d1 enable vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * FALL TRIGGER
-* peak holds the supply's last value on a MIM. A drop of 0.1 to 0.3 V turns XPS on and fall rises,
-* which wakes the detector; a drop of about 0.5 V turns XPD on as well. While the detector reports
-* the supply above its level, refresh sets peak to the present supply and clears both.
+* peak holds the supply's last value on a MIM. A fall of 0.03 to 0.3 V below peak turns XPS on and
+* fall rises, which wakes the detector; a larger, fast fall turns XPD on as well. While the
+* detector reports the supply above its level, refresh sets peak to the present supply and clears
+* both.
 XPK peak peak vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1 $ follows a rising supply, leaks little back
 XCP peak vss cap_cmim w=16u l=16u $ 384 fF: holds through a 1 ms fall at ff_hot
 XPS fall vdd peak peak sg13_lv_pmos w=1u l=1u ng=1 $ wide: fires on a smaller drop when cold

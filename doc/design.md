@@ -432,31 +432,125 @@ that. The RTL bench counts the gated clock's edges while en is low and the clear
 The flops come up at random. One state in 128 (done, ready high, switches off) closes the clock
 gate for good, and with en tied high or rising with vdd nothing would clear it. The block
 `poweron` (spice/poweron.spice, drawn) gives the search an asynchronous clear, `clear`, a port of
-the analog top.
+the analog top. It detects the supply's level: clear is high from the first tens of millivolts of
+vdd until vdd passes a rising level, and high again once vdd falls below a falling level, for any
+ramp from 50 ns to 1 ms. The ports stay `poweron vdd vss clear`, so the top needs no new wire.
+
+The block has five parts.
+
+- **Level detector.** A PMOS diode (XMD1, XMD2) is loaded by a long, narrow NMOS (XSD) whose gate
+  is the supply, and its 3:2 mirror (XMO1 to XMO3) works against a copy of that NMOS 0.6 µm
+  shorter (XSO). At a low supply XSD sits in triode under the diode's drop, and XSO wins: sense is
+  low. Once XSD saturates, the mirror's 1.5 times its current beats XSO's 6 % more, and sense goes
+  high. The level is near Vtn + |Vtp| plus both overdrives. The narrow, long devices run at a large
+  overdrive there, and its rise with temperature (mobility) takes back much of the thresholds'
+  fall: 0.81 to 1.00 V over the five corners, against 0.71 to 1.11 V for a plain Vtn + |Vtp|.
+  Once released, XHF adds a copy of the diode current to sense through XHS, which lowers the level
+  for the falling supply (the hysteresis).
+- **State and release timer.** state high is clear. Below the level, with the detector on, the
+  reset path charges state through XR0, a copy of the detector's current, so that a detector woken
+  from sleep settles before it can set the clear. Above the level, ok discharges state through the
+  timer (XT3 on XCS): clear falls 0.26 to 0.73 µs after the level is passed. Two keepers hold state
+  at rest (XKL low, XKH high, weak enough for the timer to override).
+- **Enable.** The detector draws a few µA, so it is on only while clear is high or the fall
+  trigger has fired (enable = not released or fall). At rest the block draws leakage only.
+- **Fall trigger.** peak holds the supply's last value on XCP through the diode XPK. A fall of vdd
+  0.03 V (ff_hot) to 0.29 V (ss_cold) below peak turns XPS on, fall rises and wakes the detector.
+  If vdd is still above the falling level, ok rises, refresh sets peak to vdd through XPR and
+  clears fall, and the detector sleeps again. Below the level the reset path sets the clear. A
+  larger, fast fall also turns on XPD, some 20 times weaker than XPS, and deep then charges state
+  through XR3 and XR4 at once, past the copy, so that a dip to 0.5 V clears within its 5 µs at
+  ss_cold.
+- **Output.** released, sharp, drive, clear: three inverters make a falling edge of 2.5 to 6.3 ns
+  into 30 fF and XCC. Below about 0.35 V at −40 °C no device conducts in 10 µs, so capacitors set
+  the nodes: XCC (600 fF) holds clear at vdd, XCD holds drive low against XOP's gate, XCR holds
+  released low and XCS state high. The drive inverter's long PMOS and short NMOS make it leak low
+  as well.
+
+We kept the ports. The window holds without the reference, and a detector that compares the
+supply with vref (a PMOS current on vdd − vref against an NMOS current on vref) reads a missing
+vref as a supply far above its level; with vref ramping in proportion to vdd it released at 0.5
+to 0.65 V. It could not keep clear high while vref is absent or ramping.
 
 | device | size | why |
 |---|---|---|
-| XPC, PMOS, gate on vss | w 0.15 / l 40 | narrowest and long: about 0.15 µA, little gate area to leak |
-| XCT, cap_cmim | 6 × 6 µm | 54 fF with the PMOS's gate, release near 0.35 µs at tt |
-| first inverter | PMOS 0.15 / 1, NMOS 0.3 / 0.13 | weak PMOS for tm's slow ramp; the NMOS is on at rest, so a small gate |
-| second inverter | 0.3 / 0.13 each | the NMOS is off at rest, and short leaks least |
-| third inverter | PMOS 0.15 / 1, NMOS 0.3 / 0.13 | the PMOS is off at rest, and long leaks least; the NMOS makes the release edge |
+| XMD1, XMD2 (diode), XMO1 to XMO3 (mirror), PMOS | 0.72 / 8 each | matched units; 3:2 sets the level |
+| XSD, XSO, NMOS, gate on enable | 0.15 / 10, 0.15 / 9.4 | narrow and long: square law near 1 V; the 0.6 µm difference centres the level |
+| XSW, NMOS | 0.3 / 0.13 | stacks XSD's leak once disabled |
+| XHF, XHS, PMOS | 0.15 / 15, 0.3 / 0.13 | hysteresis, the detector's own 80 to 160 mV |
+| XCH, XCL | 0.3 / 0.13 | mirror and sense at rest rails while disabled, no floating node |
+| XBP, XBN1, XBN2, XOKP, XOKN | 0.3 / 0.13, XOKP 0.15 / 1 | sense buffer; the off devices at rest stacked or long |
+| XR0, PMOS, gate on mirror | 0.15 / 2.5 | copy of the detector current: the woken detector settles first |
+| XR1, XR2 | 0.3 / 0.13, 0.3 / 1 | reset path's switches; XR2 long, off at rest |
+| XR3, XR4, PMOS | 1 / 1, 1 / 0.13 | deep bypass, wide for 0.5 V at ss_cold |
+| XT0 to XT2, XT3, NMOS | 0.3 / 0.13, 0.15 / 8 | release path; XT3 the timer current |
+| XCS, cap_cmim, state to vdd | 12 × 12 µm, 216 fF | timer capacitor; state rises with vdd at power-up |
+| XKL1, XKL2, XKH | 0.3 / 0.13, XKH 0.15 / 10 | keepers; XKH weak |
+| XRP, XRN1, XRN2 | 0.15 / 2, 1 / 0.13 | released: weak pull-up, stacked wide pull-down for 0.5 V |
+| XCR, cap_cmim, released to vss | 8 × 8 µm, 96 fF | released low at power-up |
+| XFP, XFN1, XFN2, XEP1, XEP2, XEN1 to XEN3, XDP, XDN1, XDN2 | 0.3 / 0.13; XFP 0.15 / 1, XEP 0.3 / 0.3 | fallb, the enable NAND, disable |
+| XPK, PMOS diode | 0.15 / 4 | peak follows a rising supply and leaks little back |
+| XCP, cap_cmim, peak to vss | 16 × 16 µm, 384 fF | holds peak through a 1 ms fall at ff_hot |
+| XPS, PMOS in peak's well | 1 / 1 | fall sensor; wide for a small drop at −40 °C |
+| XFK1 to XFK4, NMOS, gates on vss | 0.3 / 0.13 | fall's leak keeper, four stacked |
+| XPD, PMOS in peak's well; XDK | 0.15 / 3.3; 0.9 / 0.13 | deep sensor and its single, wide keeper: a higher threshold |
+| XDBP, XDBN1, XDBN2 | 0.3 / 0.13 | deepb |
+| XGP1, XGP2, XGN1, XGN2, XGIP, XGIN | 0.15 / 1, 0.3 / 0.13 | refresh = enable and ok |
+| XPP, XPN1 to XPN4, XPR | 0.3 / 0.13; XPR 0.15 / 1 | peakgate supplied from peak, so XPR stays off with peak above vdd; four stacked NMOS drain little from peak |
+| XFR1, XFR2, XDR1, XDR2 | 0.3 / 0.13 | refresh clears fall and deep |
+| XAP, XAN | 0.3 / 1, 0.3 / 0.13 | sharp; XAP long, off at rest |
+| XDRP, XDRN | 0.3 / 1, 0.3 / 0.13 | drive; long PMOS and short NMOS: drive leaks low at power-up |
+| XCD, cap_cmim, drive to vss | 5 × 5 µm, 37 fF | drive starts low, against XOP's gate |
+| XOP, XON | 1 / 1, 1 / 0.13 | XOP long, leaks little at rest; XON the falling edge |
+| XCC, cap_cmim, clear to vdd | 20 × 20 µm, 600 fF | clear follows vdd below about 0.35 V |
 
-The PMOS charges the MIM from zero and three inverters turn the slow ramp into a falling edge of 3
-to 5 ns. From vdd ramped in 50 ns, clear falls 0.358, 0.484 and 0.280 µs after the start at tt,
-ss_cold and ff_hot (the block's own bench in `signoff run signoff/poweron.toml`), 0.631 µs at
-ss_hot and 0.220 µs at ff_cold (`signoff sim signoff/poweron.toml poweron --corner ss_cold --at
-temp=85` and `--corner ff_hot --at temp=-40`). That is inside en's 1 µs, so ready_time keeps its
-margin. Once released the block draws leakage only: 0.44 nA at tt and 2.49 nA at ff_hot (rows
-poweron_release and poweron_idle). Gate tunnelling in the devices that are on at rest is the
-largest part, so every device is sized for its leak. Its first cut drew 14.6 to 18.4 nA at ff_hot.
+On the extraction (`signoff run signoff/poweron.toml`, SIGNOFF PASS, each row at the five
+corners):
+
+| figure | row, bound | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| rising level, 1 ms ramp | poweron_rise_level, 0.75 to 1.05 V | 0.958 | 0.988 | 0.891 | 0.996 | 0.806 |
+| falling level, 1 ms fall | poweron_fall_level, ≥ 0.6 V | 0.876 | 0.638 | 0.812 | 0.840 | 0.692 |
+| hysteresis (mV) | poweron_hysteresis, ≥ 30 mV | 82 | 350 | 79 | 156 | 114 |
+| hold, 1 ms ramp, 0.2 to 0.7 V (%) | poweron_hold_1ms, ≤ 10 % | 3.2 | 5.7 | 1.5 | 6.0 | 0.4 |
+| hold, 10 µs ramp, 0.2 to 0.7 V (%) | poweron_hold_10us, ≤ 10 % | 6.2 | 5.7 | 5.7 | 6.8 | 6.7 |
+| release after a 50 ns ramp (µs) | poweron_release, 0.1 to 0.9 µs | 0.428 | 0.597 | 0.726 | 0.265 | 0.368 |
+| falling edge of clear (ns) | | 3.9 | 5.1 | 6.3 | 2.5 | 3.3 |
+| idle, 9 to 10 µs (nA) | poweron_idle, ≤ 10 nA | 0.21 | 0.04 | 0.17 | 0.52 | 4.30 |
+| dip to 0.5 V: clear short of vdd (%) | poweron_dip_clear, ≤ 10 % | 0.0002 | 0.05 | 0.0003 | 0.00004 | 0.009 |
+| dip: clear falls after the return (µs) | poweron_dip_release, 0.1 to 2 µs | 1.13 | 1.38 | 1.44 | 0.92 | 0.89 |
+
+The hysteresis row's bound, 30 mV, keeps a supply that stops at the level from chattering on its
+noise. The hold rows start at 0.2 V: below that the output stage is all leakage and clear sits a
+little under vdd by capacitive division, where no flop holds a state yet. The four benches take 5, 8, 5 and
+9 s at tt (`signoff sim signoff/poweron.toml BENCH --corner tt`); they save only v(vdd) and
+v(clear).
+
+Limits we know of:
+
+- The falling level at ss_cold is set by the trigger, not the detector: peak holds the supply at
+  the release (near the rising level, 0.99 V), since XPK does not follow a supply that rises a
+  further 0.1 V at −40 °C, and XPS needs 0.29 V below peak. It is 0.73 V after a fast ramp, where
+  refresh sets peak at the full supply.
+- Mismatch moves the level: the detector compares two NMOS of 1.5 µm² with a gain of about 12. On
+  the extraction, 10 mismatch samples at ff_cold gave a rising level of 0.85 to 1.11 V (σ 73 mV,
+  `signoff sim signoff/poweron.toml poweron_levels --corner ff_cold --samples 10 --seed 1`). At
+  ss_cold 10 samples gave 0.83 to 0.99 V, and the falling level, which rides on the level at the
+  release less the trigger's 0.29 V, 0.46 to 0.64 V; in two of them clear did not rise on the
+  1 ms fall before vdd was too low for the output stage. Four times the area of XSD and XSO would
+  halve σ; split two by two in series and parallel it moved the corners' spread from 0.19 to
+  0.24 V, so it needs its own centring.
+- The skewed process corners move the level further than the five corners do, since the detector
+  weighs a PMOS mirror against NMOS sinks: sf 0.72 to 0.81 V, fs 0.94 to 1.13 V, and at fs, 1.08 V
+  and −40 °C clear does not release (`poweron_levels` at sf and fs, 1.08 and 1.32 V, −40 and
+  85 °C, a copy of the configuration with those corners).
+- A fast drop of about 0.4 V from a supply above the level can clear through the deep path even
+  where the falling level is lower (seen at ff_cold, 1.32 to 0.92 V); drops of 0.3 V do not clear
+  at any corner.
 
 When the clear releases, only the synchroniser's first flop takes a new value, so a release near
 a clock edge is as safe as en's. The flow bounds en and clear the same way.
 
-- A supply dip that returns within microseconds gives no clear, since nothing but the supply's
-  fall discharges tm. A ramp slower than about 1 µs releases at the top of the ramp (1.04 µs for a
-  1 µs ramp at tt), and a 5 µs ramp gives no clean clear.
 - The RTL bench deposits the done state with ready high and the switches off at power-up, en tied
   high. It holds for three cycles, a clear pulse then brings idle, and ready comes at edge 78 with
   the right code. A clear mid-search clears at once and a full search follows.

@@ -373,3 +373,52 @@ Each entry: what failed, the cause found, the fix made. Newest last.
   loads, so KLayouts that start together in several copies lose each other's file. Fix: our
   KLayout runs take the copy's own build/tmp, and each block's sign-off run its own temporary
   folder.
+
+## Power-on clear by level
+
+- **A threshold detector with a PTAT term still spanned 1.32 to 1 over the corners.** Cause: the
+  thresholds move with process and temperature together, and every honest combination of Vth and
+  PTAT terms we tried left a ratio of at least 1.32 between the highest and lowest level. Fix: a
+  ratio detector in strong inversion (a PMOS mirror against two long NMOS of different length),
+  whose overdrive's rise with temperature takes back the thresholds' fall.
+- **A detector on vref released at 0.5 to 0.65 V while vref ramped with vdd.** Cause: it compares
+  a PMOS current on vdd − vref with an NMOS current on vref, and reads vref at 0 as a supply far
+  above the level. Fix: no vref; the ports stay `poweron vdd vss clear`.
+- **An always-on detector could not meet 10 nA at ff_hot.** Cause: gate tunnelling at 1.32 V (about
+  4.8 nA/µm² NMOS, 0.43 nA/µm² PMOS) and the kit's long off NMOS (1.7 nA for 0.15 / 10) leave no
+  room for any device in strong inversion. Fix: the detector sleeps once released; a trigger on a
+  held peak of the supply wakes it when vdd falls.
+- **The state latch powered up released at ff_hot on slow ramps.** Cause: leakage set the latch
+  before the detector could. Fix: XCS from state to vdd and the weak high keeper XKH.
+- **A woken detector set the clear for a moment above the level.** Cause: sense starts low and the
+  reset path acted before the mirror settled. Fix: the reset path takes its current from XR0, a
+  copy of the detector's, so it can act only once the detector runs.
+- **A dip to 0.5 V at ss_cold did not clear within its 5 µs.** Cause: at 0.5 V and −40 °C the
+  copy's current charges state too slowly. Fix: the deep path (XPD, XR3, XR4) for a large, fast
+  fall.
+- **ngspice stopped with "timestep too small" at internal nodes.** Cause: mirror and sense floated
+  while disabled. Fix: the clamps XCH and XCL, and `trtol=1 chgtol=1e-16` in the benches.
+- **The rising level's measure found a crossing below 0.1 V.** Cause: there the output stage is
+  all leakage and clear can sit under half of vdd. Fix: the search starts at 0.3 V.
+- **Drawn with every net on trunks left of the rows, the block failed the dip at tt and the holds
+  (10 to 26 %).** Cause: 850 fF of wiring, 50 to 100 fF a net, with ok beside state (35 fF) and
+  peak beside refresh (25 fF), which left peak 0.1 V below vdd after each refresh. Fix: rows by
+  function with short local trunks, tracks ordered so that low nets lie beside vss and high nets
+  beside vdd: 526 fF.
+- **On the extraction clear held only 84 to 90 % of vdd at 0.2 to 0.4 V.** Cause: below about
+  0.35 V at −40 °C nodes follow their capacitors for microseconds; drive leaked high (short PMOS
+  against stacked NMOS) and turned XON on, and clear's wiring diluted XCC. Fix: XCC 600 fF, XCD
+  from drive to vss, XDRP long and XDRN single: 6.8 % at worst.
+- **Making XAN long for the same purpose added about 1.5 nA at ff_hot.** Cause: gate tunnelling of an
+  NMOS that is on at rest. Fix: the devices on at rest stay short; only XDRP, off at power-up and
+  on at rest, went long (PMOS tunnelling is a tenth of NMOS). The kit's off NMOS at ff_hot leaks
+  0.53 nA at l 0.13 but 3.7 to 5.6 nA at l 0.3 to 1 (w 0.3), so parallel pull-downs stay short.
+- **The falling level was 0.594 V at ss_cold after a 1 ms ramp.** Cause: peak keeps the supply at
+  the release (0.99 V); XPK does not follow the last 0.1 V at −40 °C, and XPS (0.3 / 2) needed
+  0.35 V below peak. Fix: XPS 1 / 1, 0.29 V: 0.638 V.
+- **The dip at ss_cold failed on the extraction.** Cause: deep carried 78 fF and its coupling to
+  deepb pushed it to −0.3 V as vdd fell, so the weak XPD (0.15 / 10) was late. Fix: deep in one row,
+  XPD 0.15 / 3.3 with its keeper three times wider, the ratio kept.
+- **The 20 µm MIM failed TM1.a.** Cause: the PCell insets TopMetal1 by 0.55 µm at that size (0.22
+  µm at 16 µm and under), and the top plate's tab stepped over the plate's edge. Fix: the tab lies
+  within the plate.
