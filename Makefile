@@ -1,7 +1,7 @@
 # astartrim: build, tests and sign-off.
 #   make             the main job: the search for co-simulation, the drawn blocks, the top and their
-#                    extractions, the benches' save lines, then the blocks' sign-off runs side by side
-#                    and the channel's (its last line is the verdict)
+#                    extractions, the benches' save lines, then the channel's sign-off run with the
+#                    blocks' runs beside it (its last line is the channel's verdict)
 #   make test        the project's own tests: margin tool, rule script, RTL bench and lint
 #   make test-margin the margin tool's tests alone
 #   make test-rules  the rule script's tests on the small layouts of tests/cases/rules
@@ -44,15 +44,29 @@ all: deps signoff
 deps:
 	bash tools/deps.sh
 
-# the own rule script on each block, each block's own configuration (DRC, LVS, extraction, its row),
-# all seven at once, each with a temporary folder of its own, then the channel
-signoff: signoff-blocks signoff-channel
+# the own rule script on each block, then the channel's run and, beside it, each block's own
+# configuration (DRC, LVS, extraction, its row), all seven at once, each with a temporary folder
+# of its own. The blocks use few cores for most of their time, so they run in the cores that the
+# channel's queue leaves free instead of before it. Their verdicts are printed when they end, and
+# the channel's verdict is the last line. Nothing here redraws a layout while a run reads it.
+BLOCK_RUNS = for b in $(DRAWN); do ( t=$$(mktemp -d); TMPDIR=$$t signoff run signoff/$$b.toml > build/signoff-$$b.log 2>&1; rm -rf $$t ) & done; wait
+BLOCK_VERDICTS = for b in $(DRAWN); do echo "== $$b: $$(tail -1 build/signoff-$$b.log)"; done
+BLOCK_CHECK = for b in $(DRAWN); do tail -1 build/signoff-$$b.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { cat build/signoff-$$b.log; echo "make: $$b's sign-off run ended in neither PASS nor OPEN"; exit 1; }; done
 
+signoff: rtl saves rules
+	@mkdir -p build
+	@{ $(BLOCK_RUNS); $(BLOCK_VERDICTS); } & blocks=$$!; \
+	  signoff run signoff/astartrim.toml; channel=$$?; \
+	  wait $$blocks; \
+	  $(BLOCK_CHECK); \
+	  exit $$channel
+
+# each on its own: the blocks' configurations side by side, or the channel's
 signoff-blocks: rules saves
 	@mkdir -p build
-	@for b in $(DRAWN); do ( t=$$(mktemp -d); TMPDIR=$$t signoff run signoff/$$b.toml > build/signoff-$$b.log 2>&1; rm -rf $$t ) & done; wait
-	@for b in $(DRAWN); do echo "== $$b: $$(tail -1 build/signoff-$$b.log)"; done
-	@for b in $(DRAWN); do tail -1 build/signoff-$$b.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { cat build/signoff-$$b.log; echo "make: $$b's sign-off run ended in neither PASS nor OPEN"; exit 1; }; done
+	@$(BLOCK_RUNS)
+	@$(BLOCK_VERDICTS)
+	@$(BLOCK_CHECK)
 
 signoff-channel: rtl saves
 	signoff run signoff/astartrim.toml
