@@ -20,7 +20,8 @@ set num_threads=1
 * mismatch seeds stopped at ss_hot on "timestep too small". At 3 it ran through with the same
 * code and error within 1 uV, in about 15 % more time than at 7 and less than at 1.
 set xtrtol=3
-tran 10n 99u 0 50n
+* Steps up to 200 ns: between clock edges the limit, not the error, set the step at 50 ns.
+tran 10n 99u 0 200n
 let vh = v(vdd)[length(v(vdd)) - 1] / 2
 meas tran t_en when v(en) = $&vh rise = 1
 meas tran t_ready when v(ready) = $&vh rise = 1

@@ -31,4 +31,6 @@ asar [dclk den dq dclear] [dcal dfol drst dlclk dt5 dt4 dt3 dt2 dt1 dt0 drdy] sa
 adac [dcal dfol drst dlclk dt5 dt4 dt3 dt2 dt1 dt0 drdy] [cal fol rst lclk t5 t4 t3 t2 t1 t0 ready] sar_out
 .model sar_out dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 * Default solver: with KLU a startup run stopped on a singular matrix inside an rhigh of Rf1.
-.options method=gear reltol=1e-4
+* reltol 3e-4: at 1e-4 the latch strobes and code edges took most of the steps, for no change in
+* the figures.
+.options method=gear reltol=3e-4
