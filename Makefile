@@ -46,19 +46,28 @@ deps:
 
 # the own rule script on each block, then the channel's run and, beside it, each block's own
 # configuration (DRC, LVS, extraction, its row), all seven at once, each with a temporary folder
-# of its own. The blocks use few cores for most of their time, so they run in the cores that the
-# channel's queue leaves free instead of before it. Their verdicts are printed when they end, and
-# the channel's verdict is the last line. Nothing here redraws a layout while a run reads it.
+# of its own. signoff starts the channel's runs in the order of its rows, the locked rows first,
+# so its longest run, idle_gates, starts only once those are under way, and the channel ends when
+# that run does. The blocks start when it starts (its run folder appears), in the cores that the
+# rest of the queue leaves free then; started with the channel, they would delay it. Should the
+# folder never appear, they start when the channel's run ends. The blocks' verdicts and then the
+# channel's are the last lines. Nothing here redraws a layout while a run reads it.
 BLOCK_RUNS = for b in $(DRAWN); do ( t=$$(mktemp -d); TMPDIR=$$t signoff run signoff/$$b.toml > build/signoff-$$b.log 2>&1; rm -rf $$t ) & done; wait
 BLOCK_VERDICTS = for b in $(DRAWN); do echo "== $$b: $$(tail -1 build/signoff-$$b.log)"; done
 BLOCK_CHECK = for b in $(DRAWN); do tail -1 build/signoff-$$b.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { cat build/signoff-$$b.log; echo "make: $$b's sign-off run ended in neither PASS nor OPEN"; exit 1; }; done
+CHANNEL_LONGEST := build/signoff/astartrim/spec/idle_gates
 
 signoff: rtl saves rules
 	@mkdir -p build
-	@{ $(BLOCK_RUNS); $(BLOCK_VERDICTS); } & blocks=$$!; \
-	  signoff run signoff/astartrim.toml; channel=$$?; \
+	@rm -rf build/signoff/astartrim build/signoff-astartrim.done
+	@{ while [ ! -d $(CHANNEL_LONGEST) ] && [ ! -e build/signoff-astartrim.done ]; do sleep 5; done; \
+	   $(BLOCK_RUNS); } & blocks=$$!; \
+	  signoff run signoff/astartrim.toml | tee build/signoff-astartrim.log; channel=$${PIPESTATUS[0]}; \
+	  touch build/signoff-astartrim.done; \
 	  wait $$blocks; \
+	  $(BLOCK_VERDICTS); \
 	  $(BLOCK_CHECK); \
+	  tail -1 build/signoff-astartrim.log; \
 	  exit $$channel
 
 # each on its own: the blocks' configurations side by side, or the channel's
