@@ -11,6 +11,7 @@
 #   make saves       build/saves/BENCH.inc for every deck bench, from the extracted blocks
 #   make png         doc/BLOCK_layout.png from each GDS (generated, committed)
 #   make rules       the own rule script (LU.b, wide-line spacing) on each block's GDS
+#   make couplings   the top's stray across each Rf and coupling from each search line, from its extraction
 #   make crossings   the block benches at the crossing corners, outside CI (build/crossings/table.md)
 #   make datasheet   the datasheet's benches at the five corners, outside CI: doc/datasheet.md's tables and plots
 #   make flow        the trim search through the kit's OpenROAD flow (build/flow); make gates types its routed netlist into SPICE
@@ -37,7 +38,7 @@ KLAYOUT := mkdir -p $(CURDIR)/build/tmp && TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PA
 PYTHON_EXE ?= python3
 export ROOT := $(CURDIR)
 
-.PHONY: all deps signoff signoff-blocks signoff-channel test test-margin test-rtl test-rules rtl layout extract saves png rules crossings clean
+.PHONY: all deps signoff signoff-blocks signoff-channel test test-margin test-rtl test-rules rtl layout extract saves png rules couplings crossings clean
 
 all: deps signoff
 
@@ -57,7 +58,7 @@ BLOCK_VERDICTS = for b in $(DRAWN); do echo "== $$b: $$(tail -1 build/signoff-$$
 BLOCK_CHECK = for b in $(DRAWN); do tail -1 build/signoff-$$b.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { cat build/signoff-$$b.log; echo "make: $$b's sign-off run ended in neither PASS nor OPEN"; exit 1; }; done
 CHANNEL_LONGEST := build/signoff/astartrim/spec/idle_gates
 
-signoff: rtl saves rules
+signoff: rtl saves rules couplings
 	@mkdir -p build
 	@rm -rf build/signoff/astartrim build/signoff-astartrim.done
 	@{ while [ ! -d $(CHANNEL_LONGEST) ] && [ ! -e build/signoff-astartrim.done ]; do sleep 5; done; \
@@ -104,6 +105,13 @@ saves: extract
 	  rm -f build/saves/$$b.inc.new; \
 	done
 	python3 benches/biasstart_boost.py build/saves/biasstart.inc build/saves/biasstart_boost.inc
+
+# the top's stray across each Rf and the coupling from each search line into the guarded nets,
+# from the top's extraction; exits 1 on a miss
+couplings: extract
+	@mkdir -p build
+	$(PYTHON_EXE) layout/couplings.py > build/couplings.log || { cat build/couplings.log; exit 1; }
+	@tail -1 build/couplings.log
 
 png: layout
 	@for b in $(DRAWN); do $(KLAYOUT) -rd cell=$$b -r layout/png.py || exit 1; done

@@ -122,8 +122,10 @@ if (chcase eq 8) + (chcase eq 9) > 0
   meas tran t_good when v(vdd) = $&vgood rise = 1
   meas tran t_strobe when v(lclk) = $&vh rise = 1 td = $&t_clear
   let decision_margin_us = (t_strobe - t_good) * 1e6
+  let strobe_clear_us = (t_strobe - t_clear) * 1e6
   echo "first strobe at $&t_strobe s, vdd at $&vgood V at $&t_good s"
   print decision_margin_us
+  print strobe_clear_us
 end
 
 * DIP

@@ -29,6 +29,13 @@ Vt0 t0 0 0
 
 * CHANNEL
 xa vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q rng clear astartrim_analog
+
+* SOLVER
+* 1 Tohm from every node to ground, and source stepping without gmin stepping first, as the AC
+* decks. Without them the op at ss_cold in range 1 failed with the level-detecting clear in the
+* top, whose held nodes have little but leakage at DC.
+.options rshunt=1e12 gminsteps=0
+
 .save v(out)
 .include $ROOT/build/saves/step.inc
 .control

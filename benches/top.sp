@@ -23,6 +23,12 @@ Vt0 t0 0 0
 
 * TOP
 xa vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q rng clear astartrim_analog
+
+* SOLVER
+* 1 Tohm from every node to ground, and source stepping without gmin stepping first, as the
+* channel's AC decks. Without them the op at ss_cold failed with the level-detecting clear in the
+* top, whose held nodes have little but leakage at DC.
+.options rshunt=1e12 gminsteps=0
 .control
 set num_threads=1
 

@@ -3,7 +3,9 @@ Design review findings
 
 The design review of the plan raised R1 to R8, the review of the first cut R9 to R12, and the
 review of the standby range, the clock gate and the drawn leaves R13 and R14, and the review of
-the standby range and the macro plan R15 to R19 (R19 waits for the macro). Each
+the standby range and the macro plan R15 to R19 (R19 waits for the macro), and the review of
+the level-detecting clear, the power-down and the macro's pins R20 to R25 (R21, R23 and R24 wait
+for the power-down). Each
 row gives the failing case, its severity, the fix or the reason for none, and the test or run
 that covers it. Bench names are those of the sign-off configuration; a row name is a row of
 signoff/astartrim.toml or of its locked limits. Every run named here is part of CI's whole run
@@ -134,14 +136,15 @@ in the README's results.
      - A power-up into the done state with en high (tied, or rising with vdd) locks the search:
        ready stays high over a random code.
      - serious
-     - The block poweron clears every flop of the search whatever en does, and releases 0.22 to
-       0.63 µs after a 50 ns supply ramp. The clock gate also closes while en is low in idle.
+     - The block poweron clears every flop of the search whatever en does, and releases 0.26 to
+       0.73 µs after a 50 ns supply ramp. The clock gate also closes while en is low in idle.
+       R20 makes the clear detect the supply's level.
      - ``rtl`` (the done state deposited at power-up with en tied high, then the clear, ends in
        a correct search; row rtl_failures; row rtl_gated_edges_en_low counts 0 gated edges while
        en is low); ``channelcases`` with en rising with vdd and the clear from the analog top
-       (rows enable_cases_error, enable_cases_ready); ``signoff run signoff/poweron.toml`` (rows
-       poweron_release, poweron_idle at tt, ss_cold, ff_hot); ``idle_gates`` (row
-       logic_idle_current).
+       (rows enable_cases_error, enable_cases_ready) and with en tied high (row
+       tied_enable_ready); ``signoff run signoff/poweron.toml`` (rows poweron_release,
+       poweron_idle at the five corners); ``idle_gates`` (row logic_idle_current).
    * - R16
      - Benches that build their own top would lose the extraction once the top is drawn.
      - serious
@@ -154,8 +157,9 @@ in the README's results.
    * - R17
      - vbd, not the summing node, is the node that a search line upsets.
      - serious
-     - In the drawn top vbd is one straight wire between vdd and vss, and the top's wiring adds
-       0.06 fF from any search line to vbd and 0.02 fF to vbp (at most 4 fF).
+     - In the drawn top vbd leaves the bias upright and crosses the channel on one Metal4 track
+       to the core's vbd trunk, between the core's own tracks. The top's wiring adds at most
+       0.04 fF from any search line to vbd and 0.25 fF to vbp (at most 4 fF).
      - ``$PYTHON_EXE layout/couplings.py`` on the top's extraction (doc/layout.md, Analog top);
        ``trimsweep`` (row trim_sweep) and the channel rows on the drawn top.
    * - R18
@@ -174,3 +178,40 @@ in the README's results.
        the side that faces the top, comes with it.
      - None yet: no macro script exists to read the routed DEF. The analog top already puts the
        search's lines on one edge (doc/layout.md, Analog top).
+   * - R20
+     - The power-on clear cleared only on a fast ramp. Its first cut charged 54 fF through a long
+       PMOS, so on a slow ramp its node followed vdd: clear peaked at 0.77, 0.57 and 0.35 V at
+       ss_cold on ramps of 10 µs, 100 µs and 1 ms. With en tied high the search could power up
+       into the done state over a random code.
+     - serious
+     - poweron detects the level: a PMOS diode and its 3:2 mirror against two long NMOS of
+       different length. clear is high until vdd passes a rising level and high again below a
+       falling level, for ramps of 50 ns to 1 ms. The detector sleeps once released and a
+       trigger on the held peak of the supply wakes it when vdd falls. The datasheet gives the
+       levels and the slowest ramp that en tied high supports.
+     - ``signoff run signoff/poweron.toml`` on the drawn block (rows poweron_rise_level,
+       poweron_fall_level, poweron_hysteresis, poweron_hold_1ms, poweron_hold_10us,
+       poweron_dip_clear, poweron_dip_release, poweron_release and poweron_idle at the five
+       corners); ``channelcases`` cases 8, 9 and 10 on the drawn top (en tied high, ramps of
+       10 µs and 100 µs, a dip of vdd to 0.5 V for 5 µs after ready; rows tied_enable_error and
+       dip_clears_search at tt, ss_cold and ff_hot).
+   * - R22
+     - A wait after every clear would break ready_time: with en 1 µs after a 50 ns ramp, ready
+       at 83 to 87 µs against 80.
+     - serious
+     - The search waits 20 cycles before bit 5 only when en is already high as the clear falls.
+       A flop clocked by the clear's fall and cleared while en is low remembers that. en rising
+       later keeps the 77 cycles.
+     - ``rtl`` (en tied high, en high before the clear fell, an en glitch after a waited search,
+       the wait state at power-up; row rtl_failures); ``startup`` (row ready_time);
+       ``channelcases`` case 5 (row enable_cases_ready) and cases 4, 8, 9 and 10 (rows
+       tied_enable_ready and tied_enable_first_decision at tt, ss_cold and ff_hot); ``flow``
+       (rows flow_*, gates_logic).
+   * - R25
+     - rng and pd were outside the coupling rule, and could run up to 600 µm beside vbd and vbp.
+     - serious
+     - rng is held to the search lines' limits and listed in the coupling report with them. In
+       the drawn top it adds 0.03 fF to iin and 0.04 fF to vbd and to vbp. pd comes with the
+       power-down.
+     - ``$PYTHON_EXE layout/couplings.py`` on the top's extraction, run by ``make`` (exit 1 on a
+       miss; doc/layout.md, Analog top).

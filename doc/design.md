@@ -380,6 +380,31 @@ C --samples 6 --seed S`, on the five blocks' extractions with the clear tied low
 204 runs, no stop, every error inside the 1 mV of trimmed_error. An eighteenth call (ss_cold,
 seed 332) was stopped by hand once the count passed 200 and is not counted.
 
+### Run time
+
+The whole sign-off took 50.3 minutes on a clean clone, against an aim of 30. Four changes took
+time out with no row, corner or sample dropped:
+
+- The whole-channel decks run at reltol 3e-4 (from 1e-4), and channel and startup allow steps up
+  to 200 ns (from 50 ns). Between clock edges the step limit, not the error, had set the step.
+  About a quarter less time a run.
+- The offset bench's op skips the direct Newton start, which always failed, and goes straight to
+  source stepping: half the time a run.
+- The latch offset bench allows steps up to 50 ns between its strobes.
+- make starts the seven block configurations when the channel's longest run (idle_gates) starts,
+  in the cores that the channel's queue leaves free, and not before the channel.
+
+Run side by side with the old settings (`signoff sim` of each bench at the CI seeds at tt, ss_cold
+and ff_hot), the channelcases, startup, offset and latch offset benches gave the same codes and
+the same errors to 0.1 µV. The largest move among the other figures was 0.8 %, in the peak
+current drawn from vref during the overload case, and the latch's hysteresis moved by one step of
+its 0.03 mV search. Channel runs with other seeds at reltol 3e-4 (`signoff sim
+-j 1 signoff/astartrim.toml channel --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 6 --at
+rng=0 --seed 3`, and `--corner ss_cold,ss_hot --samples 6 --at rng=1 --seed 4`) ran all 42 runs
+with no stop and a highest error of 0.431 mV (ss_hot). A DAC bench that walks the 64 codes in one
+DC sweep was tried and left out: its DNL differed from the 66 separate operating points by up to
+0.02 LSB at tt, and we could not tell which was right in the time.
+
 ## Supply at tt
 
 | part | µA |
@@ -428,10 +453,15 @@ cycles, and en tied high gives ready 97 cycles after the clear's fall.
 | en rises after the clear's fall | 77 from en | ready_time, enable_cases_ready |
 | en high as the clear falls (en tied high, en with vdd, a dip of vdd) | 97 from the clear's fall | tied_enable_ready |
 
-The first strobe then comes 13.5 + 20 cycles after the clear's fall on average. On a ramp of
-100 µs that is after vdd has reached 1.08 V at every corner as long as the clear's rising level is
-above about 0.77 V at ss, where the ramp ends at 1.08 V (row tied_enable_first_decision). A supply
-slower than that should drive en from its own good signal.
+The first strobe then comes about 32 µs after the clear's fall (32.1 µs in channelcases case 9
+at tt, `signoff sim signoff/astartrim.toml channelcases --corner tt --at chcase=9`). On a ramp
+from 0 to vdd in T, the clear falls at the share L/vdd of T, L being its rising level, and vdd
+reaches 1.08 V (or 0.999 vdd where vdd is 1.08 V) at the share g. The first decision comes after
+that for any ramp up to T = 32 µs / (g − L/vdd). On a 100 µs ramp at ss, where g is 0.999, that
+holds for a rising level above about 0.73 V, and the clear's is 0.89 V or more (row
+tied_enable_first_decision at tt, ss_cold and ff_hot). The lowest level, 0.81 V at ff_hot on
+1.32 V, sets the slowest ramp, about 160 µs. The datasheet derives it from case 9 at each corner
+run. A supply slower than that should drive en from its own good signal.
 lclk = gated clock & strobe with the strobe changed on the falling edge, so lclk has no runt.
 
 The search stops its own clock once done and while en is low. A latch-and-AND gate (the kit's
