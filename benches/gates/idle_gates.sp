@@ -62,10 +62,11 @@ Cready ready 0 10f
 * SOLVER
 * The kit cells stop ngspice with "timestep too small" at clock and enable edges under the
 * channel decks' options. Gear with trtol 1 and 1 fF from every node to ground ran the search.
-* Reltol 1e-3 with a 10 ns step limit runs it in about 13 minutes. A looser trtol or chgtol
-* stopped it in the supply ramp. cshunt adds C V f to the supply current at every toggling node:
+* Reltol 3e-4 with a 10 ns step limit runs it in about 26 minutes on a loaded machine. With the
+* wait state and the level-detecting clear, reltol 1e-3 stopped in the supply ramp. A looser trtol
+* or chgtol stopped it there too. cshunt adds C V f to the supply current at every toggling node:
 * after ready about 1 nA a node that the clock still moves.
-.options method=gear reltol=1e-3 trtol=1 cshunt=1e-15 klu
+.options method=gear reltol=3e-4 trtol=1 cshunt=1e-15 klu
 
 .control
 set num_threads=1

@@ -15,8 +15,11 @@ The trim DAC steers 63 unit currents between the cascode sources. The analog blo
 hand-written SPICE on sg13_lv devices, rhigh and cap_cmim. Each of the six analog blocks is drawn
 in KLayout from the kit's PCells by its own short script and signed off in its own configuration.
 The analog top places and joins them as one drawn cell, and every channel bench simulates its
-extraction. A power-on clear starts the search once vdd is up, so en may rise with vdd or be
-tied high.
+extraction. A power-on clear that detects the supply's level holds the search cleared until vdd
+passes 0.81 to 1.00 V (five corners) and clears it again when vdd falls below 0.64 to 0.88 V. en
+may therefore rise with vdd or be tied high on supply ramps from 0 of up to about 160 µs (the
+datasheet gives the figure of the last whole run). A supply that rises more slowly should drive
+en from its own power-good signal.
 The trim search is synthesisable SystemVerilog with the kit's clock gate, routed through the
 kit's OpenROAD flow, and its routed netlist runs at transistor level as the kit's cells. A
 real-number SystemVerilog model of the channel, whose parameters come from block runs at each
@@ -47,7 +50,7 @@ corner, runs the search in Icarus.
 | calibration switches S1 to S5 (drawn) | spice/calsw.spice, layout/calsw.py | `calsw vdd vss iin amp_n vref out cal fol rst` |
 | StrongARM latch, NOR set-reset latch (drawn) | spice/latch.spice, layout/latch.py | `latch vdd vss inp inn clk q` |
 | feedback network, two ranges and their switches (drawn) | spice/feedback.spice, layout/feedback.py | `feedback vdd vss out iin rng` |
-| power-on clear of the search (drawn) | spice/poweron.spice, layout/poweron.py | `poweron vdd vss clear` |
+| power-on clear of the search, a supply level detector (drawn) | spice/poweron.spice, layout/poweron.py | `poweron vdd vss clear` |
 | analog top, no source (drawn) | spice/astartrim_analog.spice, layout/astartrim_analog.py | `astartrim_analog vdd vss iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q rng clear` |
 | trim search, with its clock gate | rtl/astartrim_sar.sv | `clk en cmp clear` in, `cal fol rst lclk t[5:0] ready` out |
 | trim search, routed | flow/ (ORFS script), flow/astartrim_sar_gates.spice (generated) | as the RTL, plus `vdd vss` in SPICE |
@@ -86,8 +89,8 @@ matching):
 | calsw | 7,235 µm² (95.6 × 75.6 µm) | clean, match | calsw_block_s1 2.094 kΩ (ss_cold, at most 5) | SIGNOFF PASS |
 | latch | 4,955 µm² (76.5 × 64.8 µm) | clean, match | latch_block_decisions 0 wrong (three corners) | SIGNOFF PASS |
 | feedback | 12,752 µm² (149.4 × 85.3 µm) | clean, match | feedback_block_rf 0.060 % (tt, at most 1) | SIGNOFF PASS |
-| poweron | 956 µm² (53.5 × 17.9 µm) | clean, match | poweron_release 0.280 to 0.484 µs, poweron_idle 2.49 nA (ff_hot, at most 10) | SIGNOFF PASS |
-| astartrim_analog, the top | 339,398 µm² (485.0 × 699.8 µm, aspect 1.44) | clean, match | top_block_bandwidth 158.4 kHz (ss_cold, at least 150) | SIGNOFF PASS |
+| poweron | 4,991 µm² (114.7 × 43.5 µm) | clean, match | poweron_rise_level 0.806 to 0.996 V (0.75 to 1.05), poweron_fall_level 0.638 V (ss_cold, at least 0.6), poweron_release 0.265 to 0.726 µs, poweron_idle 4.30 nA (ff_hot, at most 10), holds 6.8 % (ff_cold, at most 10) | SIGNOFF PASS |
+| astartrim_analog, the top | 215,987 µm² (352.0 × 613.6 µm, aspect 1.74) | clean, match | top_block_bandwidth 158.35 kHz (ss_cold, at least 150) | SIGNOFF PASS |
 
 ![The analog top](doc/astartrim_analog_layout.png)
 
@@ -118,8 +121,8 @@ Rows of the specification, range 0 (`rng` = 0, 80 kΩ, 0 to 5 µA) unless named:
 | dc_gain_stretch (stretch) | ≥ 62 dB | 57.46 dB | ff_hot | gain | extracted | missed, gates nothing |
 | settling to 0.1 % of a 5 µA step (stretch) | ≤ 20 µs | 6.99 µs | ss_cold | step | extracted | met |
 
-The routed search (flow bench, ORFS on ihp-sg13g2): 203 cells (23 flops and the kit's clock gate
-sg13g2_lgcp_1), about 2,852 µm² of cells, 0 routing violations. Under the kit's cell models in
+The routed search (flow bench, ORFS on ihp-sg13g2): 227 cells (25 flops and the kit's clock gate
+sg13g2_lgcp_1), about 3,161 µm² of cells, 0 routing violations. Under the kit's cell models in
 Icarus it matches the RTL output for output (row gates_logic). At transistor level alone
 (idle_gates at tt) it draws 0.050 µA after ready with its clock gated (row logic_idle_current,
 ≤ 0.1 µA, met).
@@ -199,8 +202,9 @@ switches' gates on each other's driver line (range_resistance fails at 400 %), r
 the search's clear (logic_bench fails), and in the blocks' own configurations the core's Miller
 capacitor top plate joined to the out track, one half of the latch's input pair on the wrong
 input and the top's amp_n strap on the out track (LVS fails in each). Cf0's plates typed 151.6 µm
-is listed in signoff/pending: the top's script places the blocks at fixed coordinates, so the
-larger feedback block can't be drawn into it and the fault's build fails before bandwidth runs.
+grow the feedback block to 349.4 × 185.3 µm. The top places its blocks from their sizes, so the
+fault builds (a top of 425.6 × 613.6 µm) and the bandwidth row fails on it (18.0 kHz at ss_cold in
+range 0).
 
 The trim sweep needed a second cycle of follower preset in each bit slot on the extracted core
 (doc/attempts/trim_sweep_extracted.md), so ready comes at 77.45 µs, where the first cut gave

@@ -624,16 +624,17 @@ time, and takes the routing DRC count from the detailed router's last iteration.
 
 | figure | value |
 |---|---|
-| cells | 203: 23 flops, one clock gate (sg13g2_lgcp_1), the clock tree behind it, the rest logic |
-| cell area | 2,852 µm² |
-| die | 14,262.3 µm² (most of it the platform's margin for the power rings) |
-| setup slack, worse corner | 198.117 ns (slow, the en and clear paths' 200 ns bound) |
-| hold slack, worse corner | 0.110 ns (fast) |
+| cells | 227: 25 flops, one clock gate (sg13g2_lgcp_1), the clock tree behind it, the rest logic |
+| cell area | 3,160.7 µm² |
+| die | 16,230.8 µm² (most of it the platform's margin for the power rings) |
+| setup slack, worse corner | 198.432 ns (slow, the en and clear paths' 200 ns bound) |
+| hold slack, worse corner | 0.109 ns (fast) |
 | routing DRC | 0 |
-| flow wall time | 65 to 75 s on two threads |
+| flow wall time | 1 minute 44 s for `make gates` |
 
-Figures from `make flow` after the power-on clear joined the search (the flow bench's script);
-the state register is now three binary flops, since the gate's enable reads it. The en and clear
+Figures from `make gates` after the search gained its wait on a rising supply (a fifth cycle
+bit and the flop that remembers en at the clear's fall); the state register is three binary
+flops, since the gate's enable reads it. The en and clear
 paths' bound sets the setup slack. The rest of this paragraph is from the run before the clear. The RTL instantiates the kit's clock gate under SYNTHESIS,
 which the platform lists as dont_use: that only keeps the tools from adding one, and the instance
 stays. OpenSTA times the gate's enable (setup slack 998.2 ns, hold 1.03 ns at slow). lclk (the
@@ -647,7 +648,7 @@ flow/gates_to_spice.py types the routed netlist into a SPICE subcircuit of the k
 each routed net with its extracted capacitance to vss. The flow bench types it again and
 compares it with the committed file (row gates_current). It also runs the routed netlist beside
 the RTL, both around the channel model in Icarus under the kit's cell models, and compares every
-output each half cycle at nine offsets and through an en drop mid-search (row gates_logic, 3,645
+output each half cycle at nine offsets and through an en drop mid-search (row gates_logic, 5,481
 checks, no mismatch).
 
 At transistor level the routed search runs whole with gear, reltol 1e-3, trtol 1, cshunt 1e-15

@@ -434,3 +434,10 @@ Each entry: what failed, the cause found, the fix made. Newest last.
 - **The 20 µm MIM failed TM1.a.** Cause: the PCell insets TopMetal1 by 0.55 µm at that size (0.22
   µm at 16 µm and under), and the top plate's tab stepped over the plate's edge. Fix: the tab lies
   within the plate.
+- **The top's bandwidth bench and the step bench failed their operating point at ss_cold once the
+  level-detecting clear was in the top.** Cause: the clear's held nodes (peak, the state latch,
+  deep and fall) have little but leakage at DC, and gmin stepping, source stepping and the
+  transient op all failed, with NaN on every node. The channel's AC decks already carried shunts
+  and so ran. Fix: `.options rshunt=1e12 gminsteps=0` in the top, step and the datasheet's AC and
+  step decks, as in gain, tz and noise. The figures are those of before (158.35 kHz, 6.99 µs at
+  ss_cold).

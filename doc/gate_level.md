@@ -14,8 +14,9 @@ other helpers' runs on the shared machine. Wall times are therefore loaded ones.
 
 ## The idle bench
 
-- Supply from 0 to 1.2 V in 50 ns. en rises at 0.25 µs through 1 kΩ.
-- Clock through 1 kΩ with 2 ns edges: 84 cycles at 10 MHz from 0.5 µs, then 1 MHz from 9.4 µs.
+- Supply from 0 to 1.2 V in 50 ns. en rises at 1.25 µs through 1 kΩ, after the power-on clear
+  has released (0.26 to 0.73 µs), so the search runs its 77 cycles with no wait.
+- Clock through 1 kΩ with 2 ns edges: 84 cycles at 10 MHz from 1.5 µs, then 1 MHz from 10.4 µs.
   The routed logic needs under 2 ns at the slow corner (the flow's setup slack is 199.0 ns on the
   200 ns en budget and 498.6 ns on the 500 ns half-cycle path), so 10 MHz is far inside it.
 - The comparator line (through 1 kΩ) is high over the strobes of bits 5, 3 and 1 and low over
@@ -33,7 +34,10 @@ other helpers' runs on the shared machine. Wall times are therefore loaded ones.
 | after | 5f1bc98, clock gate (md5 95f88bae) | 7.951 | 42 | 12.943 | 0.0492 | 797 s, 853 s |
 | before | dd019fb, clock runs after ready | 7.951 | 42 | 12.530 | 0.9949 | 727 s |
 
-Row logic_idle_current (≤ 0.1 µA) passes after and fails before. The same deck with reltol
+| wait state, level clear | 305500e's netlist (227 cells), the level-detecting clear, reltol 3e-4 | 7.951 | 42 | 12.884 | 0.0531 | 1561 s |
+
+Row logic_idle_current (≤ 0.1 µA) passes after and fails before. The last row is the deck as
+committed now (run v4 below). The same deck with reltol
 1e-4 (run A1, 1569 s) gave 12.913 and 0.0490 µA, so reltol 1e-3 moves the figures by 0.2 and
 0.4 %. The before figure is 4 % under the review's 1.04 µA (1 MHz throughout, reltol 1e-4).
 While searching at 10 MHz the cells draw 1.29 µA a MHz with the gate and 1.25 without (the
@@ -85,8 +89,23 @@ idle deck as signoff composes it, with the change named, on the netlist named.
   1 and 2, startup runs 4 and 5, F1 and its repeat). A change to the netlist, the deck or the
   options is a new draw that may stop at another edge.
 
-The CI bench keeps G1's set: `.options method=gear reltol=1e-3 trtol=1 cshunt=1e-15 klu` and
-`tran 10n`. cshunt adds C·V·f at each node that toggles: after ready the clock still moves the
+The search's wait state (25 flops, 227 cells) and the level-detecting clear in Xpor were new
+draws. Each row is one run of the idle deck at tt, from copies under build/gatelevel/ with the
+change named (`signoff sim build/gatelevel/gates.toml idle_vN --corner tt --out
+build/gatelevel/vN`):
+
+| run | netlist, clear | options (gear, trtol 1, cshunt 1e-15, KLU) | step limit | result | wall |
+|---|---|---|---|---|---|
+| v1 | 227 cells, first clear | reltol 1e-3 | 5 ns | stop at 3.85 µs | not recorded |
+| v3 | 227 cells, first clear | reltol 1e-3, no KLU | 10 ns | stop at 8.75 µs, node xpor.ta | not recorded |
+| v2 | 227 cells, first clear | reltol 1e-4 | 10 ns | whole run: ready 7.951 µs, code 42, 12.883 and 0.0527 µA | about 36 minutes |
+| v0 | 227 cells, level clear | reltol 1e-3 (the deck as it was) | 10 ns | stop at 12.8 ns in the ramp, node clk | 18 s |
+| v4 | 227 cells, level clear | reltol 3e-4 | 10 ns | whole run: ready 7.951 µs, code 42, 12.884 and 0.0531 µA | 1561 s |
+| v2 | 227 cells, level clear | reltol 1e-4 | 10 ns | stopped by hand after 31 minutes, once v4 had run | 31 minutes, unfinished |
+
+The CI bench now keeps v4's set: `.options method=gear reltol=3e-4 trtol=1 cshunt=1e-15 klu` and
+`tran 10n`, with the run's time-out at 60 minutes. Before the wait state it kept G1's set
+(reltol 1e-3). cshunt adds C·V·f at each node that toggles: after ready the clock still moves the
 clock gate's input and its latch, about 1 nA a node at 1 MHz.
 
 ## The startup deck with the search as cells
