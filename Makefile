@@ -16,7 +16,7 @@
 #   make datasheet   the datasheet's benches at the five corners, outside CI: doc/datasheet.md's tables and plots
 #   make flow        the trim search through the kit's OpenROAD flow (build/flow); make gates types its routed netlist into SPICE
 #   make gates-startup  the startup bench with the search as the kit's cells at transistor level, outside CI
-#   make gates-idle  the search alone as the kit's cells, its supply current after ready (row logic_idle_current)
+#   make gates-idle  the search alone as the kit's cells, its supply current after ready (row logic_idle_current, in CI through make)
 #   make model-records  the channel model trimmed over offsets and seeds, and its transfer: doc/model.md's records
 
 SHELL := /bin/bash
@@ -45,29 +45,37 @@ all: deps signoff
 deps:
 	bash tools/deps.sh
 
-# the own rule script on each block, then the channel's run and, beside it, each block's own
-# configuration (DRC, LVS, extraction, its row), all seven at once, each with a temporary folder
-# of its own. signoff starts the channel's runs in the order of its rows, the locked rows first,
-# so its longest run, idle_gates, starts only once those are under way, and the channel ends when
-# that run does. The blocks start when it starts (its run folder appears), in the cores that the
-# rest of the queue leaves free then; started with the channel, they would delay it. Should the
-# folder never appear, they start when the channel's run ends. The blocks' verdicts and then the
-# channel's are the last lines. Nothing here redraws a layout while a run reads it.
+# the own rule script on each block, then three sets of sign-off runs side by side, each with a
+# temporary folder of its own. The routed search at transistor level (signoff/astartrim_gates.toml,
+# its one run idle_gates, the longest of all) and the channel's run start at once. signoff starts
+# the channel's runs in the order of its rows, the locked rows first. Each block's own
+# configuration (DRC, LVS, extraction, its row), all seven at once, starts when the channel's
+# first own row starts (the run folder of rtl appears), in the cores that the rest of the queue
+# leaves free then; started with the channel, they would delay its locked rows. Should the folder
+# never appear, they start when the channel's run ends. The verdicts of the blocks, of the routed
+# search and then of the channel are the last lines. Nothing here redraws a layout while a run
+# reads it.
 BLOCK_RUNS = for b in $(DRAWN); do ( t=$$(mktemp -d); TMPDIR=$$t signoff run signoff/$$b.toml > build/signoff-$$b.log 2>&1; rm -rf $$t ) & done; wait
 BLOCK_VERDICTS = for b in $(DRAWN); do echo "== $$b: $$(tail -1 build/signoff-$$b.log)"; done
 BLOCK_CHECK = for b in $(DRAWN); do tail -1 build/signoff-$$b.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { cat build/signoff-$$b.log; echo "make: $$b's sign-off run ended in neither PASS nor OPEN"; exit 1; }; done
-CHANNEL_LONGEST := build/signoff/astartrim/spec/idle_gates
+GATES_RUN = t=$$(mktemp -d); TMPDIR=$$t signoff run signoff/astartrim_gates.toml > build/signoff-astartrim_gates.log 2>&1; rm -rf $$t
+GATES_CHECK = tail -1 build/signoff-astartrim_gates.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { cat build/signoff-astartrim_gates.log; echo "make: astartrim_gates's sign-off run ended in neither PASS nor OPEN"; exit 1; }
+CHANNEL_OWN := build/signoff/astartrim/spec/rtl
 
 signoff: rtl saves rules couplings
 	@mkdir -p build
-	@rm -rf build/signoff/astartrim build/signoff-astartrim.done
-	@{ while [ ! -d $(CHANNEL_LONGEST) ] && [ ! -e build/signoff-astartrim.done ]; do sleep 5; done; \
+	@rm -rf build/signoff/astartrim build/signoff/astartrim_gates build/signoff-astartrim.done
+	@{ $(GATES_RUN); } & gates=$$!; \
+	  { while [ ! -d $(CHANNEL_OWN) ] && [ ! -e build/signoff-astartrim.done ]; do sleep 5; done; \
 	   $(BLOCK_RUNS); } & blocks=$$!; \
 	  signoff run signoff/astartrim.toml | tee build/signoff-astartrim.log; channel=$${PIPESTATUS[0]}; \
 	  touch build/signoff-astartrim.done; \
 	  wait $$blocks; \
+	  wait $$gates; \
 	  $(BLOCK_VERDICTS); \
+	  echo "== astartrim_gates: $$(tail -1 build/signoff-astartrim_gates.log)"; \
 	  $(BLOCK_CHECK); \
+	  $(GATES_CHECK); \
 	  tail -1 build/signoff-astartrim.log; \
 	  exit $$channel
 
@@ -187,10 +195,10 @@ gates: flow
 GATES_CORNER ?= tt
 .PHONY: gates-startup
 gates-startup: layout
-	signoff sim benches/gates/astartrim_gates.toml startup_gates --corner $(GATES_CORNER) --out build/gates-startup
+	signoff sim signoff/astartrim_gates.toml startup_gates --corner $(GATES_CORNER) --out build/gates-startup
 
 # the routed search alone at transistor level, its supply current after ready (row
 # logic_idle_current), from the gate-level configuration: about 13 minutes at tt
 .PHONY: gates-idle
 gates-idle:
-	signoff sim benches/gates/astartrim_gates.toml idle_gates --corner tt --out build/gates-idle
+	signoff sim signoff/astartrim_gates.toml idle_gates --corner tt --out build/gates-idle

@@ -8,7 +8,9 @@ the level-detecting clear, the power-down and the macro's pins R20 to R25 (R21, 
 for the power-down). Each
 row gives the failing case, its severity, the fix or the reason for none, and the test or run
 that covers it. Bench names are those of the sign-off configuration; a row name is a row of
-signoff/astartrim.toml or of its locked limits. Every run named here is part of CI's whole run
+signoff/astartrim.toml or of its locked limits, but logic_idle_current, a row of
+signoff/astartrim_gates.toml (the routed search at transistor level), which make runs beside the
+channel. Every run named here is part of CI's whole run
 (``bash .ci/run``), where each channel bench simulates the five drawn blocks' extractions and each
 block's own configuration (``signoff run signoff/BLOCK.toml``) runs its block alone.
 ``signoff sim signoff/astartrim.toml BENCH --corner tt`` runs one bench at one corner. Figures are

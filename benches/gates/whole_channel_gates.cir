@@ -33,6 +33,7 @@ xsar vdd 0 clk en q clear cal fol rst lclk t5 t4 t3 t2 t1 t0 ready astartrim_sar
 * The kit cells stop ngspice with "timestep too small" at clock and enable edges under the
 * channel decks' options. Gear with trtol 1 and 1 fF from every node to ground ran the search
 * alone to the end. This deck stopped at 34.5 and 39.0 us with reltol 1e-4, and at 10.5 us with
-* 5 ns clock edges. Reltol 1e-3, 2 ns edges and a 10 ns step limit run it whole. cshunt adds
-* C V f to the supply current at every toggling node.
-.options method=gear reltol=1e-3 trtol=1 cshunt=1e-15 klu
+* 5 ns clock edges. Reltol 1e-3, 2 ns edges and a 10 ns step limit ran it whole until the wait
+* state and the level-detecting clear, and then stopped at 44.5 us. Reltol 3e-4 runs it whole.
+* cshunt adds C V f to the supply current at every toggling node.
+.options method=gear reltol=3e-4 trtol=1 cshunt=1e-15 klu

@@ -651,13 +651,14 @@ the RTL, both around the channel model in Icarus under the kit's cell models, an
 output each half cycle at nine offsets and through an en drop mid-search (row gates_logic, 5,481
 checks, no mismatch).
 
-At transistor level the routed search runs whole with gear, reltol 1e-3, trtol 1, cshunt 1e-15
+At transistor level the routed search runs whole with gear, reltol 3e-4, trtol 1, cshunt 1e-15
 and KLU (doc/gate_level.md, which also records every stop met on the way). Alone, clocked at
-10 MHz through the search and 1 MHz after ready, it draws 0.049 µA after ready with its clock
+10 MHz through the search and 1 MHz after ready, it draws 0.053 µA after ready with its clock
 gated, against 0.995 µA with the clock running before the gate (idle_gates at tt, row
-logic_idle_current). In the whole startup deck with the search as cells (`make gates-startup`,
-outside CI, about 25 minutes at tt) ready comes 77.451 µs after en and the supply at tt is
-17.824 µA with the logic on transistors, 0.05 µA over the RTL run. Only tt was run: in CI the
+logic_idle_current of signoff/astartrim_gates.toml). In the whole startup deck with the search
+as cells and the level-detecting clear (`make gates-startup`, outside CI, about 54 minutes at tt
+on a loaded machine) ready comes 77.451 µs after en and the supply at tt is 17.821 µA with the
+logic on transistors. Only tt was run: in CI the
 startup bench keeps the RTL in co-simulation at every corner.
 
 ## Channel model

@@ -3,10 +3,13 @@
 The routed search (flow/astartrim_sar_gates.spice, the kit's standard cells with the routed
 nets' capacitance from the flow's SPEF) runs at transistor level in two decks of benches/gates/.
 This note records every run of them: figures, ngspice's stops, wall times and commands.
+Their configuration is signoff/astartrim_gates.toml. make runs it in CI beside the channel's
+from the start, since idle_gates is the longest single run. Commands below from before that move
+name its earlier place, benches/gates/astartrim_gates.toml.
 
 | bench | deck | what runs | figures | where |
 |---|---|---|---|---|
-| idle_gates | benches/gates/idle_gates.sp | the search alone | ready_us, code, idd_search_ua, idd_ready_ua | CI row logic_idle_current (tt, idd_ready_ua ≤ 0.1 µA) |
+| idle_gates | benches/gates/idle_gates.sp | the search alone | ready_us, code, idd_search_ua, idd_ready_ua | CI row logic_idle_current of signoff/astartrim_gates.toml (tt, idd_ready_ua ≤ 0.1 µA) |
 | startup_gates | benches/gates/startup_gates.sp with whole_channel_gates.cir | the whole channel with the search as cells | ready_us, idd_ua, mid_error_mv, fs_out_v | outside CI, `make gates-startup` |
 
 All runs are at tt (1.2 V, 27 °C), one thread each, with at most two of ours at once beside the
@@ -123,7 +126,23 @@ netlist 5f1bc98 at tt.
 | 4 | reltol 1e-3, KLU | 10 ns, 2 ns | whole run | 1521 s |
 | 5 | as 4, the committed deck | 10 ns, 2 ns | whole run, the same figures | 1513 s |
 
-The committed deck is run 4's. Its figures beside the startup bench's, which runs the RTL in
+The search's wait state and the level-detecting clear were a new draw. Runs from copies under
+build/gatelevel/ (`signoff sim build/gatelevel/gates.toml startup_sN --corner tt --out
+build/gatelevel/sN`), and `make gates-startup` with the deck as it was:
+
+| run | netlist, clear | options (gear, trtol 1, cshunt 1e-15, KLU) | step limit, clock edges | result | wall |
+|---|---|---|---|---|---|
+| 6 | 227 cells, level clear | reltol 1e-3 (`make gates-startup`) | 10 ns, 2 ns | stop at 44.5 µs, node t3 | 993 s |
+| s2 | 227 cells, level clear | reltol 1e-3 | 5 ns, 2 ns | stop at 79.0 µs, node clk | 2108 s |
+| s1 | 227 cells, level clear | reltol 3e-4 | 10 ns, 2 ns | whole run | 3247 s |
+
+Run s1's options are now the committed deck's. Its figures: ready 77.451 µs after en, 17.821 µA
+after ready with iref, 0.264 mV at 2.5 µA and 0.7498 V at 5 µA. The startup bench with the RTL
+at tt in the whole sign-off run of 18b9375 gave 77.45 µs, 17.769 µA, 0.264 mV and 0.7497 V: the
+logic on transistors adds 0.052 µA, its idle current. Runs 6, s1 and s2 ran at once beside each other and the sign-off's
+benches, so their walls are loaded ones.
+
+Before the wait state and the level clear the committed deck was run 4's. Its figures beside the startup bench's, which runs the RTL in
 co-simulation with reltol 1e-4 (README, tt):
 
 | figure | gates (run 4 and 5) | RTL |
