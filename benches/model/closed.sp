@@ -31,6 +31,12 @@ xfbr1 vdd 0 outr1 fbi1 hi feedback
 Vfbi1 fbi1 vref 0
 Ir1 vref outr1 dc 1u ac 1
 
+* SOLVER
+* 1 Tohm from every node to ground, and source stepping without gmin stepping first, as the
+* channel's AC decks. Without them the op at ss_cold failed with the level-detecting clear in
+* both tops and fell back to a transient op that ran for over 25 minutes.
+.options rshunt=1e12 gminsteps=0
+
 .control
 set num_threads=1
 * Each analysis makes a new plot: results are echoed as they come.
