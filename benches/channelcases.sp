@@ -61,6 +61,10 @@ set num_threads=1
 * mismatch seeds stopped at ss_hot on "timestep too small". At 3 it ran through with the same
 * code and error within 1 uV, in about 15 % more time than at 7 and less than at 1.
 set xtrtol=3
+* The dip's return stopped at ff_hot with "timestep too small" at xtrtol 3.
+if chcase eq 10
+  set xtrtol=1
+end
 run
 let vh = v(vdd)[length(v(vdd)) - 1] / 2
 let tend = time[length(time) - 1]
@@ -129,14 +133,17 @@ if (chcase eq 8) + (chcase eq 9) > 0
 end
 
 * DIP
-* ready low during the dip: the search was cleared, and the ready above is the new search's.
+* ready still low 1 us after vdd is back: the search was cleared, and the ready above is the new
+* search's. ready falls with vdd during the dip whatever the search does, so that alone proves
+* nothing.
 if chcase eq 10
   let td0 = tdip
   let td1 = tdip + 7u
-  meas tran ready_dip min v(ready) from = $&td0 to = $&td1
+  let td2 = tdip + 8u
+  meas tran ready_back find v(ready) at = $&td2
   meas tran clear_dip max v(clear) from = $&td0 to = $&td1
-  let dip_cleared = ready_dip lt vh
-  echo "dip: ready down to $&ready_dip V, clear up to $&clear_dip V"
+  let dip_cleared = ready_back lt vh
+  echo "dip: ready at $&ready_back V 1 us after vdd is back, clear up to $&clear_dip V"
   print dip_cleared
 end
 

@@ -31,10 +31,12 @@ Vt0 t0 0 0
 xa vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q rng clear astartrim_analog
 
 * SOLVER
-* 1 Tohm from every node to ground, and source stepping without gmin stepping first, as the AC
-* decks. Without them the op at ss_cold in range 1 failed with the level-detecting clear in the
-* top, whose held nodes have little but leakage at DC.
-.options rshunt=1e12 gminsteps=0
+* 1 Tohm from every node to ground, and the power-on clear started at rest. With the level-
+* detecting clear in the top, source stepping failed at some inputs, and ngspice's transient op,
+* which stood in, sometimes failed too. Gmin stepping with the clear's rest as the start ran
+* where source stepping did not. The shunts move out by 12 uV and no figure.
+.options rshunt=1e12
+.include $ROOT/benches/poweron_rest.inc
 
 .save v(out)
 .include $ROOT/build/saves/step.inc

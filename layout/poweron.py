@@ -6,10 +6,11 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from wiring import GAP, PITCH, Device, Narrow, Plan, Tap, WellTie, pcell, rect, start, via, write  # noqa: E402
 
 # device sizes (um), as in the schematic
-UNIT = dict(w=0.72, l=8, ng=1)         # XMD1, XMD2, XMO1 to XMO3
-SINK = dict(w=0.15, l=10, ng=1)        # XSD
-SINK_COPY = dict(w=0.15, l=9.4, ng=1)  # XSO
-HYST = dict(w=0.15, l=15, ng=1)        # XHF
+UNIT = dict(w=0.72, l=8, ng=1)         # XMD1 to XMD16, XMO1 to XMO24
+SINK = dict(w=0.15, l=10, ng=1)        # XSD1 to XSD8
+SINK_COPY = dict(w=0.15, l=9.4, ng=1)  # XSO1 to XSO8
+HYST = dict(w=0.15, l=15, ng=1)        # XHF1 to XHF8
+SWITCH = dict(w=2.4, l=0.13, ng=2)     # XSW, XHS
 COPY = dict(w=0.15, l=2.5, ng=1)       # XR0
 TIMER = dict(w=0.15, l=8, ng=1)        # XT3
 KEEP = dict(w=0.15, l=10, ng=1)        # XKH
@@ -68,12 +69,33 @@ class LocalPlan(Plan):
 
 
 # track order: low nets at power-up beside vss, high ones beside vdd
-ORDER = ["peak", "vss", "drive", "released", "ok", "disable", "mirror", "sense", "fallb", "refresh", "enable", "state",
-         "vdd", "clear", "deepb"]
+ORDER = ["peak", "vss", "sink", "drive", "released", "ok", "disable", "mirror", "sense", "hyst", "fallb", "refresh",
+         "enable", "state", "vdd", "clear", "deepb"]
 
 # square cap_cmim: top plate, bottom plate, side
-CAPS = [("XCC", "clear", "vdd", 20), ("XCD", "drive", "vss", 5), ("XCP", "peak", "vss", 16), ("XCS", "state", "vdd", 12),
-        ("XCR", "released", "vss", 8)]
+CAPS = [("XCS", "state", "vdd", 12), ("XCC", "clear", "vdd", 20), ("XCP", "peak", "vss", 16), ("XCD", "drive", "vss", 5), ("XCR", "released", "vss", 8)]
+
+# each row of units: output, diode, output, diode, output, output, diode, output, diode, output
+PATTERN = "ODODOODODO"
+
+
+def unit(row, i):
+    """The i-th unit of a row of the mirror: XMO1 to XMO24 and XMD1 to XMD16 in turn."""
+    outputs = PATTERN[:i].count("O") + 6 * row
+    diodes = PATTERN[:i].count("D") + 4 * row
+    if PATTERN[i] == "O":
+        return p(f"XMO{outputs + 1}", "sense", "mirror", "vdd", UNIT)
+    return p(f"XMD{diodes + 1}", "mirror", "mirror", "vdd", UNIT)
+
+
+def tapped(devices, tap, every):
+    """A row's devices with a tap at each end and after every few devices: no active lies more
+    than 20 um from a tie."""
+    items = [tap]
+    for k, device in enumerate(devices, 1):
+        items += [device] + ([tap] if k % every == 0 or k == len(devices) else [])
+    return items
+
 
 ROWS = [
     # the release timer, the low keeper, released, the deep reset and the high keeper, the output chain
@@ -105,17 +127,20 @@ ROWS = [
            Well([P, p("XEP1", "enable", "released", "vdd", NAND), p("XEP2", "enable", "fallb", "vdd", NAND),
                  p("XDP", "disable", "enable", "vdd"), p("XGP1", "refreshb", "enable", "vdd", LONG),
                  p("XGP2", "refreshb", "ok", "vdd", LONG), p("XGIP", "refresh", "refreshb", "vdd", LONG), P])]),
-    # the reset path's copy, the detector's sinks and clamp, the sense buffer
+    # the reset path's copy, the sinks' switch, sense's clamp, the sense buffer
     ("n", [Well([P, p("XR2", "state", "disable", "r1", SLOW), p("XR1", "r1", "ok", "r0"), p("XR0", "r0", "mirror", "vdd", COPY), P]),
-           N, n("XSD", "mirror", "enable", "sink", SINK), n("XSW", "sink", "enable", "vss"),
-           n("XSO", "sense", "enable", "vss", SINK_COPY), n("XCL", "sense", "disable", "vss"), N,
+           N, n("XSW", "sink", "enable", "vss", SWITCH), n("XCL", "sense", "disable", "vss"), N,
            n("XBN2", "b1", "sense", "vss"), n("XBN1", "senseb", "sense", "b1"), n("XOKN", "ok", "senseb", "vss"), N,
            Well([P, p("XBP", "senseb", "sense", "vdd"), p("XOKP", "ok", "senseb", "vdd", LONG), P])]),
-    # PMOS: the mirror's units interleaved, the mirror's clamp, hysteresis and its switch
-    ("p", [P, p("XMO1", "sense", "mirror", "vdd", UNIT), p("XMD1", "mirror", "mirror", "vdd", UNIT), P,
-           p("XMO2", "sense", "mirror", "vdd", UNIT), p("XMD2", "mirror", "mirror", "vdd", UNIT), P,
-           p("XMO3", "sense", "mirror", "vdd", UNIT), P, p("XCH", "mirror", "enable", "vdd"),
-           p("XHF", "hyst", "mirror", "vdd", HYST), p("XHS", "sense", "state", "hyst"), P]),
+    # the detector's eight sinks, then their eight copies
+    ("n", tapped([n(f"XSD{i}", "mirror", "enable", "sink", SINK) for i in range(1, 9)], N, 2)),
+    ("n", tapped([n(f"XSO{i}", "sense", "enable", "vss", SINK_COPY) for i in range(1, 9)], N, 2)),
+    # PMOS: the mirror's 24 output and 16 diode units, interleaved over four rows
+] + [("p", tapped([unit(k, i) for i in range(10)], P, 2)) for k in range(4)] + [
+    # PMOS: the mirror's clamp, the hysteresis switch and its eight sources
+    ("p", [P, p("XCH", "mirror", "enable", "vdd"), p("XHS", "sense", "state", "hyst", SWITCH)]
+     + tapped([p(f"XHF{i}", "hyst", "mirror", "vdd", HYST) for i in range(1, 5)], P, 1)),
+    ("p", tapped([p(f"XHF{i}", "hyst", "mirror", "vdd", HYST) for i in range(5, 9)], P, 1)),
 ]
 
 
@@ -170,7 +195,7 @@ def fit(net, plate, s, mx, my):
     """Where the pad lands and the supply tracks under the margin, if the cap fits at (mx, my)."""
     px = mx + s + 1.8
     if not (apart((mx - 0.6, my - 0.6, px + 0.5, my + s + 0.6), metal5, 0.6)
-            and apart((mx + 0.22, my + 0.22, px + 1.0, my + s - 0.22), top_metal, 1.64)):
+            and apart((mx - 0.05, my - 0.05, px + 1.0, my + s + 0.05), top_metal, 1.64)):
         return None
     pads = [yl for nt, yl, x0, x1 in tracks if nt == net and x0 < px - 0.5 and x1 > px + 0.5
             and my + 0.67 <= yl <= my + s - 2.17]
@@ -181,7 +206,8 @@ def fit(net, plate, s, mx, my):
 
 for name, net, plate, s in CAPS:
     spots = ((mx / 4, my / 4) for my in range(0, int(y * 4)) for mx in range(0, int((right - s) * 4)))
-    mx, my = next((mx, my) for mx, my in spots if fit(net, plate, s, mx, my))
+    mx, my = next(((mx, my) for mx, my in spots if fit(net, plate, s, mx, my)), (None, None))
+    assert mx is not None, f"{name} fits nowhere"
     px, yl, under = fit(net, plate, s, mx, my)
     pcell("cmim", mx, my, w=s, l=s)
     for yu in under:
@@ -191,7 +217,7 @@ for name, net, plate, s in CAPS:
     rect("TopVia1", px - 0.21, yl + 0.54, px + 0.21, yl + 0.96)
     rect("TopMetal1", mx + s - 1.0, yl - 0.07, px + 1.0, yl + 1.57)
     metal5.append((mx - 0.6, my - 0.6, px + 0.5, my + s + 0.6))
-    top_metal.append((mx + 0.22, my + 0.22, px + 1.0, my + s - 0.22))
+    top_metal.append((mx - 0.05, my - 0.05, px + 1.0, my + s + 0.05))
 
 plan.finish()
 write("poweron")

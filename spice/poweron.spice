@@ -4,20 +4,78 @@
 
 * LEVEL DETECTOR
 * A PMOS diode loaded by a long NMOS whose gate is the supply, and its 3:2 mirror against a copy
-* of that NMOS 0.6 um shorter. Both branches run in strong inversion, so the mirror wins above a
+* of that NMOS 0.6 um shorter. Each branch is eight copies in parallel: the level moves about 12
+* times the NMOS's threshold mismatch, and one copy left a rising level above 1.08 V in one
+* sample of four at ss_cold. Both branches run in strong inversion, so the mirror wins above a
 * supply level that moves little with process and mostly with temperature: 0.81 to 1.0 V over
 * the corners. It draws a few uA, so it is powered only while clear is high or the fall trigger
 * has fired.
-XMD1 mirror mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1 $ diode unit; large for matching
-XMD2 mirror mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1 $ diode unit
-XMO1 sense mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1 $ mirror unit, 3:2 sets the level
-XMO2 sense mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1 $ mirror unit
-XMO3 sense mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1 $ mirror unit
-XSD mirror enable sink vss sg13_lv_nmos w=0.15u l=10u ng=1 $ narrow and long: square law near 1 V
-XSW sink enable vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ stacks XSD's leak once disabled
-XSO sense enable vss vss sg13_lv_nmos w=0.15u l=9.4u ng=1 $ 0.6 um shorter than XSD: centres the level
-XHF hyst mirror vdd vdd sg13_lv_pmos w=0.15u l=15u ng=1 $ lowers the level 80 to 160 mV once released
-XHS sense state hyst vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ on once released
+XMD1 mirror mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1 $ diode units; sixteen for matching
+XMD2 mirror mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1
+XMD3 mirror mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1
+XMD4 mirror mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1
+XMD5 mirror mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1
+XMD6 mirror mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1
+XMD7 mirror mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1
+XMD8 mirror mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1
+XMD9 mirror mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1
+XMD10 mirror mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1
+XMD11 mirror mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1
+XMD12 mirror mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1
+XMD13 mirror mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1
+XMD14 mirror mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1
+XMD15 mirror mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1
+XMD16 mirror mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1
+XMO1 sense mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1 $ mirror units, 24:16 sets the level
+XMO2 sense mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1
+XMO3 sense mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1
+XMO4 sense mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1
+XMO5 sense mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1
+XMO6 sense mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1
+XMO7 sense mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1
+XMO8 sense mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1
+XMO9 sense mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1
+XMO10 sense mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1
+XMO11 sense mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1
+XMO12 sense mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1
+XMO13 sense mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1
+XMO14 sense mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1
+XMO15 sense mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1
+XMO16 sense mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1
+XMO17 sense mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1
+XMO18 sense mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1
+XMO19 sense mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1
+XMO20 sense mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1
+XMO21 sense mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1
+XMO22 sense mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1
+XMO23 sense mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1
+XMO24 sense mirror vdd vdd sg13_lv_pmos w=0.72u l=8u ng=1
+XSD1 mirror enable sink vss sg13_lv_nmos w=0.15u l=10u ng=1 $ narrow and long: square law near 1 V; eight for matching
+XSD2 mirror enable sink vss sg13_lv_nmos w=0.15u l=10u ng=1
+XSD3 mirror enable sink vss sg13_lv_nmos w=0.15u l=10u ng=1
+XSD4 mirror enable sink vss sg13_lv_nmos w=0.15u l=10u ng=1
+XSD5 mirror enable sink vss sg13_lv_nmos w=0.15u l=10u ng=1
+XSD6 mirror enable sink vss sg13_lv_nmos w=0.15u l=10u ng=1
+XSD7 mirror enable sink vss sg13_lv_nmos w=0.15u l=10u ng=1
+XSD8 mirror enable sink vss sg13_lv_nmos w=0.15u l=10u ng=1
+XSW sink enable vss vss sg13_lv_nmos w=2.4u l=0.13u ng=2 $ stacks XSD's leak once disabled; wide for eight sinks
+XSO1 sense enable vss vss sg13_lv_nmos w=0.15u l=9.4u ng=1 $ 0.6 um shorter than XSD: centres the level
+XSO2 sense enable vss vss sg13_lv_nmos w=0.15u l=9.4u ng=1
+XSO3 sense enable vss vss sg13_lv_nmos w=0.15u l=9.4u ng=1
+XSO4 sense enable vss vss sg13_lv_nmos w=0.15u l=9.4u ng=1
+XSO5 sense enable vss vss sg13_lv_nmos w=0.15u l=9.4u ng=1
+XSO6 sense enable vss vss sg13_lv_nmos w=0.15u l=9.4u ng=1
+XSO7 sense enable vss vss sg13_lv_nmos w=0.15u l=9.4u ng=1
+XSO8 sense enable vss vss sg13_lv_nmos w=0.15u l=9.4u ng=1
+XHF1 hyst mirror vdd vdd sg13_lv_pmos w=0.15u l=15u ng=1 $ lower the level 60 to 270 mV once released
+XHF2 hyst mirror vdd vdd sg13_lv_pmos w=0.15u l=15u ng=1
+XHF3 hyst mirror vdd vdd sg13_lv_pmos w=0.15u l=15u ng=1
+XHF4 hyst mirror vdd vdd sg13_lv_pmos w=0.15u l=15u ng=1
+XHF5 hyst mirror vdd vdd sg13_lv_pmos w=0.15u l=15u ng=1
+XHF6 hyst mirror vdd vdd sg13_lv_pmos w=0.15u l=15u ng=1
+XHF7 hyst mirror vdd vdd sg13_lv_pmos w=0.15u l=15u ng=1
+XHF8 hyst mirror vdd vdd sg13_lv_pmos w=0.15u l=15u ng=1
+XHS sense state hyst vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 $ on once released; wide for eight XHF
 XCH mirror enable vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ diode off while disabled
 XCL sense disable vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ sense reads low until enabled
 

@@ -24,10 +24,10 @@ Vt0 t0 0 0
 xa vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q 0 clear astartrim_analog
 
 * SOLVER
-* 1 Tohm from every node to ground, and source stepping without gmin stepping first: the op of
-* the top with the level-detecting clear, whose held nodes have little but leakage at DC, failed
-* at ss_cold without them in the sign-off's decks.
-.options rshunt=1e12 gminsteps=0
+* 1 Tohm from every node to ground, and the power-on clear started at rest, as the sign-off's
+* AC decks: the op of the top with the level-detecting clear failed without them.
+.options rshunt=1e12
+.include $ROOT/benches/poweron_rest.inc
 
 .save v(out)
 .include $ROOT/build/saves/datasheet/step.inc

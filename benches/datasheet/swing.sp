@@ -26,6 +26,8 @@ xa vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q 0 clear astartri
 * 1 Tohm from every node: the bias cell's timer node has no DC path but a 30 nA source, and
 * without a shunt the sweep stops at ff_cold
 .options rshunt=1e12
+* the power-on clear started at rest: the op of the top with the level-detecting clear
+.include $ROOT/benches/poweron_rest.inc
 
 .save v(out) v(vref) v(xa.amp_n)
 .include $ROOT/build/saves/datasheet/swing.inc

@@ -16,7 +16,7 @@ hand-written SPICE on sg13_lv devices, rhigh and cap_cmim. Each of the six analo
 in KLayout from the kit's PCells by its own short script and signed off in its own configuration.
 The analog top places and joins them as one drawn cell, and every channel bench simulates its
 extraction. A power-on clear that detects the supply's level holds the search cleared until vdd
-passes 0.81 to 1.00 V (five corners) and clears it again when vdd falls below 0.64 to 0.88 V. en
+passes 0.80 to 1.00 V (five corners) and clears it again when vdd falls below 0.63 to 0.88 V. en
 may therefore rise with vdd or be tied high on supply ramps from 0 of up to about 160 µs (the
 datasheet gives the figure of the last whole run). A supply that rises more slowly should drive
 en from its own power-good signal.
@@ -89,8 +89,8 @@ matching):
 | calsw | 7,235 µm² (95.6 × 75.6 µm) | clean, match | calsw_block_s1 2.094 kΩ (ss_cold, at most 5) | SIGNOFF PASS |
 | latch | 4,955 µm² (76.5 × 64.8 µm) | clean, match | latch_block_decisions 0 wrong (three corners) | SIGNOFF PASS |
 | feedback | 12,752 µm² (149.4 × 85.3 µm) | clean, match | feedback_block_rf 0.060 % (tt, at most 1) | SIGNOFF PASS |
-| poweron | 4,991 µm² (114.7 × 43.5 µm) | clean, match | poweron_rise_level 0.806 to 0.996 V (0.75 to 1.05), poweron_fall_level 0.638 V (ss_cold, at least 0.6), poweron_release 0.265 to 0.726 µs, poweron_idle 4.30 nA (ff_hot, at most 10), holds 6.8 % (ff_cold, at most 10) | SIGNOFF PASS |
-| astartrim_analog, the top | 215,987 µm² (352.0 × 613.6 µm, aspect 1.74) | clean, match | top_block_bandwidth 158.35 kHz (ss_cold, at least 150) | SIGNOFF PASS |
+| poweron | 9,958 µm² (120.6 × 82.5 µm) | clean, match | poweron_rise_level 0.803 to 0.995 V (0.75 to 1.05), poweron_fall_level 0.634 V (ss_cold, at least 0.6), poweron_release 0.253 to 0.682 µs, poweron_idle 6.08 nA (ff_hot, at most 10), holds 6.8 % (ff_cold, at most 10) | SIGNOFF PASS |
+| astartrim_analog, the top | 219,362 µm² (357.5 × 613.6 µm, aspect 1.72) | clean, match | top_block_bandwidth 158.35 kHz (ss_cold, at least 150) | SIGNOFF PASS |
 
 ![The analog top](doc/astartrim_analog_layout.png)
 

@@ -357,6 +357,18 @@ five corners and both ranges (40 runs) converged without the fallback. Case 7 mo
 against about 1 µV for cases 1 to 3, which we have not traced; the fallback's start state was no
 physical one.
 
+With the level-detecting clear in the top, the first whole run (CI on 18b9375) saw source
+stepping fail at many inputs of gain, tz, noise, step and margins, and ngspice's transient op
+stand in. At tt in gain and tz, and at ss_hot in range 1, the transient op failed as well and the
+rows got no value; the model bench's closed decks ran into their time-out at ss_cold. The
+clear's held nodes (peak, fall, deep and the stacks under them) have little but leakage at DC.
+gain, tz, noise, step and the top's bandwidth deck now keep the shunts, go back to gmin stepping
+and start the clear at its rest (benches/poweron_rest.inc, a .nodeset of each of the clear's nets
+as a share of vdd, from the op of the top at tt). With that gain at tt gave 64.534 dB, as before
+the clear, in 126 s against 863 s, with no fallback (`signoff sim -j 1 build/optest/cfg.toml
+gain_V1 --corner tt`, a copy of the deck). The model bench's closed decks keep gminsteps=0, which
+ran at ss_cold with no fallback.
+
 ## Transient tolerance of the whole-channel runs
 
 XSPICE sets trtol to 1 for the whole circuit. The channel, channelcases and startup decks set
@@ -459,7 +471,7 @@ from 0 to vdd in T, the clear falls at the share L/vdd of T, L being its rising 
 reaches 1.08 V (or 0.999 vdd where vdd is 1.08 V) at the share g. The first decision comes after
 that for any ramp up to T = 32 µs / (g − L/vdd). On a 100 µs ramp at ss, where g is 0.999, that
 holds for a rising level above about 0.73 V, and the clear's is 0.89 V or more (row
-tied_enable_first_decision at tt, ss_cold and ff_hot). The lowest level, 0.81 V at ff_hot on
+tied_enable_first_decision at tt, ss_cold and ff_hot). The lowest level, 0.80 V at ff_hot on
 1.32 V, sets the slowest ramp, about 160 µs. The datasheet derives it from case 9 at each corner
 run. A supply slower than that should drive en from its own good signal.
 lclk = gated clock & strobe with the strobe changed on the falling edge, so lclk has no runt.
@@ -486,13 +498,14 @@ ramp from 50 ns to 1 ms. The ports stay `poweron vdd vss clear`, so the top need
 
 The block has five parts.
 
-- **Level detector.** A PMOS diode (XMD1, XMD2) is loaded by a long, narrow NMOS (XSD) whose gate
-  is the supply, and its 3:2 mirror (XMO1 to XMO3) works against a copy of that NMOS 0.6 µm
-  shorter (XSO). At a low supply XSD sits in triode under the diode's drop, and XSO wins: sense is
+- **Level detector.** A PMOS diode (XMD1 to XMD16) is loaded by long, narrow NMOS (XSD1 to XSD8)
+  whose gates are the supply, and its 3:2 mirror (XMO1 to XMO24) works against copies of that
+  NMOS 0.6 µm shorter (XSO1 to XSO8). Each branch is eight copies of one cut's devices in
+  parallel, for matching (below). At a low supply XSD sits in triode under the diode's drop, and XSO wins: sense is
   low. Once XSD saturates, the mirror's 1.5 times its current beats XSO's 6 % more, and sense goes
   high. The level is near Vtn + |Vtp| plus both overdrives. The narrow, long devices run at a large
   overdrive there, and its rise with temperature (mobility) takes back much of the thresholds'
-  fall: 0.81 to 1.00 V over the five corners, against 0.71 to 1.11 V for a plain Vtn + |Vtp|.
+  fall: 0.80 to 1.00 V over the five corners, against 0.71 to 1.11 V for a plain Vtn + |Vtp|.
   Once released, XHF adds a copy of the diode current to sense through XHS, which lowers the level
   for the falling supply (the hysteresis).
 - **State and release timer.** state high is clear. Below the level, with the detector on, the
@@ -500,7 +513,7 @@ The block has five parts.
   from sleep settles before it can set the clear. Above the level, ok discharges state through the
   timer (XT3 on XCS): clear falls 0.26 to 0.73 µs after the level is passed. Two keepers hold state
   at rest (XKL low, XKH high, weak enough for the timer to override).
-- **Enable.** The detector draws a few µA, so it is on only while clear is high or the fall
+- **Enable.** The detector runs in strong inversion and draws microamperes, so it is on only while clear is high or the fall
   trigger has fired (enable = not released or fall). At rest the block draws leakage only.
 - **Fall trigger.** peak holds the supply's last value on XCP through the diode XPK. A fall of vdd
   0.03 V (ff_hot) to 0.29 V (ss_cold) below peak turns XPS on, fall rises and wakes the detector.
@@ -522,10 +535,10 @@ to 0.65 V. It could not keep clear high while vref is absent or ramping.
 
 | device | size | why |
 |---|---|---|
-| XMD1, XMD2 (diode), XMO1 to XMO3 (mirror), PMOS | 0.72 / 8 each | matched units; 3:2 sets the level |
-| XSD, XSO, NMOS, gate on enable | 0.15 / 10, 0.15 / 9.4 | narrow and long: square law near 1 V; the 0.6 µm difference centres the level |
-| XSW, NMOS | 0.3 / 0.13 | stacks XSD's leak once disabled |
-| XHF, XHS, PMOS | 0.15 / 15, 0.3 / 0.13 | hysteresis, the detector's own 80 to 160 mV |
+| XMD1 to XMD16 (diode), XMO1 to XMO24 (mirror), PMOS | 0.72 / 8 each | matched units; 24:16 sets the level |
+| XSD1 to XSD8, XSO1 to XSO8, NMOS, gate on enable | 0.15 / 10, 0.15 / 9.4 each | narrow and long: square law near 1 V; the 0.6 µm difference centres the level |
+| XSW, NMOS | 2.4 / 0.13, two fingers | stacks the sinks' leak once disabled; wide for eight sinks |
+| XHF1 to XHF8, XHS, PMOS | 0.15 / 15 each, 2.4 / 0.13 | hysteresis, the detector's own 80 to 160 mV |
 | XCH, XCL | 0.3 / 0.13 | mirror and sense at rest rails while disabled, no floating node |
 | XBP, XBN1, XBN2, XOKP, XOKN | 0.3 / 0.13, XOKP 0.15 / 1 | sense buffer; the off devices at rest stacked or long |
 | XR0, PMOS, gate on mirror | 0.15 / 2.5 | copy of the detector current: the woken detector settles first |
@@ -557,16 +570,16 @@ corners):
 
 | figure | row, bound | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| rising level, 1 ms ramp | poweron_rise_level, 0.75 to 1.05 V | 0.958 | 0.988 | 0.891 | 0.996 | 0.806 |
-| falling level, 1 ms fall | poweron_fall_level, ≥ 0.6 V | 0.876 | 0.638 | 0.812 | 0.840 | 0.692 |
-| hysteresis (mV) | poweron_hysteresis, ≥ 30 mV | 82 | 350 | 79 | 156 | 114 |
-| hold, 1 ms ramp, 0.2 to 0.7 V (%) | poweron_hold_1ms, ≤ 10 % | 3.2 | 5.7 | 1.5 | 6.0 | 0.4 |
+| rising level, 1 ms ramp | poweron_rise_level, 0.75 to 1.05 V | 0.956 | 0.985 | 0.889 | 0.995 | 0.803 |
+| falling level, 1 ms fall | poweron_fall_level, ≥ 0.6 V | 0.876 | 0.634 | 0.813 | 0.794 | 0.692 |
+| hysteresis (mV) | poweron_hysteresis, ≥ 30 mV | 80 | 351 | 76 | 201 | 112 |
+| hold, 1 ms ramp, 0.2 to 0.7 V (%) | poweron_hold_1ms, ≤ 10 % | 3.1 | 5.7 | 1.5 | 6.0 | 0.4 |
 | hold, 10 µs ramp, 0.2 to 0.7 V (%) | poweron_hold_10us, ≤ 10 % | 6.2 | 5.7 | 5.7 | 6.8 | 6.7 |
-| release after a 50 ns ramp (µs) | poweron_release, 0.1 to 0.9 µs | 0.428 | 0.597 | 0.726 | 0.265 | 0.368 |
+| release after a 50 ns ramp (µs) | poweron_release, 0.1 to 0.9 µs | 0.406 | 0.556 | 0.682 | 0.253 | 0.351 |
 | falling edge of clear (ns) | | 3.9 | 5.1 | 6.3 | 2.5 | 3.3 |
-| idle, 9 to 10 µs (nA) | poweron_idle, ≤ 10 nA | 0.21 | 0.04 | 0.17 | 0.52 | 4.30 |
-| dip to 0.5 V: clear short of vdd (%) | poweron_dip_clear, ≤ 10 % | 0.0002 | 0.05 | 0.0003 | 0.00004 | 0.009 |
-| dip: clear falls after the return (µs) | poweron_dip_release, 0.1 to 2 µs | 1.13 | 1.38 | 1.44 | 0.92 | 0.89 |
+| idle, 9 to 10 µs (nA) | poweron_idle, ≤ 10 nA | 0.39 | 0.12 | 0.47 | 0.69 | 6.08 |
+| dip to 0.5 V: clear short of vdd (%) | poweron_dip_clear, ≤ 10 % | 0.0002 | 0.06 | 0.0003 | 0.00004 | 0.009 |
+| dip: clear falls after the return (µs) | poweron_dip_release, 0.1 to 2 µs | 1.10 | 1.34 | 1.39 | 0.90 | 0.86 |
 
 The hysteresis row's bound, 30 mV, keeps a supply that stops at the level from chattering on its
 noise. The hold rows start at 0.2 V: below that the output stage is all leakage and clear sits a
@@ -580,18 +593,27 @@ Limits we know of:
   the release (near the rising level, 0.99 V), since XPK does not follow a supply that rises a
   further 0.1 V at −40 °C, and XPS needs 0.29 V below peak. It is 0.73 V after a fast ramp, where
   refresh sets peak at the full supply.
-- Mismatch moves the level: the detector compares two NMOS of 1.5 µm² with a gain of about 12. On
-  the extraction, 10 mismatch samples at ff_cold gave a rising level of 0.85 to 1.11 V (σ 73 mV,
-  `signoff sim signoff/poweron.toml poweron_levels --corner ff_cold --samples 10 --seed 1`). At
-  ss_cold 10 samples gave 0.83 to 0.99 V, and the falling level, which rides on the level at the
-  release less the trigger's 0.29 V, 0.46 to 0.64 V; in two of them clear did not rise on the
-  1 ms fall before vdd was too low for the output stage. Four times the area of XSD and XSO would
-  halve σ; split two by two in series and parallel it moved the corners' spread from 0.19 to
-  0.24 V, so it needs its own centring.
+- Mismatch moves the level: it follows the NMOS sinks' threshold mismatch with a gain of about
+  12. With one sink and one copy of 1.5 µm² each, the level's σ was about 80 mV, and in the
+  channel bench 6 of the 40 mismatch samples at ss_cold and ss_hot (CI's whole run of 18b9375)
+  never saw clear fall at 1.08 V, so the search never started. At ss_cold 5 of 20 samples of
+  `signoff sim signoff/poweron.toml poweron_levels --corner ss_cold --samples 20 --seed 11`
+  stayed above 1.08 V. Each branch is now eight copies of those devices in parallel, which keeps
+  every current density and so the levels at the corners (within 4 mV), and divides σ by 2.8.
+  Wider single devices moved the levels by up to 0.1 V through the narrow-width effect, and
+  longer ones stopped the detector. On the extraction, 40 samples a corner (`signoff sim
+  signoff/poweron.toml poweron_levels --corner ss_cold,ss_hot,ff_hot --samples 40 --seed 11`)
+  gave rising levels of 0.931 to 1.062 V at ss_cold (σ 32 mV), 0.836 to 0.948 V at ss_hot and
+  0.750 to 0.868 V at ff_hot, and falling levels down to 0.575 V at ss_cold. The highest level at
+  ss_cold lies 2.9 σ under 1.08 V. The five corners' rows hold the nominal levels. The detector
+  draws eight times its first cut's current while clear is high (not measured here).
 - The skewed process corners move the level further than the five corners do, since the detector
   weighs a PMOS mirror against NMOS sinks: sf 0.72 to 0.81 V, fs 0.94 to 1.13 V, and at fs, 1.08 V
   and −40 °C clear does not release (`poweron_levels` at sf and fs, 1.08 and 1.32 V, −40 and
-  85 °C, a copy of the configuration with those corners).
+  85 °C, a copy of the configuration with those corners, run on the single-sink cut; the
+  eight-copy detector keeps its corner levels within 4 mV and was not rerun there). The
+  specification's corners are the five; a part at fs and −40 °C on the lowest supply would hold
+  its search cleared.
 - A fast drop of about 0.4 V from a supply above the level can clear through the deep path even
   where the falling level is lower (seen at ff_cold, 1.32 to 0.92 V); drops of 0.3 V do not clear
   at any corner.

@@ -441,3 +441,17 @@ Each entry: what failed, the cause found, the fix made. Newest last.
   and so ran. Fix: `.options rshunt=1e12 gminsteps=0` in the top, step and the datasheet's AC and
   step decks, as in gain, tz and noise. The figures are those of before (158.35 kHz, 6.99 µs at
   ss_cold).
+- **In CI's whole run of 18b9375, 6 of the channel bench's 40 mismatch samples at ss_cold and
+  ss_hot gave no trimmed error: the search never started.** Cause: the level detector's rising
+  level follows its sinks' threshold mismatch about twelve times over, σ about 80 mV with one
+  sink of 0.15 / 10 and one copy, and in those samples it lay above the 1.08 V supply, so clear
+  never fell. The poweron configuration simulates no mismatch. Fix: eight copies of the sinks,
+  the copies and the mirror's units in parallel (the current densities and so the corners' levels
+  kept), σ 32 mV at ss_cold on the extraction. Single devices four or eight times larger moved the
+  levels by up to 0.1 V or stopped the detector.
+- **The channel case with a dip of vdd stopped at ff_hot** with "timestep too small" at 116.6 µs,
+  as vdd came back through 1.02 V. Fix: that case runs at xtrtol 1. At reltol 1e-4 it also ran
+  through, with the same figures.
+- **The model bench's closed decks ran for over 25 minutes at ss_cold and timed out.** Cause: the
+  op failed with the level-detecting clear in both tops and fell back to a slow transient op.
+  Fix: 1 TΩ shunts and source stepping without gmin stepping, as the AC decks.
