@@ -25,11 +25,11 @@ Vt0 t0 0 0
 xa vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q rng clear astartrim_analog
 
 * SOLVER
-* 1 Tohm from every node to ground, and the power-on clear started at rest. With the level-
+* 10 Gohm from every node to ground, and the power-on clear started at rest. With the level-
 * detecting clear in the top, source stepping failed at some inputs, and ngspice's transient op,
-* which stood in, sometimes failed too. Gmin stepping with the clear's rest as the start ran
-* where source stepping did not. The shunts move out by 12 uV and no figure.
-.options rshunt=1e12
+* which stood in, sometimes failed too. With 1 Tohm shunts gmin stepping still failed at ss_hot;
+* with 10 Gohm it ran at every corner. The shunts move the DC gain by about 0.01 dB.
+.options rshunt=1e11
 .include $ROOT/benches/poweron_rest.inc
 .control
 set num_threads=1

@@ -23,9 +23,9 @@ Vt0 t0 0 0
 
 xa vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q 0 clear astartrim_analog
 
-* 1 Tohm from every node: the bias cell's timer node has no DC path but a 30 nA source, and
+* 10 Gohm from every node: the bias cell's timer node has no DC path but a 30 nA source, and
 * without a shunt the sweep stops at ff_cold
-.options rshunt=1e12
+.options rshunt=1e11
 * the power-on clear started at rest: the op of the top with the level-detecting clear
 .include $ROOT/benches/poweron_rest.inc
 

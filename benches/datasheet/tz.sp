@@ -24,9 +24,9 @@ Vt0 t0 0 0
 xa vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q 0 clear astartrim_analog
 
 * SOLVER
-* 1 Tohm from every node to ground, and the power-on clear started at rest, as the sign-off's
+* 10 Gohm from every node to ground, and the power-on clear started at rest, as the sign-off's
 * AC decks: the op of the top with the level-detecting clear failed without them.
-.options rshunt=1e12
+.options rshunt=1e11
 .include $ROOT/benches/poweron_rest.inc
 
 .include $ROOT/build/saves/datasheet/tz.inc

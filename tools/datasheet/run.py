@@ -417,8 +417,9 @@ def stale(run):
 
 def write_tables(data, offset, startup, codes, r1, poweron, tied):
     out = [BEGIN, "",
-           "Every run here: the drawn core from its extraction, the other blocks from their schematics, "
-           "one run a corner, no mismatch unless a table says so. Columns are the specification's five corners.", ""]
+           "Every run here simulates the drawn blocks' extractions: the analog top's where a deck holds the top, "
+           "each block's where a deck builds its own (loop, rejection). One run a corner, no mismatch unless a table "
+           "says so. Columns are the specification's five corners.", ""]
 
     out += ["### Transfer and DC gain", ""]
     out += table("Closed-loop DC sweep of the sense current, gain = d out / d (inp - inn)", data, "swing", [

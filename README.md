@@ -128,10 +128,10 @@ Icarus it matches the RTL output for output (row gates_logic). At transistor lev
 ≤ 0.1 µA, met).
 
 Supply with the logic on transistors: the whole startup deck with the routed search as kit cells
-ran once, at tt, outside CI, before the power-on clear (`make gates-startup`, 25 minutes): ready
-77.451 µs, 17.824 µA after ready, 0.264 mV at 2.5 µA, 0.7502 V at 5 µA (doc/gate_level.md). In CI
-the supply_current row runs the RTL, which draws nothing, and row logic_idle_current holds the
-logic's share.
+and the level-detecting clear ran once, at tt, outside CI (`make gates-startup`'s deck at reltol
+3e-4, 54 minutes on a loaded machine): ready 77.451 µs, 17.821 µA after ready, 0.264 mV at
+2.5 µA, 0.7498 V at 5 µA (doc/gate_level.md). In CI the supply_current row runs the RTL, which
+draws nothing, and row logic_idle_current holds the logic's share.
 
 Per corner, same run, range 0 / range 1 where the bench runs in both:
 
@@ -232,7 +232,7 @@ Outside CI: `make crossings` runs the block benches at the crossing corners, `ma
 the datasheet's benches at the five corners (it writes doc/datasheet.md's tables and plots),
 `make model-records` the model's long records into doc/model.md, `make flow` and `make gates` the
 search through the kit's OpenROAD flow and its SPICE, `make gates-startup` the startup bench with
-the routed search at transistor level (about 25 minutes at tt) and `make gates-idle` the routed
+the routed search at transistor level (about 55 minutes at tt) and `make gates-idle` the routed
 search alone, as CI's idle_gates bench.
 
 ## Tools

@@ -31,13 +31,17 @@ run. The design's reasoning is in the design notes.
 | iin | input | summing node; the sense current is sunk from it |
 | out | output | vref + Rf · i(iin), 0.35 to 0.75 V over 0 to 5 µA (range 0) or 0 to 1 µA (range 1) |
 | clk | input | 1 MHz clock of the trim search |
-| en | input | high starts the search; low clears it and leaves the loop closed at the untrimmed mid code 100000. It may rise with vdd or be tied high: the power-on clear starts the search once vdd is up |
+| en | input | high starts the search; low clears it and leaves the loop closed at the untrimmed mid code 100000. It may rise with vdd or be tied high on supply ramps up to the slowest one in the table "en tied high" below; a slower supply should drive en from its own power-good signal |
 | ready | output | high once the trim code is kept and the loop has settled |
 | rng | input | static CMOS level: 0 selects range 0 (80 kΩ, 0 to 5 µA), 1 selects range 1 (400 kΩ, 0 to 1 µA); it may change at any time after `ready` with no new search |
 
 Between the analog top and the search, inside the IP: `cal`, `fol`, `rst`, `lclk`, `t[5:0]` from
-the search, `q` from the latch back to it, and `clear` from the analog top's power-on clear, high
-from power-up until 0.22 to 0.63 µs after a 50 ns supply ramp (poweron's own bench, five corners).
+the search, `q` from the latch back to it, and `clear` from the analog top's power-on clear. clear
+is high from the first tens of millivolts of vdd until vdd passes a rising level, falls 0.25 to
+0.68 µs after a 50 ns ramp, and rises again once vdd falls below a falling level (table "Power-on
+clear" below). With en high as the clear falls, the search waits 20 cycles before its first
+trial, so that it decides on a settled supply: ready then comes 97 cycles after the clear's fall.
+With en rising later, ready comes 77 cycles after en.
 
 ## Operating conditions
 
@@ -65,8 +69,7 @@ The five corners are the specification's:
 ## How the figures are taken
 
 - The closed channel runs with the loop closed (`cal` = `fol` = `rst` = 0) and the trim code held
-  at the mid code 100000, the drawn core from its extraction and the other blocks from their
-  schematics.
+  at the mid code 100000, the drawn analog top from its extraction.
 - DC gain and swing follow the measures of the PyOPUS Miller opamp example ("A closer look at
   analyses and performance measures"): a closed-loop DC sweep of the
   sense current from −7.95 to 24.05 µA in 0.1 µA steps, the gain being the derivative of `out`
@@ -292,11 +295,12 @@ six in one drawn cell with its own configuration. Sizes are the bounding boxes t
 | calsw, calibration switches | 95.6 × 75.6 µm | 7,235 µm² |
 | latch | 76.5 × 64.8 µm | 4,955 µm² |
 | feedback, both ranges | 149.4 × 85.3 µm | 12,752 µm² |
-| poweron, the search's power-on clear | 53.5 × 17.9 µm | 956 µm² |
-| analog top, the six placed and joined | 485.0 × 699.8 µm | 339,398 µm² |
+| poweron, the search's power-on clear | 120.6 × 82.5 µm | 9,958 µm² |
+| analog top, the six placed and joined | 357.5 × 613.6 µm | 219,362 µm² |
 
-The tables above were made while only ota_core was drawn. `make datasheet` reruns them on the
-extractions. The sign-off's figures on the drawn top are in the README's results.
+The tables above are from the extractions of the drawn blocks and top (`make datasheet`, run on
+the tree of the whole sign-off run that they name). The sign-off's figures on the drawn top are
+in the README's results.
 
 ![The analog top](astartrim_analog_layout.png)
 
