@@ -189,14 +189,17 @@ in the README's results.
      - poweron detects the level: a PMOS diode and its 3:2 mirror against two long NMOS of
        different length. clear is high until vdd passes a rising level and high again below a
        falling level, for ramps of 50 ns to 1 ms. The detector sleeps once released and a
-       trigger on the held peak of the supply wakes it when vdd falls. The datasheet gives the
-       levels and the slowest ramp that en tied high supports.
+       trigger on the held peak of the supply wakes it when vdd falls. Each branch of the
+       detector is eight copies in parallel, so that mismatch (σ 32 mV at ss_cold) leaves the
+       rising level under 1.08 V. The datasheet gives the levels and the slowest ramp that en
+       tied high supports.
      - ``signoff run signoff/poweron.toml`` on the drawn block (rows poweron_rise_level,
        poweron_fall_level, poweron_hysteresis, poweron_hold_1ms, poweron_hold_10us,
        poweron_dip_clear, poweron_dip_release, poweron_release and poweron_idle at the five
        corners); ``channelcases`` cases 8, 9 and 10 on the drawn top (en tied high, ramps of
        10 µs and 100 µs, a dip of vdd to 0.5 V for 5 µs after ready; rows tied_enable_error and
-       dip_clears_search at tt, ss_cold and ff_hot).
+       dip_clears_search at tt, ss_cold and ff_hot); ``channel`` (row trimmed_error, 20
+       mismatch samples a corner, where the search starts only once the clear has fallen).
    * - R22
      - A wait after every clear would break ready_time: with en 1 µs after a 50 ns ramp, ready
        at 83 to 87 µs against 80.

@@ -32,10 +32,11 @@ Vfbi1 fbi1 vref 0
 Ir1 vref outr1 dc 1u ac 1
 
 * SOLVER
-* 1 Tohm from every node to ground, and source stepping without gmin stepping first, as the
-* channel's AC decks. Without them the op at ss_cold failed with the level-detecting clear in
-* both tops and fell back to a transient op that ran for over 25 minutes.
-.options rshunt=1e12 gminsteps=0
+* 10 Gohm from every node to ground, and the power-on clear started at rest, as the channel's AC
+* decks. With 1 Tohm and no gmin stepping the op at ss_cold and ss_hot fell back to a transient op
+* that ran into the bench's time-out.
+.options rshunt=1e11
+.include $ROOT/benches/model/poweron_rest.inc
 
 .control
 set num_threads=1

@@ -454,4 +454,7 @@ Each entry: what failed, the cause found, the fix made. Newest last.
   through, with the same figures.
 - **The model bench's closed decks ran for over 25 minutes at ss_cold and timed out.** Cause: the
   op failed with the level-detecting clear in both tops and fell back to a slow transient op.
-  Fix: 1 TΩ shunts and source stepping without gmin stepping, as the AC decks.
+  First fix: 1 TΩ shunts and source stepping without gmin stepping. With the eight-copy detector
+  that fell back again at ss_cold and ss_hot and timed out in CI's run of 050f936. Fix: 10 GΩ
+  shunts and the clear started at rest in both tops, as the AC decks; then no op fell back at any
+  corner (`signoff sim -j 5 signoff/astartrim.toml model`).
