@@ -28,12 +28,24 @@ file mkdir $dir
 
 set deck [file join $dir margins.sp]
 set inc [file join $dir saves.inc]
+
+# THE POWER-ON CLEAR AT REST
+# benches/poweron_rest.inc names the top xa; here it is xdut. With 10 Gohm shunts and this start
+# the op runs at every corner; without them it failed at ss_cold with the level-detecting clear.
+set fh [open [file join $root benches poweron_rest.inc]]
+set rest [string map {v(xa. v(xdut.} [read $fh]]
+close $fh
+set fh [open [file join $dir rest.inc] w]
+puts -nonewline $fh $rest
+close $fh
 set log [file join $dir margins.log]
 set fh [open $deck w]
 puts $fh "* margins: operating point of the closed channel at $corner
 .include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
 xdut vdd 0 iref vref iin out cal fol rst lclk t5 t4 t3 t2 t1 t0 q rng clear astartrim_analog
+.options rshunt=1e11
+.include [file join $dir rest.inc]
 vdd vdd 0 {vdd}
 vref vref 0 {vref}
 iref vdd iref {iref}
