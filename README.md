@@ -68,16 +68,23 @@ transistor level in doc/gate_level.md and the datasheet in doc/datasheet.md.
 
 ## Results
 
-Every figure below comes from one whole sign-off run: CI on a clean clone of 8935e39 (`bash
-.ci/run`, that is `make test`, then `make`, which runs each drawn block's configuration and then
-`signoff run signoff/astartrim.toml`), at the corner named. The "source" column says what was
+The configurations table and the per-corner table come from CI on a clean clone of 050f936
+(`bash .ci/run`, that is `make test`, then `make`, which runs the channel's configuration with
+the routed search's and each drawn block's beside it), at the corner named, but for two benches
+rerun after it: the model bench timed out there at ss_cold and ss_hot (its op decks fell back to a
+slow transient op with the level-detecting clear) and the margins bench gave no value at ss_cold,
+both fixed in f2d2685 and 58b1db6 and rerun alone (`signoff sim -j 5 signoff/astartrim.toml
+model`, `... margins`). That run ended SIGNOFF FAIL on model_agreement for that reason; no whole
+run of the final tree was made here. The rows tables further down are from CI on 8935e39 unless
+a row names another run. The "source" column says what was
 simulated. "extracted" means the drawn analog top's flat extraction (Magic, capacitance only):
 the six drawn blocks and the wires between them. "blocks extracted" means a deck that builds its
 own top from the six blocks' extractions (loop, dac, offset, biasstart, the trim sweep, the
 model's block runs), without the top's wires. The search runs as RTL in co-simulation in every
 channel bench, with the power-on clear from the analog top. Its routed netlist runs at transistor
 level alone in CI (idle_gates) and in the whole startup deck outside CI (doc/gate_level.md). The
-channel's verdict is SIGNOFF OPEN, not a sign-off: all that fails is in signoff/pending.
+channel's verdict is meant to be SIGNOFF OPEN, not a sign-off: all that fails is in
+signoff/pending.
 
 Each drawn block's own configuration, same run (doc/layout.md gives their floorplans and
 matching):
@@ -91,6 +98,7 @@ matching):
 | feedback | 12,752 µm² (149.4 × 85.3 µm) | clean, match | feedback_block_rf 0.060 % (tt, at most 1) | SIGNOFF PASS |
 | poweron | 9,958 µm² (120.6 × 82.5 µm) | clean, match | poweron_rise_level 0.803 to 0.995 V (0.75 to 1.05), poweron_fall_level 0.634 V (ss_cold, at least 0.6), poweron_release 0.253 to 0.682 µs, poweron_idle 6.08 nA (ff_hot, at most 10), holds 6.8 % (ff_cold, at most 10) | SIGNOFF PASS |
 | astartrim_analog, the top | 219,362 µm² (357.5 × 613.6 µm, aspect 1.72) | clean, match | top_block_bandwidth 158.35 kHz (ss_cold, at least 150) | SIGNOFF PASS |
+| astartrim_gates, the routed search as kit cells at transistor level | (the flow's layout) | (not checked here) | logic_idle_current 0.0530 µA (tt, at most 0.1) | SIGNOFF PASS |
 
 ![The analog top](doc/astartrim_analog_layout.png)
 
@@ -124,7 +132,8 @@ Rows of the specification, range 0 (`rng` = 0, 80 kΩ, 0 to 5 µA) unless named:
 The routed search (flow bench, ORFS on ihp-sg13g2): 227 cells (25 flops and the kit's clock gate
 sg13g2_lgcp_1), about 3,161 µm² of cells, 0 routing violations. Under the kit's cell models in
 Icarus it matches the RTL output for output (row gates_logic). At transistor level alone
-(idle_gates at tt) it draws 0.050 µA after ready with its clock gated (row logic_idle_current,
+(idle_gates at tt, signoff/astartrim_gates.toml in CI's run of 050f936) it draws 0.053 µA
+after ready with its clock gated (row logic_idle_current,
 ≤ 0.1 µA, met).
 
 Supply with the logic on transistors: the whole startup deck with the routed search as kit cells
@@ -137,19 +146,19 @@ Per corner, same run, range 0 / range 1 where the bench runs in both:
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| gain.dc_gain_db, least | 64.53 / 70.79 | 66.45 / 71.62 | 57.81 / 63.77 | 65.72 / 72.87 | 57.46 / 68.76 |
-| loop.pm_deg, least of 0 and full scale | 87.2 / 86.0 | 89.2 / 96.1 | 86.4 / 84.5 | 83.2 / 85.1 | 65.2 / 68.6 |
+| gain.dc_gain_db, least | 64.53 / 70.79 | 66.45 / 71.61 | 57.80 / 63.77 | 65.71 / 72.87 | 57.46 / 68.75 |
+| loop.pm_deg, least of 0 and full scale | 87.2 / 85.9 | 89.2 / 96.1 | 86.4 / 84.5 | 83.2 / 85.1 | 65.2 / 68.6 |
 | loop.pm_follower_deg | 67.7 / 84.7 | 75.8 / 81.6 | 68.4 / 85.2 | 64.1 / 77.9 | 55.1 / 70.0 |
-| tz.bw_khz, least | 259.3 / 287.7 | 158.4 / 170.0 | 216.5 / 238.6 | 330.5 / 370.6 | 484.2 / 531.8 |
-| noise.in_pa at 10 kHz, worst (limit 2 / 0.4) | 0.755 / 0.240 | 0.512 / 0.170 | 0.801 / 0.253 | 0.708 / 0.225 | 1.165 / 0.343 |
-| channel.error_mv, worst of 20 / of 3 | 0.340 / 0.379 | 0.251 / 0.257 | 0.317 / | 0.295 / | 0.357 / 0.258 |
+| tz.bw_khz, least | 259.1 / 287.2 | 158.3 / 170.0 | 216.3 / 238.2 | 330.2 / 369.9 | 483.3 / 530.5 |
+| noise.in_pa at 10 kHz, worst (limit 2 / 0.4) | 0.755 / 0.240 | 0.512 / 0.170 | 0.801 / 0.253 | 0.708 / 0.225 | 1.166 / 0.343 |
+| channel.error_mv, worst of 20 / of 3 | 0.262 / 0.204 | 0.263 / 0.326 | 0.344 / | 0.284 / | 0.347 / 0.463 |
 | startup.ready_us | 77.45 / 77.45 | 77.45 / 77.45 | 77.45 / 77.45 | 77.45 / 77.45 | 77.45 / 77.45 |
-| startup.mid_error_mv, half scale | 0.264 / 0.204 | 0.381 / 0.323 | 0.163 / 0.063 | 0.214 / 0.167 | 0.129 / 0.391 |
+| startup.mid_error_mv, half scale | 0.264 / 0.204 | 0.381 / 0.324 | 0.163 / 0.063 | 0.213 / 0.167 | 0.129 / 0.391 |
 | startup.fs_out_v, full scale | 0.7497 / 0.7495 | 0.9318 / 0.9309 | 0.7870 / 0.7864 | 0.6992 / 0.6990 | 0.6126 / 0.6118 |
 | startup.idd_ua | 17.77 / 17.77 | 17.68 / 17.68 | 17.69 / 17.69 | 17.89 / 17.89 | 18.03 / 18.03 |
-| step.settle_us, worst edge (stretch) | 4.33 / 3.32 | 6.99 / 6.33 | 5.19 / 4.02 | 3.39 / 2.58 | 2.47 / 2.20 |
-| model.step_error_mv, worst of both ranges | 0.028 | 0.362 | 0.026 | 0.057 | 0.087 |
-| margins.sat_margin_mv | −15.2 | 26.6 | −57.3 | 28.0 | −113.4 |
+| step.settle_us, worst edge (stretch) | 4.32 / 3.27 | 6.99 / 6.33 | 5.20 / 3.98 | 3.39 / 2.53 | 2.47 / 2.23 |
+| model.step_error_mv, worst of both ranges (model bench on f2d2685) | 0.139 | 0.311 | 0.140 | 0.062 | 0.031 |
+| margins.sat_margin_mv (margins bench on 58b1db6) | −15.2 | 26.6 | −57.3 | 28.0 | −113.3 |
 
 Range 1's own rows and cases, same run:
 
@@ -179,7 +188,7 @@ The project's other rows, same run:
 | rtl_failures (clock gate: no edge after ready, odd power-up states, the power-on clear) | 0 | 0 | tt | rtl |
 | rtl_gated_edges_en_low (gated-clock edges while en is low) | 0 | 0 | tt | rtl |
 | gates_current, gates_logic | 0, 0 | 0, 0 | tt | flow |
-| logic_idle_current | ≤ 0.1 µA | 0.050 µA | tt | idle_gates (routed search as kit cells) |
+| logic_idle_current (signoff/astartrim_gates.toml, run of 050f936) | ≤ 0.1 µA | 0.053 µA | tt | idle_gates (routed search as kit cells) |
 | range_resistance, each range with its switch | ≤ 1 % | 0.032 %, 0.060 % | tt | feedback |
 | dac_lsb, dac_span, dac_dnl, dac_monotonic, dac_cal_shift | 0.45 to 0.55 mV, ≥ 31 mV, ≤ 0.25 LSB, 0, 0.45 to 0.55 LSB | 0.520 mV, 32.74 mV, 0.055 LSB, 0, 0.490 LSB | tt | dac |
 | dac_monotonic_mismatch, dac_dnl_mismatch, 20 seeds | 0, ≤ 0.25 LSB | 0, 0.157 LSB | tt, ss_cold, ff_hot | dac |
@@ -191,6 +200,10 @@ The project's other rows, same run:
 | bias_start_idle | ≤ 20 nA | 13.0 nA | tt, ss_cold, ff_hot | biasstart |
 | input_during_cal (5, 10, −2 µA through calibration) | ≤ 1 mV | 0.265 mV | tt, ss_cold, ff_hot | channelcases |
 | enable_cases_error, enable_cases_ready (en with vdd and the power-on clear, en glitch) | ≤ 1 mV, 76 to 80 µs | 0.264 mV, 77.48 to 78.00 µs | tt, ss_cold, ff_hot | channelcases |
+| tied_enable_ready (en tied high: 50 ns, 10 µs and 100 µs ramps, a dip to 0.5 V; ready after the clear's fall; run of 050f936) | 97 to 98.5 µs | 97.10 to 97.98 µs | tt, ss_cold, ff_hot | channelcases 4, 8, 9, 10 |
+| tied_enable_error (the same ramps and the dip; run of 050f936) | ≤ 1 mV | 0.264 mV (ss_cold) | tt, ss_cold, ff_hot | channelcases 8, 9, 10 |
+| tied_enable_first_decision (first strobe after vdd reached min(1.08 V, 0.999 vdd); run of 050f936) | ≥ 0 µs | 12.69 µs (ff_hot, 100 µs ramp) | tt, ss_cold, ff_hot | channelcases 8, 9 |
+| dip_clears_search (ready still low 1 µs after vdd is back; run of 050f936) | 1 | 1 | tt, ss_cold, ff_hot | channelcases 10 |
 | trim_sweep, 10 cases a corner | 0 outside | 0 (worst residual 0.334 mV against ±0.447 at the corner's LSB) | tt, ss_cold, ff_hot | trimsweep |
 | saturation_margin | ≥ 0 mV | −113.4 mV (xota.xm4t) | every corner | margins: **unmet, pending** |
 | rhigh_thermal_noise, rhigh_flicker_noise | 0.95 to 1.05, ≥ 2 | 1.017, 9.02 | tt | rnoise |
@@ -210,13 +223,17 @@ The trim sweep needed a second cycle of follower preset in each bit slot on the 
 (doc/attempts/trim_sweep_extracted.md), so ready comes at 77.45 µs, where the first cut gave
 71.46 µs.
 
-Run time on this machine's 8 cores, from that CI run (green: the seven block configurations
-SIGNOFF PASS, the channel SIGNOFF OPEN): 2,708 s in all (45.1 minutes, against an aim of 30), of
-which the channel's spec check 2,484 s. The seven block configurations run side by side before
-it. The whole-channel decks now run at xtrtol 3 (design notes, Transient tolerance), about 15 %
-slower than at 7. Its figures equal those of the CI run on d3b2f3c (2,585 s), which differed in
-KLayout's temporary folders, a layout helper moved with the same GDS, the latch fault's build and
-the documents.
+Run time on this machine's 8 cores: CI on a clean clone of 050f936 took 68.9 minutes (21:23:49 to
+22:32:41), against an aim of 30, the issue's target of 45 and a cap of 60. The channel's spec
+check alone took 3,980 s. Two model runs spent their 30-minute time-out in a fallback op (fixed
+since, about 7 minutes of the machine's time), and our own model and margins test runs shared the
+machine in its last 15 minutes. Run time by bench, summed over its runs (each run's start to its last log
+line, on a loaded machine): channel 10,755 s (109 runs), channelcases 4,550 s (30), model 3,968 s
+(5), dac 3,089 s (61), gain 2,172 s (10), trimsweep 1,923 s (3), startup 1,078 s (10); the routed
+search at transistor level (idle_gates) took 38 minutes on one core beside them, started first by
+make. The 45-minute target is not met; the whole channel runs, the DAC's 66 operating
+points a run and the channel cases with their 100 to 240 µs ramps and dips are where time can
+still come from.
 
 ## Set-up and use
 
