@@ -31,15 +31,15 @@ run. The design's reasoning is in the design notes.
 | iin | input | summing node; the sense current is sunk from it |
 | out | output | vref + Rf · i(iin), 0.35 to 0.75 V over 0 to 5 µA (range 0) or 0 to 1 µA (range 1) |
 | clk | input | 1 MHz clock of the trim search |
-| en | input | high starts the search; low clears it and leaves the loop closed at the untrimmed mid code 100000. It may rise with vdd or be tied high on supply ramps up to the slowest one in the table "en tied high" below; a slower supply should drive en from its own power-good signal |
+| en | input | high starts the search; low clears it and leaves the loop closed at the untrimmed mid code 100000. It may rise with vdd or be tied high on supply ramps from 0 of up to 163 µs (Power-on clear below); a slower supply should drive en from its own power-good signal |
 | ready | output | high once the trim code is kept and the loop has settled |
 | rng | input | static CMOS level: 0 selects range 0 (80 kΩ, 0 to 5 µA), 1 selects range 1 (400 kΩ, 0 to 1 µA); it may change at any time after `ready` with no new search |
 
 Between the analog top and the search, inside the IP: `cal`, `fol`, `rst`, `lclk`, `t[5:0]` from
 the search, `q` from the latch back to it, and `clear` from the analog top's power-on clear. clear
 is high from the first tens of millivolts of vdd until vdd passes a rising level, falls 0.25 to
-0.68 µs after a 50 ns ramp, and rises again once vdd falls below a falling level (table "Power-on
-clear" below). With en high as the clear falls, the search waits 20 cycles before its first
+0.68 µs after a 50 ns ramp, and rises again once vdd falls below a falling level (Power-on clear
+below). With en high as the clear falls, the search waits 20 cycles before its first
 trial, so that it decides on a settled supply: ready then comes 97 cycles after the clear's fall.
 With en rising later, ready comes 77 cycles after en.
 
@@ -66,10 +66,46 @@ The five corners are the specification's:
 | ff_cold | ff | 1.32 V | −40 °C | bcs | about 70 kΩ |
 | ff_hot | ff | 1.32 V | 85 °C | bcs | about 52 kΩ |
 
+## Power-on clear
+
+The clear's levels on the drawn block's extraction, from its own configuration in CI's run of
+050f936 (`signoff run signoff/poweron.toml`, SIGNOFF PASS). A level is vdd where clear crosses
+half of vdd on a 1 ms ramp.
+
+| figure | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| rising level | V | 0.956 | 0.985 | 0.889 | 0.995 | 0.803 |
+| falling level | V | 0.876 | 0.634 | 0.813 | 0.794 | 0.692 |
+| release after a 50 ns ramp | µs | 0.406 | 0.556 | 0.682 | 0.253 | 0.351 |
+| supply current once released | nA | 0.39 | 0.12 | 0.47 | 0.69 | 6.08 |
+
+Mismatch spreads the rising level by σ 32 mV at ss_cold (40 samples, 0.931 to 1.062 V), so it
+stays under the lowest supply, 1.08 V (design notes, Power-on clear).
+
+With en tied high the search waits 20 cycles after the clear's fall, and its first decision comes
+about 32 µs after that fall. From channelcases case 9 (a 100 µs ramp, whole channel on the drawn
+top, same CI run), the longest ramp from 0 whose first decision still comes after vdd has reached
+1.08 V (0.999 vdd at ss) is 100 µs · d / (d − m), d the first decision after the clear's fall and m
+its margin on the 100 µs ramp:
+
+| figure | unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| first decision after the clear's fall, d | µs | 32.23 | 32.41 | 32.91 |
+| its margin on the 100 µs ramp, m | µs | 22.50 | 24.61 | 12.69 |
+| slowest ramp | µs | 331 | 415 | 163 |
+| error after trim, 10 µs and 100 µs ramps, dip | mV | 0.162 | 0.264 | 0.201 |
+
+en tied high therefore supports supply ramps from 0 of up to 163 µs (ff_hot, where the rising
+level is lowest). A supply that rises more slowly should drive en from its own power-good signal.
+`make datasheet` writes the same tables into the generated part below from the last whole run; it
+was not rerun on this tree.
+
 ## How the figures are taken
 
 - The closed channel runs with the loop closed (`cal` = `fol` = `rst` = 0) and the trim code held
-  at the mid code 100000, the drawn analog top from its extraction.
+  at the mid code 100000. The generated tables below have the drawn core from its extraction and
+  the other blocks from their schematics; the benches now hold the drawn top's extraction, and
+  `make datasheet` reruns them on it.
 - DC gain and swing follow the measures of the PyOPUS Miller opamp example ("A closer look at
   analyses and performance measures"): a closed-loop DC sweep of the
   sense current from −7.95 to 24.05 µA in 0.1 µA steps, the gain being the derivative of `out`
@@ -298,9 +334,9 @@ six in one drawn cell with its own configuration. Sizes are the bounding boxes t
 | poweron, the search's power-on clear | 120.6 × 82.5 µm | 9,958 µm² |
 | analog top, the six placed and joined | 357.5 × 613.6 µm | 219,362 µm² |
 
-The tables above are from the extractions of the drawn blocks and top (`make datasheet`, run on
-the tree of the whole sign-off run that they name). The sign-off's figures on the drawn top are
-in the README's results.
+The generated tables above predate the drawn top: `make datasheet` reruns them on the
+extractions, and was not rerun on this tree. The sign-off's figures on the drawn top are in the
+README's results.
 
 ![The analog top](astartrim_analog_layout.png)
 
