@@ -17,7 +17,7 @@ in KLayout from the kit's PCells by its own short script and signed off in its o
 The analog top places and joins them as one drawn cell, and every channel bench simulates its
 extraction. A power-on clear that detects the supply's level holds the search cleared until vdd
 passes 0.80 to 1.00 V (five corners) and clears it again when vdd falls below 0.63 to 0.88 V. en
-may therefore rise with vdd or be tied high on supply ramps from 0 of up to about 160 µs (the
+may therefore rise with vdd or be tied high on supply ramps from 0 of up to 163 µs at ff_hot (the
 datasheet gives the figure of the last whole run). A supply that rises more slowly should drive
 en from its own power-good signal.
 The trim search is synthesisable SystemVerilog with the kit's clock gate, routed through the
