@@ -200,6 +200,13 @@ in the README's results.
        10 µs and 100 µs, a dip of vdd to 0.5 V for 5 µs after ready; rows tied_enable_error and
        dip_clears_search at tt, ss_cold and ff_hot); ``channel`` (row trimmed_error, 20
        mismatch samples a corner, where the search starts only once the clear has fallen).
+   * - R21
+     - A power-down as planned would pull vbd, the PMOS mirror's diode and the DAC units' gate,
+       to vss: the diode and all 64 units would conduct, about 5 µA.
+     - serious
+     - Not yet fixed: there is no power-down yet. The fix, vbd and vbp to vdd in pd and only
+       NMOS gate nodes to vss, comes with it.
+     - None yet: pd is not built.
    * - R22
      - A wait after every clear would break ready_time: with en 1 µs after a 50 ns ramp, ready
        at 83 to 87 µs against 80.
@@ -212,6 +219,20 @@ in the README's results.
        ``channelcases`` case 5 (row enable_cases_ready) and cases 4, 8, 9 and 10 (rows
        tied_enable_ready and tied_enable_first_decision at tt, ss_cold and ff_hot); ``flow``
        (rows flow_*, gates_logic).
+   * - R23
+     - The bias's start-up boost would not fire again at a wake from power-down, so vbd would
+       settle with a time constant of about 7 µs after the wake.
+     - moderate
+     - Not yet fixed: there is no power-down yet. The fix, pd resetting the boost timer, comes
+       with it.
+     - None yet: pd is not built.
+   * - R24
+     - The planned pd outputs (cal and rst high, ready low from the state flops) are the
+       search's illegal done state: the gate reopens and a whole search follows at wake.
+     - serious
+     - Not yet fixed: there is no power-down yet. The fix, the state flops untouched in pd and
+       the pins forced after them, comes with it.
+     - None yet: pd is not built.
    * - R25
      - rng and pd were outside the coupling rule, and could run up to 600 µm beside vbd and vbp.
      - serious
