@@ -79,8 +79,9 @@ half of vdd on a 1 ms ramp.
 | release after a 50 ns ramp | µs | 0.406 | 0.556 | 0.682 | 0.253 | 0.351 |
 | supply current once released | nA | 0.39 | 0.12 | 0.47 | 0.69 | 6.08 |
 
-Mismatch spreads the rising level by σ 32 mV at ss_cold (40 samples, 0.931 to 1.062 V), so it
-stays under the lowest supply, 1.08 V (design notes, Power-on clear).
+Mismatch spreads the rising level by σ 32 mV at ss_cold (40 samples, 0.931 to 1.062 V), and
+1.08 V, the lowest supply, lies about 3σ above the corner's level, so a part beyond 3σ keeps the
+search cleared at 1.08 V (design notes, Power-on clear).
 
 With en tied high the search waits 20 cycles after the clear's fall, and its first decision comes
 about 32 µs after that fall. From channelcases case 9 (a 100 µs ramp, whole channel on the drawn
