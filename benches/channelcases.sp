@@ -109,21 +109,25 @@ let held_ua = abs(iheld) * 1e6
 print error_mv
 print ready_us
 print held_ua
+
+* READY AGAINST THE SUPPLY, EN HIGH AS THE CLEAR FALLS
+* From the last time vdd rose through 1.08 V, or just under its final value where that is 1.08 V:
+* the ramp's, or the return from the dip.
 if tiedstart > 0
   let ready_clear_us = (t_ready - t_clear) * 1e6
   print ready_clear_us
-end
-
-* FIRST DECISION AGAINST THE SUPPLY, EN TIED HIGH ON A RAMP
-* The first strobe after the clear's fall against the time vdd reached 1.08 V, or just under its
-* final value where that is 1.08 V.
-if (chcase eq 8) + (chcase eq 9) > 0
   let vfinal = v(vdd)[length(v(vdd)) - 1]
   let vgood = 1.08
   if vgood > 0.999 * vfinal
     let vgood = 0.999 * vfinal
   end
-  meas tran t_good when v(vdd) = $&vgood rise = 1
+  meas tran t_good when v(vdd) = $&vgood rise = last
+  let ready_good_us = (t_ready - t_good) * 1e6
+  print ready_good_us
+end
+
+* FIRST DECISION AGAINST THE SUPPLY, EN TIED HIGH ON A RAMP
+if (chcase eq 8) + (chcase eq 9) > 0
   meas tran t_strobe when v(lclk) = $&vh rise = 1 td = $&t_clear
   let decision_margin_us = (t_strobe - t_good) * 1e6
   let strobe_clear_us = (t_strobe - t_clear) * 1e6
