@@ -10,7 +10,7 @@
 *      and 0 to 1 at 130 us
 *   7: range 1 throughout, 1 uA sunk through calibration; after ready 0.5 uA, 5 uA from 107 us,
 *      0.5 uA again from 115 us
-*   8, 9: en tied to vdd, vdd, vref and iref ramped from 0 in 10 and 100 us
+*   8, 9: en tied to vdd, vdd, vref and iref ramped from 0 in 10 and 50 us
 *   10: en tied to vdd; after ready vdd dips to 0.5 V from 110 us (1 us down, 5 us there, 1 us back)
 .param chcase=1
 .param ical={chcase == 1 ? 5u : chcase == 2 ? 10u : chcase == 3 ? -2u : chcase == 7 ? 1u : 0}
@@ -18,11 +18,11 @@
 .param tglitch={chcase == 5 ? 30u : 400u}
 .param tied={chcase >= 8 ? 1 : 0}
 .param untied={1 - tied}
-.param tramp={chcase == 8 ? 10u : chcase == 9 ? 100u : 50n}
+.param tramp={chcase == 8 ? 10u : chcase == 9 ? 50u : 50n}
 .param tdip={chcase == 10 ? 110u : 1}
 .param vdip={chcase == 10 ? 0.5 : vdd}
-.param tstop={chcase == 4 ? 121u : chcase == 5 ? 129u : chcase == 6 ? 152u : chcase == 7 ? 137u
-+ : chcase == 8 ? 128u : chcase == 9 ? 218u : chcase == 10 ? 238u : 99u}
+.param tstop={chcase == 4 ? 103u : chcase == 5 ? 129u : chcase == 6 ? 152u : chcase == 7 ? 137u
++ : chcase == 8 ? 111u : chcase == 9 ? 150u : chcase == 10 ? 219u : 99u}
 .csparam chcase={chcase}
 .csparam tdip={tdip}
 
@@ -71,8 +71,8 @@ let tend = time[length(time) - 1]
 
 * LAST RISE OF EN, AND THE FIRST READY AFTER IT
 * With en high as the clear falls (case 4, en with vdd, and the tied cases) the search starts from
-* the clear's last fall and waits before its first trial: ready is timed from that fall. A clear
-* that fell before en's last rise started nothing, and the search then runs from en.
+* the clear's last fall: ready is timed from that fall. A clear that fell before en's last rise
+* started nothing, and the search then runs from en.
 meas tran t_en when v(en) = $&vh rise = last
 let t_start = t_en
 let tiedstart = (chcase eq 4) + (chcase ge 8)

@@ -19,7 +19,6 @@ module astartrim_sar (
   localparam logic [2:0] S_FINAL = 3'd2;
   localparam logic [2:0] S_SETTLE = 3'd3;
   localparam logic [2:0] S_DONE = 3'd4;
-  localparam logic [2:0] S_WAIT = 3'd5;
 
   localparam logic [5:0] CODE_MID = 6'b100000;
 
@@ -28,17 +27,13 @@ module astartrim_sar (
   localparam logic [4:0] RESET_CYCLE = 5'd2;
   localparam logic [4:0] STROBE_CYCLE = 5'd10;
 
-  // cycles between the synchroniser and bit 5 when en was already high as the clear fell
-  localparam logic [4:0] WAIT_LAST = 5'd19;
-
   logic       reset_n;       // en low or the power-on clear
   logic       en_s1, en_s2;  // synchroniser
   logic [2:0] state;
-  logic [4:0] cyc;           // cycle inside the wait (0..19), a bit slot (0..10) or the settle (0..7)
+  logic [4:0] cyc;           // cycle inside a bit slot (0..10) or the settle (0..7)
   logic [2:0] bit_i;         // bit under trial, 5 down to 0
   logic       strobe;        // changes on the falling edge only
   logic       clock_enable;
-  logic       rising_supply; // en was high as the clear fell
   logic       gated_clock;   // clock of every flop
 
   // CLEAR
@@ -63,15 +58,6 @@ module astartrim_sar (
 
   assign gated_clock = clk & clock_open;
 `endif
-
-  // SUPPLY STILL RISING
-  // With en tied high the clear falls while the supply is still on its way up, so the search waits
-  // before its first trial. en low clears the flag: a search started by en rising later keeps its
-  // 77 cycles.
-  always_ff @(negedge clear or negedge en) begin
-    if (!en) rising_supply <= 1'b0;
-    else     rising_supply <= 1'b1;
-  end
 
   // SYNCHRONISER
   always_ff @(posedge gated_clock or negedge reset_n) begin
@@ -105,27 +91,11 @@ module astartrim_sar (
           t     <= CODE_MID;
           cyc   <= 5'd0;
           bit_i <= 3'd5;
-          if (en_s2 && rising_supply) begin
-            state <= S_WAIT;
-          end else if (en_s2) begin
+          if (en_s2) begin
             // slot cycle 0 of bit 5: trial code 100000, follower preset
             state <= S_BIT;
             cal   <= 1'b1;
             fol   <= 1'b1;
-          end
-        end
-        S_WAIT: begin
-          if (cyc == WAIT_LAST) begin
-            state <= S_BIT;
-            cyc   <= 5'd0;
-            bit_i <= 3'd5;
-            t     <= CODE_MID;
-            cal   <= 1'b1;
-            fol   <= 1'b1;
-          end else if (cyc > WAIT_LAST) begin
-            state <= S_IDLE;  // out of sequence
-          end else begin
-            cyc <= cyc + 5'd1;
           end
         end
         S_BIT: begin

@@ -26,7 +26,7 @@ Rclk clk_source clk 1k
 
 * ENABLE
 * en rises after the power-on clear has released (0.1 to 0.9 us after the ramp) and before the
-* first clock edge, so that the search runs its 77 cycles with no wait.
+* first clock edge.
 Ven en_source 0 pwl(0 0 1.25u 0 {1.25u + tedge} {vdd})
 Ren en_source en 1k
 
@@ -62,9 +62,9 @@ Cready ready 0 10f
 * SOLVER
 * The kit cells stop ngspice with "timestep too small" at clock and enable edges under the
 * channel decks' options. Gear with trtol 1 and 1 fF from every node to ground ran the search.
-* Reltol 3e-4 with a 10 ns step limit runs it in about 26 minutes on a loaded machine. With the
-* wait state and the level-detecting clear, reltol 1e-3 stopped in the supply ramp. A looser trtol
-* or chgtol stopped it there too. cshunt adds C V f to the supply current at every toggling node:
+* Reltol 3e-4 with a 10 ns step limit runs it in about 26 minutes on a loaded machine. With an
+* earlier netlist and the level-detecting clear, reltol 1e-3 stopped in the supply ramp. A looser
+* trtol or chgtol stopped it there too. cshunt adds C V f to the supply current at every toggling node:
 * after ready about 1 nA a node that the clock still moves.
 .options method=gear reltol=3e-4 trtol=1 cshunt=1e-15 klu
 

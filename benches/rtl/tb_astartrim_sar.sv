@@ -16,8 +16,7 @@ module tb_astartrim_sar;
 
   always #500 clk = ~clk;    // 1 MHz
 
-  localparam logic [2:0] S_IDLE = 3'd0, S_BIT = 3'd1, S_SETTLE = 3'd3, S_DONE = 3'd4, S_WAIT = 3'd5;
-  integer WAIT;              // cycles of wait after a clear with en high, from the search
+  localparam logic [2:0] S_IDLE = 3'd0, S_BIT = 3'd1, S_SETTLE = 3'd3, S_DONE = 3'd4;
 
   // COMPARATOR STAND-IN
   // It answers at the strobe (lclk rise), as the latch does, and holds between.
@@ -159,22 +158,15 @@ module tb_astartrim_sar;
   endtask
 
   // SEARCH AFTER THE CLEAR WITH EN HIGH
-  // Called at the clear's fall: the synchroniser, the wait with every switch off, then a whole
-  // search shifted by the wait, its edges checked from the wait's end.
+  // Called at the clear's fall: a whole search with its edges counted from that fall, as from en.
   task automatic tied_search(input string what, input real off);
     integer k;
     v = off;
-    for (k = 1; k <= 2 + WAIT; k = k + 1) begin
-      @(posedge clk); #1;
-      check(cal === 0 && fol === 0 && rst === 0 && ready === 0 && lclk === 0 && t === 6'b100000,
-            $sformatf("%s: edge %0d inside the wait, cal fol rst ready = %b%b%b%b", what, k, cal, fol, rst, ready));
-    end
-    for (k = 3; k <= 78; k = k + 1) begin
+    for (k = 1; k <= 78; k = k + 1) begin
       @(posedge clk); #1 check_cycle(k);
     end
     check(ready === 1'b1 && t === code6(off) && cal === 0 && fol === 0 && rst === 0,
-          $sformatf("%s: code %0d ready %b, expected %0d at edge %0d", what, t, ready, expected_code(off),
-                    78 + WAIT));
+          $sformatf("%s: code %0d ready %b, expected %0d at edge 78", what, t, ready, expected_code(off)));
   endtask
 
   // RESET
@@ -190,9 +182,7 @@ module tb_astartrim_sar;
   // with one (two cycles low) it must clear at once and search from en's return.
   task automatic odd_state(input string what, input logic [2:0] s, input logic [4:0] c,
                            input logic [2:0] b, input logic r, input logic [2:0] switches,
-                           input logic strobe, input bit pulse, input real off,
-                           input logic rising = 1'b0, input integer ready_edge = 77,
-                           input bit idle_first = 1'b1);
+                           input logic strobe, input bit pulse, input real off);
     integer k, idle_edge;
     bit cleared;
     v = off;
@@ -208,7 +198,6 @@ module tb_astartrim_sar;
     dut.en_s2 = 1'b1;
     dut.strobe = strobe;
     dut.clock_open = 1'b0;
-    dut.rising_supply = rising;
     @(posedge clk); #1 watch_width = 1'b1;
     if (pulse) begin
       @(negedge clk); #100 en = 1'b0;
@@ -221,18 +210,15 @@ module tb_astartrim_sar;
     end else begin
       k = 0;
       idle_edge = 0;
-      cleared = !idle_first;
+      cleared = 1'b0;
       while (!(ready === 1'b1 && cleared) && k < 200) begin
         @(posedge clk); #1 k = k + 1;
         if (idle_edge == 0 && dut.state === S_IDLE) idle_edge = k;
         if (idle_edge > 0 && ready === 1'b0) cleared = 1'b1;
       end
-      if (idle_first)
-        check(idle_edge == 1,
-              $sformatf("%s: idle at edge %0d after the deposit, expected the first", what, idle_edge));
-      else
-        check(idle_edge == 0, $sformatf("%s: idle at edge %0d after the deposit, expected none", what, idle_edge));
-      check(k == ready_edge, $sformatf("%s: ready %0d edges after the deposit, expected %0d", what, k, ready_edge));
+      check(idle_edge == 1,
+            $sformatf("%s: idle at edge %0d after the deposit, expected the first", what, idle_edge));
+      check(k == 77, $sformatf("%s: ready %0d edges after the deposit, expected 77", what, k));
     end
     check(ready === 1'b1 && t === code6(off) && cal === 0 && fol === 0 && rst === 0,
           $sformatf("%s%s: code %0d ready %b cal fol rst %b%b%b, expected %0d ready 1 and switches off",
@@ -247,8 +233,6 @@ module tb_astartrim_sar;
   integer i, k, rises0, falls0, p;
 
   initial begin
-    WAIT = dut.WAIT_LAST + 1;
-
     // POWER-UP INTO THE DONE STATE, EN TIED HIGH
     // The flops come up as a finished search (ready high, switches off, a random code), which
     // closes the gate: only the power-on clear brings idle, then a whole search from its release.
@@ -283,7 +267,8 @@ module tb_astartrim_sar;
     tied_search("after a clear mid-search", 3.6);
     repeat (5) @(posedge clk);
 
-    // en rising while the clear is still high, as with en tied to the supply: the wait applies
+    // en rising while the clear is still high, as with en tied to the supply: the search runs
+    // from the clear's fall
     drop_en("after a clear mid-search");
     #1 clear = 1'b1;
     repeat (2) @(posedge clk);
@@ -293,19 +278,19 @@ module tb_astartrim_sar;
     @(negedge clk); #100 clear = 1'b0;
     tied_search("en high before the clear fell", -5.2);
 
-    // an en glitch after a search that waited: en's return starts a search without the wait
+    // an en glitch after a search started by the clear: en's return starts a whole search
     repeat (3) @(posedge clk);
-    @(negedge clk); #100 en = 1'b0; #1 check_cleared("en glitch after a search that waited");
+    @(negedge clk); #100 en = 1'b0; #1 check_cleared("en glitch after a search started by the clear");
     #200 en = 1'b1;
     k = 0;
     while (ready !== 1'b1 && k < 200) begin @(posedge clk); #1 k = k + 1; end
     check(k == 78 && t === code6(-5.2),
-          $sformatf("en glitch after a search that waited: ready at edge %0d, code %0d, expected 78 and %0d",
+          $sformatf("en glitch after a search started by the clear: ready at edge %0d, code %0d, expected 78 and %0d",
                     k, t, expected_code(-5.2)));
     repeat (5) @(posedge clk);
 
-    // the clear with en low throughout, en rising later: no wait
-    drop_en("en glitch after a search that waited");
+    // the clear with en low throughout, en rising later: a search from en
+    drop_en("en glitch after a search started by the clear");
     #1 clear = 1'b1;
     repeat (2) @(posedge clk);
     @(negedge clk); #100 clear = 1'b0;
@@ -394,10 +379,8 @@ module tb_astartrim_sar;
 
     // POWER-UP INTO ODD STATES, en high
     for (p = 0; p < 2; p = p + 1) begin
-      odd_state("wait, cycle 25", S_WAIT, 5'd25, 3'd2, 1'b0, 3'b000, 1'b0, p, 6.2);
-      odd_state("wait, cycle 3", S_WAIT, 5'd3, 3'd2, 1'b0, 3'b000, 1'b0, p, 6.9, 1'b1, 92, 1'b0);
-      odd_state("done, ready low, wait flag set", S_DONE, 5'd7, 3'd0, 1'b0, 3'b000, 1'b0, p, -1.4, 1'b1,
-                77 + WAIT);
+      odd_state("unused state 5, cycle 25", 3'd5, 5'd25, 3'd2, 1'b0, 3'b000, 1'b0, p, 6.2);
+      odd_state("unused state 5, cycle 3", 3'd5, 5'd3, 3'd2, 1'b0, 3'b000, 1'b0, p, 6.9);
       odd_state("unused state 6", 3'd6, 4'd15, 3'd7, 1'b1, 3'b101, 1'b1, p, -6.2);
       odd_state("unused state 7", 3'd7, 4'd0, 3'd0, 1'b1, 3'b000, 1'b0, p, 21.4);
       odd_state("done, ready low", S_DONE, 4'd7, 3'd0, 1'b0, 3'b000, 1'b0, p, -17.8);
