@@ -62,16 +62,18 @@ Cready ready 0 10f
 * SOLVER
 * The kit cells stop ngspice with "timestep too small" at clock and enable edges under the
 * channel decks' options. Gear with trtol 1 and 1 fF from every node to ground ran the search.
-* Reltol 3e-4 with a 10 ns step limit runs it in about 26 minutes on a loaded machine. With an
-* earlier netlist and the level-detecting clear, reltol 1e-3 stopped in the supply ramp. A looser
-* trtol or chgtol stopped it there too. cshunt adds C V f to the supply current at every toggling node:
-* after ready about 1 nA a node that the clock still moves.
+* The step limit is 5 ns: at 10 ns the present netlist stopped at a falling clock edge at
+* 6.65 us, and reltol 1e-4, 2e-4 or no KLU at 10 ns had not finished within 60 minutes on a
+* machine loaded about twice over. With an earlier netlist and the level-detecting clear,
+* reltol 1e-3 stopped in the supply ramp, and a looser trtol or chgtol stopped it there too.
+* cshunt adds C V f to the supply current at every toggling node: after ready about 1 nA a node
+* that the clock still moves.
 .options method=gear reltol=3e-4 trtol=1 cshunt=1e-15 klu
 
 .control
 set num_threads=1
 save vdd vdd#branch en clear ready t5 t4 t3 t2 t1 t0
-tran 10n $&tend
+tran 5n $&tend
 
 * READY
 let vh = v(vdd)[length(v(vdd)) - 1] / 2

@@ -264,6 +264,22 @@ Each entry: what failed, the cause found, the fix made. Newest last.
   changed nothing. Fix: gear, reltol 1e-3, trtol 1, cshunt 1e-15, KLU, a 10 ns step limit and
   2 ns clock edges run it whole at tt in about 25 minutes, within 0.7 mV of the RTL run
   (doc/gate_level.md). Other corners were not run.
+- **With en tied high, ready came 97.5 µs after the supply was good, against 80.** The search
+  waited 20 cycles before bit 5 whenever en was already high as the clear fell, so that its first
+  decision came on a settled supply. With en tied high the power-up is the enable, and ready came
+  97.46 µs (50 ns ramp) and 97.51 µs (10 µs ramp) after vdd reached 1.08 V at tt. The benches
+  held those cases to our own window of 97 to 98.5 µs from the clear's fall, never to 80 µs from
+  the supply. Fix: row tied_enable_ready_supply (ready from vdd reaching 1.08 V, at most 80 µs,
+  cases 4, 8, 9 and 10), then the wait removed. 77 cycles leave about 3 µs of the 80 µs, so no
+  wait fits. The first decision now comes about 12 µs after the clear's fall, and the slowest
+  ramp that en tied high supports fell from 163 to about 63 µs (ff_hot). Case 9 ramps in 50 µs
+  instead of 100 µs.
+- **The routed search at transistor level stopped at 6.65 µs once the wait was gone.** The new
+  netlist (197 cells) stopped idle_gates at a falling edge of the 10 MHz clock ("timestep too
+  small" at node _104_, 10 ns step limit, reltol 3e-4), alone and in a clean-clone CI run of
+  aa1ea03. Of four variants run side by side on a machine loaded about twice over, reltol 1e-4,
+  reltol 2e-4 and no KLU had not finished after 60 minutes. Fix: a 5 ns step limit, which ran
+  whole in 58 minutes there (0.0492 µA after ready). The bench's time-out is 90 minutes.
 
 ## Range 1 and CI time
 

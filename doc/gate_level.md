@@ -18,7 +18,7 @@ other helpers' runs on the shared machine. Wall times are therefore loaded ones.
 ## The idle bench
 
 - Supply from 0 to 1.2 V in 50 ns. en rises at 1.25 µs through 1 kΩ, after the power-on clear
-  has released (0.26 to 0.73 µs), so the search runs its 77 cycles with no wait.
+  has released (0.26 to 0.73 µs), so the search runs its 77 cycles from en.
 - Clock through 1 kΩ with 2 ns edges: 84 cycles at 10 MHz from 1.5 µs, then 1 MHz from 10.4 µs.
   The routed logic needs under 2 ns at the slow corner (the flow's setup slack is 199.0 ns on the
   200 ns en budget and 498.6 ns on the 500 ns half-cycle path), so 10 MHz is far inside it.
@@ -36,11 +36,11 @@ other helpers' runs on the shared machine. Wall times are therefore loaded ones.
 |---|---|---|---|---|---|---|
 | after | 5f1bc98, clock gate (md5 95f88bae) | 7.951 | 42 | 12.943 | 0.0492 | 797 s, 853 s |
 | before | dd019fb, clock runs after ready | 7.951 | 42 | 12.530 | 0.9949 | 727 s |
-
 | wait state, level clear | 305500e's netlist (227 cells), the level-detecting clear, reltol 3e-4 | 7.951 | 42 | 12.884 | 0.0531 | 1561 s |
+| no wait, level clear | aa1ea03's netlist (197 cells), the level-detecting clear, reltol 3e-4, 5 ns step limit | 7.951 | 42 | 12.352 | 0.0492 | 3469 s, loaded about twice over |
 
 Row logic_idle_current (≤ 0.1 µA) passes after and fails before. The last row is the deck as
-committed now (run v4 below). The same deck with reltol
+committed now (run B below). The 227-cell netlist's deck with reltol
 1e-4 (run A1, 1569 s) gave 12.913 and 0.0490 µA, so reltol 1e-3 moves the figures by 0.2 and
 0.4 %. The before figure is 4 % under the review's 1.04 µA (1 MHz throughout, reltol 1e-4).
 While searching at 10 MHz the cells draw 1.29 µA a MHz with the gate and 1.25 without (the
@@ -106,9 +106,22 @@ build/gatelevel/vN`):
 | v4 | 227 cells, level clear | reltol 3e-4 | 10 ns | whole run: ready 7.951 µs, code 42, 12.884 and 0.0531 µA | 1561 s |
 | v2 | 227 cells, level clear | reltol 1e-4 | 10 ns | stopped by hand after 31 minutes, once v4 had run | 31 minutes, unfinished |
 
-The CI bench now keeps v4's set: `.options method=gear reltol=3e-4 trtol=1 cshunt=1e-15 klu` and
-`tran 10n`, with the run's time-out at 60 minutes. Before the wait state it kept G1's set
-(reltol 1e-3). cshunt adds C·V·f at each node that toggles: after ready the clock still moves the
+The search without its wait state (24 flops, 197 cells) was a new draw again. Runs A to D ran
+side by side beside a whole CI run, from copies of the deck and the configuration under
+build/var/ (`signoff sim build/var/gates_N.toml idle_gates --corner tt --out /tmp/runs/var_N`);
+n0 is the committed deck of aa1ea03, alone and in that CI run:
+
+| run | netlist, clear | options (gear, trtol 1, cshunt 1e-15, KLU) | step limit | result | wall |
+|---|---|---|---|---|---|
+| n0 | 197 cells, level clear | reltol 3e-4 | 10 ns | stop at 6.65 µs, node xsar._104_ (a falling clock edge) | 1038 s |
+| A | 197 cells, level clear | reltol 1e-4 | 10 ns | time-out at 60 minutes | 60 minutes, unfinished |
+| C | 197 cells, level clear | reltol 3e-4, no KLU | 10 ns | time-out at 60 minutes | 60 minutes, unfinished |
+| D | 197 cells, level clear | reltol 2e-4 | 10 ns | time-out at 60 minutes | 60 minutes, unfinished |
+| B | 197 cells, level clear | reltol 3e-4 | 5 ns | whole run: ready 7.951 µs, code 42, 12.352 and 0.0492 µA | 3469 s |
+
+The CI bench now keeps B's set: `.options method=gear reltol=3e-4 trtol=1 cshunt=1e-15 klu` and
+`tran 5n`, with the run's time-out at 90 minutes. Before the wait state went it kept v4's set
+with `tran 10n`, and before the wait state came G1's set (reltol 1e-3). cshunt adds C·V·f at each node that toggles: after ready the clock still moves the
 clock gate's input and its latch, about 1 nA a node at 1 MHz.
 
 ## The startup deck with the search as cells
@@ -135,9 +148,11 @@ build/gatelevel/sN`), and `make gates-startup` with the deck as it was:
 | 6 | 227 cells, level clear | reltol 1e-3 (`make gates-startup`) | 10 ns, 2 ns | stop at 44.5 µs, node t3 | 993 s |
 | s2 | 227 cells, level clear | reltol 1e-3 | 5 ns, 2 ns | stop at 79.0 µs, node clk | 2108 s |
 | s1 | 227 cells, level clear | reltol 3e-4 | 10 ns, 2 ns | whole run | 3247 s |
+| g1 | 197 cells (no wait state), level clear | reltol 3e-4 (`make gates-startup`) | 10 ns, 2 ns | whole run | 4885 s, loaded about twice over |
 
 Run s1's options are now the committed deck's. Its figures: ready 77.451 µs after en, 17.821 µA
-after ready with iref, 0.264 mV at 2.5 µA and 0.7498 V at 5 µA. The startup bench with the RTL
+after ready with iref, 0.264 mV at 2.5 µA and 0.7498 V at 5 µA. Run g1, the same deck on the
+present netlist: ready 77.451 µs, 17.818 µA, 0.264 mV and 0.7498 V. The startup bench with the RTL
 at tt in the whole sign-off run of 18b9375 gave 77.45 µs, 17.769 µA, 0.264 mV and 0.7497 V: the
 logic on transistors adds 0.052 µA, its idle current. Runs 6, s1 and s2 ran at once beside each other and the sign-off's
 benches, so their walls are loaded ones.
