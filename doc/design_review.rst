@@ -5,7 +5,7 @@ The design review of the plan raised R1 to R8, the review of the first cut R9 to
 review of the standby range, the clock gate and the drawn leaves R13 and R14, and the review of
 the standby range and the macro plan R15 to R19 (R19 waits for the macro), and the review of
 the level-detecting clear, the power-down and the macro's pins R20 to R25 (R21, R23 and R24 wait
-for the power-down). Each
+for the power-down). R26 is a fault found after them. Each
 row gives the failing case, its severity, the fix or the reason for none, and the test or run
 that covers it. Bench names are those of the sign-off configuration; a row name is a row of
 signoff/astartrim.toml or of its locked limits, but logic_idle_current, a row of
@@ -197,7 +197,7 @@ in the README's results.
        poweron_fall_level, poweron_hysteresis, poweron_hold_1ms, poweron_hold_10us,
        poweron_dip_clear, poweron_dip_release, poweron_release and poweron_idle at the five
        corners); ``channelcases`` cases 8, 9 and 10 on the drawn top (en tied high, ramps of
-       10 µs and 100 µs, a dip of vdd to 0.5 V for 5 µs after ready; rows tied_enable_error and
+       10 µs and 50 µs, a dip of vdd to 0.5 V for 5 µs after ready; rows tied_enable_error and
        dip_clears_search at tt, ss_cold and ff_hot); ``channel`` (row trimmed_error, 20
        mismatch samples a corner, where the search starts only once the clear has fallen).
    * - R21
@@ -211,14 +211,13 @@ in the README's results.
      - A wait after every clear would break ready_time: with en 1 µs after a 50 ns ramp, ready
        at 83 to 87 µs against 80.
      - serious
-     - The search waits 20 cycles before bit 5 only when en is already high as the clear falls.
-       A flop clocked by the clear's fall and cleared while en is low remembers that. en rising
-       later keeps the 77 cycles.
-     - ``rtl`` (en tied high, en high before the clear fell, an en glitch after a waited search,
-       the wait state at power-up; row rtl_failures); ``startup`` (row ready_time);
-       ``channelcases`` case 5 (row enable_cases_ready) and cases 4, 8, 9 and 10 (rows
-       tied_enable_ready and tied_enable_first_decision at tt, ss_cold and ff_hot); ``flow``
-       (rows flow_*, gates_logic).
+     - No wait: the search runs its 77 cycles from en's rise or the clear's fall, whichever
+       comes last.
+     - ``rtl`` (en tied high, en high before the clear fell, an en glitch after a search started
+       by the clear; row rtl_failures); ``startup`` (row ready_time); ``channelcases`` case 5
+       (row enable_cases_ready) and cases 4, 8, 9 and 10 (rows tied_enable_ready,
+       tied_enable_ready_supply and tied_enable_first_decision at tt, ss_cold and ff_hot);
+       ``flow`` (rows flow_*, gates_logic).
    * - R23
      - The bias's start-up boost would not fire again at a wake from power-down, so vbd would
        settle with a time constant of about 7 µs after the wake.
@@ -241,3 +240,8 @@ in the README's results.
        power-down.
      - ``$PYTHON_EXE layout/couplings.py`` on the top's extraction, run by ``make`` (exit 1 on a
        miss; doc/layout.md, Analog top).
+   * - R26
+     - With en tied high, a 20-cycle wait put ready 97.5 µs after vdd reached 1.08 V, against 80.
+     - serious
+     - The wait is gone. The slowest supported ramp shrinks to about 63 µs.
+     - ``channelcases`` cases 4, 8, 9, 10 (row tied_enable_ready_supply).

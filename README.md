@@ -17,9 +17,9 @@ in KLayout from the kit's PCells by its own short script and signed off in its o
 The analog top places and joins them as one drawn cell, and every channel bench simulates its
 extraction. A power-on clear that detects the supply's level holds the search cleared until vdd
 passes 0.80 to 1.00 V (five corners) and clears it again when vdd falls below 0.63 to 0.88 V. en
-may therefore rise with vdd or be tied high on supply ramps from 0 of up to 163 µs at ff_hot (the
-datasheet gives the figure of the last whole run). A supply that rises more slowly should drive
-en from its own power-good signal.
+may therefore rise with vdd or be tied high on supply ramps from 0 of up to 63 µs at ff_hot, and
+ready then comes within 80 µs of vdd reaching 1.08 V (the datasheet gives the figures of the last
+whole run). A supply that rises more slowly should drive en from its own power-good signal.
 The trim search is synthesisable SystemVerilog with the kit's clock gate, routed through the
 kit's OpenROAD flow, and its routed netlist runs at transistor level as the kit's cells. A
 real-number SystemVerilog model of the channel, whose parameters come from block runs at each
@@ -98,7 +98,7 @@ matching):
 | feedback | 12,752 µm² (149.4 × 85.3 µm) | clean, match | feedback_block_rf 0.060 % (tt, at most 1) | SIGNOFF PASS |
 | poweron | 9,958 µm² (120.6 × 82.5 µm) | clean, match | poweron_rise_level 0.803 to 0.995 V (0.75 to 1.05), poweron_fall_level 0.634 V (ss_cold, at least 0.6), poweron_release 0.253 to 0.682 µs, poweron_idle 6.08 nA (ff_hot, at most 10), holds 6.8 % (ff_cold, at most 10) | SIGNOFF PASS |
 | astartrim_analog, the top | 219,362 µm² (357.5 × 613.6 µm, aspect 1.72) | clean, match | top_block_bandwidth 158.35 kHz (ss_cold, at least 150) | SIGNOFF PASS |
-| astartrim_gates, the routed search as kit cells at transistor level | (the flow's layout) | (not checked here) | logic_idle_current 0.0530 µA (tt, at most 0.1) | SIGNOFF PASS |
+| astartrim_gates, the routed search as kit cells at transistor level | (the flow's layout) | (not checked here) | logic_idle_current 0.0492 µA (tt, at most 0.1; run B of doc/gate_level.md, the deck of the present tree) | SIGNOFF PASS on 050f936's netlist |
 
 ![The analog top](doc/astartrim_analog_layout.png)
 
@@ -118,8 +118,8 @@ Rows of the specification, range 0 (`rng` = 0, 80 kΩ, 0 to 5 µA) unless named:
 | follower_phase_margin | ≥ 45° | 55.1° | ff_hot | loop | blocks extracted | met |
 | model_agreement, settled outputs after a full-scale step, each range | ≤ 5 mV | 0.362 mV | ss_cold | model | model against extracted, RTL search | met |
 | logic_bench, failures | 0 | 0 | 22 offsets | logic | model, RTL search (Icarus) | met |
-| flow_setup_slack, slow and fast, 5 % derate | ≥ 0 ns | 198.12 ns | slow | flow | routed netlist (OpenSTA) | met |
-| flow_hold_slack | ≥ 0 ns | 0.11 ns | fast | flow | routed netlist (OpenSTA) | met |
+| flow_setup_slack, slow and fast, 5 % derate (CI run of aa1ea03) | ≥ 0 ns | 198.42 ns | slow | flow | routed netlist (OpenSTA) | met |
+| flow_hold_slack (CI run of aa1ea03) | ≥ 0 ns | 0.127 ns | fast | flow | routed netlist (OpenSTA) | met |
 | flow_violations, routing DRC | 0 | 0 | | flow | routed layout | met |
 | transfer_r1_tt, range 1, out at 1 µA | 0.746 to 0.754 V | 0.7495 V | tt | startup at rng = 1 | extracted, RTL search | met |
 | transfer_r1_error, range 1, at 0.5 µA | ≤ 2 mV | 0.391 mV | ff_hot | startup at rng = 1 | extracted, RTL search | met |
@@ -129,17 +129,17 @@ Rows of the specification, range 0 (`rng` = 0, 80 kΩ, 0 to 5 µA) unless named:
 | dc_gain_stretch (stretch) | ≥ 62 dB | 57.46 dB | ff_hot | gain | extracted | missed, gates nothing |
 | settling to 0.1 % of a 5 µA step (stretch) | ≤ 20 µs | 6.99 µs | ss_cold | step | extracted | met |
 
-The routed search (flow bench, ORFS on ihp-sg13g2): 227 cells (25 flops and the kit's clock gate
-sg13g2_lgcp_1), about 3,161 µm² of cells, 0 routing violations. Under the kit's cell models in
-Icarus it matches the RTL output for output (row gates_logic). At transistor level alone
-(idle_gates at tt, signoff/astartrim_gates.toml in CI's run of 050f936) it draws 0.053 µA
-after ready with its clock gated (row logic_idle_current,
+The routed search (flow bench, ORFS on ihp-sg13g2, CI run of aa1ea03): 197 cells (24 flops and
+the kit's clock gate sg13g2_lgcp_1), about 2,783 µm² of cells, 0 routing violations. Under the
+kit's cell models in Icarus it matches the RTL output for output (row gates_logic). At
+transistor level alone (idle_gates at tt, `signoff sim` of its deck as committed, run B of
+doc/gate_level.md) it draws 0.049 µA after ready with its clock gated (row logic_idle_current,
 ≤ 0.1 µA, met).
 
 Supply with the logic on transistors: the whole startup deck with the routed search as kit cells
-and the level-detecting clear ran once, at tt, outside CI (`make gates-startup`'s deck at reltol
-3e-4, 54 minutes on a loaded machine): ready 77.451 µs, 17.821 µA after ready, 0.264 mV at
-2.5 µA, 0.7498 V at 5 µA (doc/gate_level.md). In CI the supply_current row runs the RTL, which
+and the level-detecting clear ran once on the present netlist, at tt, outside CI (`make
+gates-startup`, reltol 3e-4, 81 minutes on a machine loaded about twice over): ready 77.451 µs,
+17.818 µA after ready, 0.264 mV at 2.5 µA, 0.7498 V at 5 µA (doc/gate_level.md). In CI the supply_current row runs the RTL, which
 draws nothing, and row logic_idle_current holds the logic's share.
 
 Per corner, same run, range 0 / range 1 where the bench runs in both:
@@ -188,7 +188,7 @@ The project's other rows, same run:
 | rtl_failures (clock gate: no edge after ready, odd power-up states, the power-on clear) | 0 | 0 | tt | rtl |
 | rtl_gated_edges_en_low (gated-clock edges while en is low) | 0 | 0 | tt | rtl |
 | gates_current, gates_logic | 0, 0 | 0, 0 | tt | flow |
-| logic_idle_current (signoff/astartrim_gates.toml, run of 050f936) | ≤ 0.1 µA | 0.053 µA | tt | idle_gates (routed search as kit cells) |
+| logic_idle_current (signoff/astartrim_gates.toml, run B of doc/gate_level.md) | ≤ 0.1 µA | 0.049 µA | tt | idle_gates (routed search as kit cells) |
 | range_resistance, each range with its switch | ≤ 1 % | 0.032 %, 0.060 % | tt | feedback |
 | dac_lsb, dac_span, dac_dnl, dac_monotonic, dac_cal_shift | 0.45 to 0.55 mV, ≥ 31 mV, ≤ 0.25 LSB, 0, 0.45 to 0.55 LSB | 0.520 mV, 32.74 mV, 0.055 LSB, 0, 0.490 LSB | tt | dac |
 | dac_monotonic_mismatch, dac_dnl_mismatch, 20 seeds | 0, ≤ 0.25 LSB | 0, 0.157 LSB | tt, ss_cold, ff_hot | dac |
@@ -200,10 +200,11 @@ The project's other rows, same run:
 | bias_start_idle | ≤ 20 nA | 13.0 nA | tt, ss_cold, ff_hot | biasstart |
 | input_during_cal (5, 10, −2 µA through calibration) | ≤ 1 mV | 0.265 mV | tt, ss_cold, ff_hot | channelcases |
 | enable_cases_error, enable_cases_ready (en with vdd and the power-on clear, en glitch) | ≤ 1 mV, 76 to 80 µs | 0.264 mV, 77.48 to 78.00 µs | tt, ss_cold, ff_hot | channelcases |
-| tied_enable_ready (en tied high: 50 ns, 10 µs and 100 µs ramps, a dip to 0.5 V; ready after the clear's fall; run of 050f936) | 97 to 98.5 µs | 97.10 to 97.98 µs | tt, ss_cold, ff_hot | channelcases 4, 8, 9, 10 |
-| tied_enable_error (the same ramps and the dip; run of 050f936) | ≤ 1 mV | 0.264 mV (ss_cold) | tt, ss_cold, ff_hot | channelcases 8, 9, 10 |
-| tied_enable_first_decision (first strobe after vdd reached min(1.08 V, 0.999 vdd); run of 050f936) | ≥ 0 µs | 12.69 µs (ff_hot, 100 µs ramp) | tt, ss_cold, ff_hot | channelcases 8, 9 |
-| dip_clears_search (ready still low 1 µs after vdd is back; run of 050f936) | 1 | 1 | tt, ss_cold, ff_hot | channelcases 10 |
+| tied_enable_ready (en tied high or with vdd: 50 ns, 10 µs and 50 µs ramps, a dip to 0.5 V; ready after the clear's fall; CI run of aa1ea03) | 77 to 78.5 µs | 77.04 to 77.97 µs | tt, ss_cold, ff_hot | channelcases 4, 8, 9, 10 |
+| tied_enable_ready_supply (the same cases; ready after vdd last reached min(1.08 V, 0.999 vdd); CI run of aa1ea03) | ≤ 80 µs | 78.45 µs (ss_cold, 50 ns ramp) | tt, ss_cold, ff_hot | channelcases 4, 8, 9, 10 |
+| tied_enable_error (the 10 µs and 50 µs ramps and the dip; CI run of aa1ea03) | ≤ 1 mV | 0.355 mV (tt, 50 µs ramp) | tt, ss_cold, ff_hot | channelcases 8, 9, 10 |
+| tied_enable_first_decision (first strobe after vdd reached min(1.08 V, 0.999 vdd); CI run of aa1ea03) | ≥ 0 µs | 2.60 µs (ff_hot, 50 µs ramp) | tt, ss_cold, ff_hot | channelcases 8, 9 |
+| dip_clears_search (ready still low 1 µs after vdd is back; CI run of aa1ea03) | 1 | 1 | tt, ss_cold, ff_hot | channelcases 10 |
 | trim_sweep, 10 cases a corner | 0 outside | 0 (worst residual 0.334 mV against ±0.447 at the corner's LSB) | tt, ss_cold, ff_hot | trimsweep |
 | saturation_margin | ≥ 0 mV | −113.4 mV (xota.xm4t) | every corner | margins: **unmet, pending** |
 | rhigh_thermal_noise, rhigh_flicker_noise | 0.95 to 1.05, ≥ 2 | 1.017, 9.02 | tt | rnoise |

@@ -31,7 +31,7 @@ run. The design's reasoning is in the design notes.
 | iin | input | summing node; the sense current is sunk from it |
 | out | output | vref + Rf · i(iin), 0.35 to 0.75 V over 0 to 5 µA (range 0) or 0 to 1 µA (range 1) |
 | clk | input | 1 MHz clock of the trim search |
-| en | input | high starts the search; low clears it and leaves the loop closed at the untrimmed mid code 100000. It may rise with vdd or be tied high on supply ramps from 0 of up to 163 µs (Power-on clear below); a slower supply should drive en from its own power-good signal |
+| en | input | high starts the search; low clears it and leaves the loop closed at the untrimmed mid code 100000. It may rise with vdd or be tied high on supply ramps from 0 of up to 63 µs, and ready then comes within 80 µs of vdd reaching 1.08 V (Power-on clear below); a slower supply should drive en from its own power-good signal |
 | ready | output | high once the trim code is kept and the loop has settled |
 | rng | input | static CMOS level: 0 selects range 0 (80 kΩ, 0 to 5 µA), 1 selects range 1 (400 kΩ, 0 to 1 µA); it may change at any time after `ready` with no new search |
 
@@ -39,9 +39,8 @@ Between the analog top and the search, inside the IP: `cal`, `fol`, `rst`, `lclk
 the search, `q` from the latch back to it, and `clear` from the analog top's power-on clear. clear
 is high from the first tens of millivolts of vdd until vdd passes a rising level, falls 0.25 to
 0.68 µs after a 50 ns ramp, and rises again once vdd falls below a falling level (Power-on clear
-below). With en high as the clear falls, the search waits 20 cycles before its first
-trial, so that it decides on a settled supply: ready then comes 97 cycles after the clear's fall.
-With en rising later, ready comes 77 cycles after en.
+below). The search starts from whichever comes last, en's rise or the clear's fall, and ready
+comes 77 cycles after it.
 
 ## Operating conditions
 
@@ -83,21 +82,30 @@ Mismatch spreads the rising level by σ 32 mV at ss_cold (40 samples, 0.931 to 1
 1.08 V, the lowest supply, lies about 3σ above the corner's level, so a part beyond 3σ keeps the
 search cleared at 1.08 V (design notes, Power-on clear).
 
-With en tied high the search waits 20 cycles after the clear's fall, and its first decision comes
-about 32 µs after that fall. From channelcases case 9 (a 100 µs ramp, whole channel on the drawn
-top, same CI run), the longest ramp from 0 whose first decision still comes after vdd has reached
-1.08 V (0.999 vdd at ss) is 100 µs · d / (d − m), d the first decision after the clear's fall and m
-its margin on the 100 µs ramp:
+With en tied high the search starts at the clear's fall and takes 77 cycles, so ready comes
+within 80 µs of vdd reaching 1.08 V (0.999 vdd at ss). Its first decision comes about 12 µs after
+the clear's fall. The figures below are channelcases cases 4, 8, 9 and 10 (whole channel on the
+drawn top, the search's RTL), from a clean-clone CI run of aa1ea03 (`bash .ci/run`). From case 9
+(a 50 µs ramp) the longest ramp from 0 whose first decision still comes after vdd has reached
+1.08 V is 50 µs · d / (d − m), d the first decision after the clear's fall and m its margin on the
+50 µs ramp.
 
 | figure | unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| first decision after the clear's fall, d | µs | 32.23 | 32.41 | 32.91 |
-| its margin on the 100 µs ramp, m | µs | 22.50 | 24.61 | 12.69 |
-| slowest ramp | µs | 331 | 415 | 163 |
-| error after trim, 10 µs and 100 µs ramps, dip | mV | 0.162 | 0.264 | 0.201 |
+| ready after vdd reached 1.08 V, 50 ns ramp with en (case 4) | µs | 77.46 | 78.45 | 77.47 |
+| the same, 10 µs ramp (case 8) | µs | 77.50 | 77.52 | 76.32 |
+| the same, 50 µs ramp (case 9) | µs | 72.50 | 73.55 | 67.60 |
+| the same after a dip to 0.5 V (case 10) | µs | 77.68 | 77.51 | 77.80 |
+| ready after the clear's fall, the four cases | µs | 77.05 to 77.97 | 77.04 to 77.95 | 77.16 to 77.78 |
+| first decision after the clear's fall, d | µs | 12.05 | 12.04 | 12.36 |
+| its margin on the 50 µs ramp, m | µs | 7.50 | 8.56 | 2.60 |
+| slowest ramp | µs | 132 | 173 | 63 |
+| error after trim, the four cases, worst | mV | 0.355 | 0.264 | 0.201 |
 
-en tied high therefore supports supply ramps from 0 of up to 163 µs (ff_hot, where the rising
-level is lowest). A supply that rises more slowly should drive en from its own power-good signal.
+en tied high therefore supports supply ramps from 0 of up to 63 µs (ff_hot, where the rising
+level is lowest). On the 50 µs ramp at tt bit 5 was decided while vref and iref were still
+rising and came out 0, so the code is 31 (0.355 mV) where the other cases give 32 (0.162 mV). A
+supply that rises more slowly should drive en from its own power-good signal.
 `make datasheet` writes the same tables into the generated part below from the last whole run; it
 was not rerun on this tree.
 

@@ -431,7 +431,7 @@ DC sweep was tried and left out: its DNL differed from the 66 separate operating
 | trim search after ready, its clock gated (idle_gates) | 0.05 |
 
 The second stage runs 1.5 µA over the 10 µA budget line to keep gain at ff_hot. The search at
-transistor level in the whole startup deck at tt gives 17.824 µA in all (`make gates-startup`,
+transistor level in the whole startup deck at tt gives 17.818 µA in all (`make gates-startup`,
 doc/gate_level.md). Range 1 draws the same (startup at rng = 1, 17.77 µA at tt), since at zero
 input no current flows in either path.
 
@@ -452,28 +452,33 @@ Cycles count from the first rising edge after `en` is synchronised.
 en low or the power-on clear clears every flop asynchronously (code 100000). A state out of
 sequence returns to idle.
 
-With en tied high the clear falls while vdd is still on its way up, so a search that started at
-once would take its first decisions on a rising supply with the bias still moving. The search
-then waits 20 cycles in a state of its own (wait, every switch off, code 100000) between the
-synchroniser and bit 5's first cycle. A flop clocked by the clear's fall and cleared while en is
-low remembers whether en was already high as the clear fell. Only then does the wait apply, so a
-search started by en rising later (the ready_time bench, en 1 µs after the ramp) keeps its 77
-cycles, and en tied high gives ready 97 cycles after the clear's fall.
+The search starts from whichever comes last, en's rise or the clear's fall, and runs the same
+77 cycles from either. With en tied high (or rising with vdd) the power-up is the enable, so
+ready must come within 80 µs of the supply reaching 1.08 V. The clear falls 0.25 to 0.68 µs
+after a fast ramp has passed that level, and on a slower ramp before it, so ready comes at most
+about 79 µs after the supply is good. We keep no wait between the synchroniser and bit 5, since
+77 cycles leave only 3 µs of the 80 µs.
 
-| start | cycles to ready | row |
+| start | cycles to ready | rows |
 |---|---|---|
 | en rises after the clear's fall | 77 from en | ready_time, enable_cases_ready |
-| en high as the clear falls (en tied high, en with vdd, a dip of vdd) | 97 from the clear's fall | tied_enable_ready |
+| en high as the clear falls (en tied high, en with vdd, a dip of vdd) | 77 from the clear's fall | tied_enable_ready, tied_enable_ready_supply |
 
-The first strobe then comes about 32 µs after the clear's fall (32.1 µs in channelcases case 9
-at tt, `signoff sim signoff/astartrim.toml channelcases --corner tt --at chcase=9`). On a ramp
-from 0 to vdd in T, the clear falls at the share L/vdd of T, L being its rising level, and vdd
-reaches 1.08 V (or 0.999 vdd where vdd is 1.08 V) at the share g. The first decision comes after
-that for any ramp up to T = 32 µs / (g − L/vdd). On a 100 µs ramp at ss, where g is 0.999, that
-holds for a rising level above about 0.73 V, and the clear's is 0.89 V or more (row
-tied_enable_first_decision at tt, ss_cold and ff_hot). The lowest level, 0.80 V at ff_hot on
-1.32 V, sets the slowest ramp, about 160 µs. The datasheet derives it from case 9 at each corner
-run. A supply slower than that should drive en from its own good signal.
+The first strobe then comes about 12 µs after the clear's fall (12.05 µs in channelcases case 9
+at tt, `signoff sim signoff/astartrim.toml channelcases --corner tt --at chcase=9`). We want it to
+come after vdd has reached 1.08 V (or 0.999 vdd where vdd is 1.08 V), so that bit 5 is decided
+on a supply that has arrived. On a ramp from 0 to vdd in T, the clear falls at the share L/vdd
+of T, L being its rising level, and vdd reaches that level at the share g. The first decision
+comes after it for any ramp up to T = 12 µs / (g − L/vdd). The lowest level, 0.80 V at ff_hot on
+1.32 V, sets the slowest ramp, about 63 µs (case 9, a 50 µs ramp, gives the first strobe 2.60 µs
+after vdd reached 1.08 V at ff_hot; row tied_enable_first_decision at tt, ss_cold and ff_hot). The
+datasheet derives it from case 9 at each corner run. A supply slower than that should drive en
+from its own good signal.
+
+On the 50 µs ramp at tt bit 5's integration starts while vref and iref are still rising, and
+that bit came out 0 where the 10 µs ramp gives 1: code 31 and 0.355 mV against code 32 and
+0.162 mV. The error row holds (tied_enable_error, 1 mV).
+
 lclk = gated clock & strobe with the strobe changed on the falling edge, so lclk has no runt.
 
 The search stops its own clock once done and while en is low. A latch-and-AND gate (the kit's
@@ -646,18 +651,16 @@ time, and takes the routing DRC count from the detailed router's last iteration.
 
 | figure | value |
 |---|---|
-| cells | 227: 25 flops, one clock gate (sg13g2_lgcp_1), the clock tree behind it, the rest logic |
-| cell area | 3,160.7 µm² |
-| die | 16,230.8 µm² (most of it the platform's margin for the power rings) |
-| setup slack, worse corner | 198.432 ns (slow, the en and clear paths' 200 ns bound) |
-| hold slack, worse corner | 0.109 ns (fast) |
+| cells | 197: 24 flops, one clock gate (sg13g2_lgcp_1), the clock tree behind it, the rest logic |
+| cell area | 2,783.3 µm² |
+| die | 14,533.5 µm² (most of it the platform's margin for the power rings) |
+| setup slack, worse corner | 198.418 ns (slow, the en and clear paths' 200 ns bound) |
+| hold slack, worse corner | 0.127 ns (fast) |
 | routing DRC | 0 |
-| flow wall time | 1 minute 44 s for `make gates` |
+| flow wall time | 77 s for the flow, 1 minute 33 s for `make gates` |
 
-Figures from `make gates` after the search gained its wait on a rising supply (a fifth cycle
-bit and the flop that remembers en at the clear's fall); the state register is three binary
-flops, since the gate's enable reads it. The en and clear
-paths' bound sets the setup slack. The rest of this paragraph is from the run before the clear. The RTL instantiates the kit's clock gate under SYNTHESIS,
+Figures from `make gates` on the present search. The state register is three binary flops,
+since the gate's enable reads it. The en and clear paths' bound sets the setup slack. The rest of this paragraph is from the run before the clear. The RTL instantiates the kit's clock gate under SYNTHESIS,
 which the platform lists as dont_use: that only keeps the tools from adding one, and the instance
 stays. OpenSTA times the gate's enable (setup slack 998.2 ns, hold 1.03 ns at slow). lclk (the
 gated clock and the strobe, an and2 after synthesis) gets no gating check from OpenSTA, and
@@ -675,12 +678,12 @@ checks, no mismatch).
 
 At transistor level the routed search runs whole with gear, reltol 3e-4, trtol 1, cshunt 1e-15
 and KLU (doc/gate_level.md, which also records every stop met on the way). Alone, clocked at
-10 MHz through the search and 1 MHz after ready, it draws 0.053 µA after ready with its clock
+10 MHz through the search and 1 MHz after ready, it draws 0.049 µA after ready with its clock
 gated, against 0.995 µA with the clock running before the gate (idle_gates at tt, row
-logic_idle_current of signoff/astartrim_gates.toml). In the whole startup deck with the search
-as cells and the level-detecting clear (`make gates-startup`, outside CI, about 54 minutes at tt
-on a loaded machine) ready comes 77.451 µs after en and the supply at tt is 17.821 µA with the
-logic on transistors. Only tt was run: in CI the
+logic_idle_current of signoff/astartrim_gates.toml, its run B in doc/gate_level.md). In the whole
+startup deck with the search as cells and the level-detecting clear (`make gates-startup`,
+outside CI, 81 minutes at tt on a machine loaded about twice over) ready comes 77.451 µs after en
+and the supply at tt is 17.818 µA with the logic on transistors. Only tt was run: in CI the
 startup bench keeps the RTL in co-simulation at every corner.
 
 ## Channel model
