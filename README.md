@@ -98,7 +98,7 @@ matching):
 | feedback | 12,752 µm² (149.4 × 85.3 µm) | clean, match | feedback_block_rf 0.060 % (tt, at most 1) | SIGNOFF PASS |
 | poweron | 9,958 µm² (120.6 × 82.5 µm) | clean, match | poweron_rise_level 0.803 to 0.995 V (0.75 to 1.05), poweron_fall_level 0.634 V (ss_cold, at least 0.6), poweron_release 0.253 to 0.682 µs, poweron_idle 6.08 nA (ff_hot, at most 10), holds 6.8 % (ff_cold, at most 10) | SIGNOFF PASS |
 | astartrim_analog, the top | 219,362 µm² (357.5 × 613.6 µm, aspect 1.72) | clean, match | top_block_bandwidth 158.35 kHz (ss_cold, at least 150) | SIGNOFF PASS |
-| astartrim_gates, the routed search as kit cells at transistor level | (the flow's layout) | (not checked here) | logic_idle_current 0.0492 µA (tt, at most 0.1; run B of doc/gate_level.md, the deck of the present tree) | SIGNOFF PASS on 050f936's netlist |
+| astartrim_gates, the routed search as kit cells at transistor level | (the flow's layout) | (not checked here) | logic_idle_current 0.0492 µA (tt, at most 0.1; CI run of 074c6cd) | SIGNOFF PASS (CI run of 074c6cd) |
 
 ![The analog top](doc/astartrim_analog_layout.png)
 
@@ -224,17 +224,16 @@ The trim sweep needed a second cycle of follower preset in each bit slot on the 
 (doc/attempts/trim_sweep_extracted.md), so ready comes at 77.45 µs, where the first cut gave
 71.46 µs.
 
-Run time on this machine's 8 cores: CI on a clean clone of 050f936 took 68.9 minutes (21:23:49 to
-22:32:41), against an aim of 30, the issue's target of 45 and a cap of 60. The channel's spec
-check alone took 3,980 s. Two model runs spent their 30-minute time-out in a fallback op (fixed
-since, about 7 minutes of the machine's time), and our own model and margins test runs shared the
-machine in its last 15 minutes. Run time by bench, summed over its runs (each run's start to its last log
-line, on a loaded machine): channel 10,755 s (109 runs), channelcases 4,550 s (30), model 3,968 s
-(5), dac 3,089 s (61), gain 2,172 s (10), trimsweep 1,923 s (3), startup 1,078 s (10); the routed
-search at transistor level (idle_gates) took 38 minutes on one core beside them, started first by
-make. The 45-minute target is not met; the whole channel runs, the DAC's 66 operating
-points a run and the channel cases with their 100 to 240 µs ramps and dips are where time can
-still come from.
+Run time on this machine's 8 cores: CI on a clean clone of 074c6cd took 70.3 minutes (4,217 s)
+with nothing else on the machine, against an aim of 30, a target of 45 and a cap of 60. The
+channel's spec check alone took 4,063 s, and the routed search at transistor level (idle_gates)
+took 32 minutes on one core beside it, started first by make. In the run of 050f936 (68.9
+minutes), run time by bench, summed over its runs (each run's start to its last log line, on a
+loaded machine), was: channel 10,755 s (109 runs), channelcases 4,550 s (30), model 3,968 s (5),
+dac 3,089 s (61), gain 2,172 s (10), trimsweep 1,923 s (3), startup 1,078 s (10). Neither the
+45-minute target nor the 60-minute cap is met. The whole channel runs, the DAC's 66 operating
+points a run and the channel cases, which run 99 to 219 µs each, are where time can still come
+from.
 
 ## Set-up and use
 

@@ -103,9 +103,9 @@ drawn top, the search's RTL), from a clean-clone CI run of aa1ea03 (`bash .ci/ru
 | error after trim, the four cases, worst | mV | 0.355 | 0.264 | 0.201 |
 
 en tied high therefore supports supply ramps from 0 of up to 63 µs (ff_hot, where the rising
-level is lowest). On the 50 µs ramp at tt bit 5 was decided while vref and iref were still
-rising and came out 0, so the code is 31 (0.355 mV) where the other cases give 32 (0.162 mV). A
-supply that rises more slowly should drive en from its own power-good signal.
+level is lowest). On the 50 µs ramp at tt bit 5's integration began while vref and iref were
+still rising, and the bit came out 0, so the code is 31 (0.355 mV) where the other cases give 32
+(0.162 mV). A supply that rises more slowly should drive en from its own power-good signal.
 `make datasheet` writes the same tables into the generated part below from the last whole run; it
 was not rerun on this tree.
 

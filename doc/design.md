@@ -374,8 +374,8 @@ ran at ss_cold with no fallback.
 XSPICE sets trtol to 1 for the whole circuit. The channel, channelcases and startup decks set
 xtrtol 3. At 7 a channel run with other seeds than CI's stopped at ss_hot with "timestep too
 small" at iin on bit 0's latch strobe (68.5 µs). At 3 it ran through with the same code and
-error within 1 µV, in about 15 % more time (the issue's figures; we did not rerun xtrtol 7 on the
-seeds below).
+error within 1 µV, in about 15 % more time (figures of an earlier run whose deck is not kept; we
+did not rerun xtrtol 7 on the seeds below).
 
 We ran the channel bench at xtrtol 3 with seeds of our own, six samples a seed in both ranges, one
 ngspice thread a run, six runs at once (`signoff sim -j 6 signoff/astartrim.toml channel --corner
