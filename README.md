@@ -17,9 +17,12 @@ in KLayout from the kit's PCells by its own short script and signed off in its o
 The analog top places and joins them as one drawn cell, and every channel bench simulates its
 extraction. A power-on clear that detects the supply's level holds the search cleared until vdd
 passes 0.80 to 1.00 V (five corners) and clears it again when vdd falls below 0.63 to 0.88 V. en
-may therefore rise with vdd or be tied high on supply ramps from 0 of up to 63 µs at ff_hot, and
-ready then comes within 80 µs of vdd reaching 1.08 V (the datasheet gives the figures of the last
-whole run). A supply that rises more slowly should drive en from its own power-good signal.
+may therefore rise with vdd or be tied high. Cases on ramps from 0 of 50 ns, 10 µs and 50 µs and
+a dip to 0.5 V (channelcases 4, 8, 9, 10 at tt, ss_cold and ff_hot, CI run of 074c6cd) trim within 0.355 mV and give
+ready within 78.5 µs of vdd reaching 1.08 V. From the 50 µs case the first decision still comes
+after vdd has reached 1.08 V on ramps of up to 63 µs at ff_hot, a figure derived from that case
+and not run itself (the datasheet gives the derivation). A supply that rises more slowly should
+drive en from its own power-good signal.
 The trim search is synthesisable SystemVerilog with the kit's clock gate, routed through the
 kit's OpenROAD flow, and its routed netlist runs at transistor level as the kit's cells. A
 real-number SystemVerilog model of the channel, whose parameters come from block runs at each

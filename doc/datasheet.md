@@ -31,7 +31,7 @@ run. The design's reasoning is in the design notes.
 | iin | input | summing node; the sense current is sunk from it |
 | out | output | vref + Rf · i(iin), 0.35 to 0.75 V over 0 to 5 µA (range 0) or 0 to 1 µA (range 1) |
 | clk | input | 1 MHz clock of the trim search |
-| en | input | high starts the search; low clears it and leaves the loop closed at the untrimmed mid code 100000. It may rise with vdd or be tied high on supply ramps from 0 of up to 63 µs, and ready then comes within 80 µs of vdd reaching 1.08 V (Power-on clear below); a slower supply should drive en from its own power-good signal |
+| en | input | high starts the search; low clears it and leaves the loop closed at the untrimmed mid code 100000. It may rise with vdd or be tied high on supply ramps from 0 of up to 63 µs (derived from the 50 µs case), and ready then comes within 80 µs of vdd reaching 1.08 V (Power-on clear below); a slower supply should drive en from its own power-good signal |
 | ready | output | high once the trim code is kept and the loop has settled |
 | rng | input | static CMOS level: 0 selects range 0 (80 kΩ, 0 to 5 µA), 1 selects range 1 (400 kΩ, 0 to 1 µA); it may change at any time after `ready` with no new search |
 
