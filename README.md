@@ -230,7 +230,10 @@ The trim sweep needed a second cycle of follower preset in each bit slot on the 
 Run time on this machine's 8 cores: CI on a clean clone of 074c6cd took 70.3 minutes (4,217 s)
 with nothing else on the machine, against an aim of 30, a target of 45 and a cap of 60. The
 channel's spec check alone took 4,063 s, and the routed search at transistor level (idle_gates)
-took 32 minutes on one core beside it, started first by make. In the run of 050f936 (68.9
+took 32 minutes on one core beside it, started first by make. The same run on 82d5967, whose
+tree differs from 074c6cd in documents alone, took 99.4 minutes (5,965 s, the spec check
+5,729 s), again with nothing else of ours on the machine, so the machine's own speed moves the
+total by about 40 %. In the run of 050f936 (68.9
 minutes), run time by bench, summed over its runs (each run's start to its last log line, on a
 loaded machine), was: channel 10,755 s (109 runs), channelcases 4,550 s (30), model 3,968 s (5),
 dac 3,089 s (61), gain 2,172 s (10), trimsweep 1,923 s (3), startup 1,078 s (10). Neither the
